@@ -7,7 +7,7 @@ all: build
 
 build: logic
 
-test:
+test: logic-test
 	tclsh tests/all.tcl
 
 check: build test

@@ -1,0 +1,53 @@
+Begonia-Ramp noise: output branch current of the current path at code 64
+
+* KLU gives wrong .noise results here, so the Sparse solver is selected
+.options sparse
+vsupply VDD 0 dc {vdd}
+
+* reference current from a source of 100 Mohm
+iiref VDD iref dc 2u ac 1
+riref VDD iref 100meg
+
+* code 64 through the interface buffers
+vhigh code_high 0 dc {vdd}
+xbuf0 0 0 0 VDD VDD code0 sky130_fd_sc_hd__buf_2
+xbuf1 0 0 0 VDD VDD code1 sky130_fd_sc_hd__buf_2
+xbuf2 0 0 0 VDD VDD code2 sky130_fd_sc_hd__buf_2
+xbuf3 0 0 0 VDD VDD code3 sky130_fd_sc_hd__buf_2
+xbuf4 0 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_2
+xbuf5 0 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_2
+xbuf6 code_high 0 0 VDD VDD code6 sky130_fd_sc_hd__buf_2
+
+xdac iref dac_out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
+xmirror dac_out ramp iref VDD 0 ramp_mirror
+
+* output held at 1.2 V, its branch current read as 1 V/A
+vramp ramp 0 dc 1.2
+hsense sense 0 vramp 1
+
+* load capacitance: one array and the column load (2 kohm of poly, 1.5 pF of MIM), probed mid-ramp
+vprobe load 0 dc 0.75 ac 1
+xarray load 0 ramp_cap
+xwire load tap 0 sky130_fd_pr__res_high_po w=0.69 l=3.13
+xinput tap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+
+.control
+* load capacitance at a low frequency, where the 2 kohm is invisible
+ac lin 1 1k 1k
+let capacitance = abs(imag(i(vprobe)))/(2*pi*1k)
+let temperature = @riref[temp]
+echo "temperature_c $&temperature" > noise_spectrum.txt
+echo "capacitance_f $&capacitance" >> noise_spectrum.txt
+
+* one summary point per frequency keeps every device's own spectrum in noise1
+set sqrnoise
+noise v(sense) iiref dec 20 1 1g 1
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+set numdgt = 8
+wrdata noise_spectrum.txt all
+.endc
+
+.end

@@ -1,0 +1,321 @@
+`timescale 1ns / 1ps
+
+// behavioural ramp and latched comparator
+module ramp_model (
+    input  logic       ramp_rst,
+    input  logic       strobe,
+    input  logic [6:0] code,
+    output logic       cmp
+);
+
+    real    target = 64.0;
+    real    release_time = 0.0;
+    real    end_voltage = 0.0;
+    integer strobe_code = -1;
+
+    function automatic real gain(input real value);
+        return 0.76 + 0.48 * value / 128.0;
+    endfunction
+
+    // code target + 0.5 meets vref exactly 5.0 us after release
+    function automatic real ramp_at(input real elapsed, input integer trial);
+        return 0.3 + 0.9 * (elapsed / 5000.0) * gain(trial) / gain(target + 0.5);
+    endfunction
+
+    initial cmp = 1'b0;
+
+    always @(negedge ramp_rst) release_time = $realtime;
+
+    always @(posedge strobe) begin
+        strobe_code = code;
+        end_voltage = ramp_at($realtime - release_time, code);
+        cmp <= #20 (end_voltage > 1.2);
+    end
+
+endmodule
+
+module trim_search_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       trim = 1'b0;
+    logic       ramp_go = 1'b0;
+    logic [6:0] fuse_code = 7'd0;
+    logic       fuse_valid = 1'b0;
+    logic       cmp;
+    logic       ramp_rst, sense, strobe, done, range_error;
+    logic [6:0] code;
+
+    integer failures = 0;
+    integer unknown_outputs = 0;
+
+    always #50 clk = ~clk;
+
+    trim_search dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .trim        (trim),
+        .ramp_go     (ramp_go),
+        .cmp         (cmp),
+        .fuse_code   (fuse_code),
+        .fuse_valid  (fuse_valid),
+        .ramp_rst    (ramp_rst),
+        .sense       (sense),
+        .strobe      (strobe),
+        .code        (code),
+        .done        (done),
+        .range_error (range_error)
+    );
+
+    ramp_model ramp (
+        .ramp_rst (ramp_rst),
+        .strobe   (strobe),
+        .code     (code),
+        .cmp      (cmp)
+    );
+
+    task automatic fail(input string message);
+        failures = failures + 1;
+        $display("FAIL at %0t: %s", $realtime, message);
+    endtask
+
+    // Icarus misreads $isunknown of a concatenation, so the outputs are packed first
+    function automatic logic unknown(input logic [11:0] outputs);
+        return $isunknown(outputs);
+    endfunction
+
+    // output monitor, sampled mid-cycle
+    logic       checking = 1'b0;
+    logic       last_ramp_rst = 1'b1, last_sense = 1'b0, last_strobe = 1'b0, last_rst_n = 1'b0;
+    logic [6:0] last_code = 7'd64;
+    integer     clock_count = 0;
+    integer     release_at = -1000, sense_at = -1000, strobe_at = -1000, reset_at = -1000;
+    integer     strobes = 0;
+
+    always @(negedge clk) begin
+        clock_count = clock_count + 1;
+
+        if (checking) begin
+            if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
+                unknown_outputs = unknown_outputs + 1;
+                fail("unknown output");
+            end
+
+            if (ramp_rst && !last_ramp_rst) begin
+                reset_at = clock_count;
+                if (strobe) fail("ramp_rst rose while strobe is high");
+                if (sense) fail("ramp_rst rose while sense is high");
+            end
+
+            if (!ramp_rst && last_ramp_rst) begin
+                release_at = clock_count;
+                if (clock_count - reset_at < 5) fail("reset phase shorter than 5 clocks");
+            end
+
+            if (sense && !last_sense) begin
+                sense_at = clock_count;
+                if (ramp_rst) fail("sense rose during reset");
+            end
+
+            if (strobe && !last_strobe) begin
+                strobes = strobes + 1;
+                if (clock_count - release_at != 50)
+                    fail($sformatf("window of %0d clocks", clock_count - release_at));
+                if (clock_count - sense_at != 2)
+                    fail($sformatf("sense rose %0d clocks before strobe", clock_count - sense_at));
+                strobe_at = clock_count;
+            end
+
+            if (!strobe && last_strobe) begin
+                if (clock_count - strobe_at != 1) fail("strobe not one clock long");
+                if (sense) fail("sense did not fall with strobe");
+                if (!ramp_rst) fail("ramp_rst did not rise as strobe fell");
+            end
+
+            // rst_n forces code and ramp_rst together
+            if (code !== last_code && rst_n && last_rst_n && !(ramp_rst && last_ramp_rst))
+                fail($sformatf("code moved from %0d to %0d outside reset", last_code, code));
+        end
+
+        last_ramp_rst = ramp_rst;
+        last_sense = sense;
+        last_strobe = strobe;
+        last_code = code;
+        last_rst_n = rst_n;
+    end
+
+    task automatic clocks(input integer count);
+        repeat (count) @(posedge clk);
+        #10;
+    endtask
+
+    task automatic apply_reset(input logic valid, input logic [6:0] fused);
+        fuse_valid = valid;
+        fuse_code = fused;
+        #13 rst_n = 1'b0;
+        #1;
+        if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
+            unknown_outputs = unknown_outputs + 1;
+            fail("unknown output in reset");
+        end
+        clocks(3);
+        #27 rst_n = 1'b1;
+        clocks(4);
+    endtask
+
+    task automatic check_idle(input string where);
+        if (!ramp_rst || sense || strobe) fail({"not idle ", where});
+    endtask
+
+    task automatic pulse_trim;
+        #17 trim = 1'b1;
+        clocks(3);
+        #23 trim = 1'b0;
+    endtask
+
+    task automatic pulse_go;
+        #17 ramp_go = 1'b1;
+        clocks(3);
+        #23 ramp_go = 1'b0;
+    endtask
+
+    // one search to a known code
+    task automatic search(input real target, input integer expected, input logic expected_error);
+        integer start, first_strobe;
+        ramp.target = target;
+        first_strobe = strobes;
+        start = clock_count;
+        pulse_trim;
+        for (integer count = 0; count < 8 * 56 && done !== 1'b1; count = count + 1) clocks(1);
+        clocks(2);
+        if (done !== 1'b1) fail($sformatf("search for %0d never finished", expected));
+        if (code !== expected) fail($sformatf("search ended at %0d, expected %0d", code, expected));
+        if (range_error !== expected_error)
+            fail($sformatf("range_error %b at code %0d", range_error, expected));
+        if (strobes - first_strobe != 7)
+            fail($sformatf("%0d ramps in a search", strobes - first_strobe));
+        check_idle("after search");
+        $display("search: target %5.1f, code %3d, range_error %b, %0d ramps, %0d clocks",
+                 target, code, range_error, strobes - first_strobe, clock_count - start);
+    endtask
+
+    integer strobes_before;
+
+    initial begin
+        // reset test: rst_n is asserted from x, as at power-up
+        $timeformat(-9, 1, " ns", 10);
+        #5 rst_n = 1'b0;
+        #1;
+        if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
+            unknown_outputs = unknown_outputs + 1;
+            fail("unknown output at reset");
+        end
+        clocks(3);
+        checking = 1'b1;
+        if (code !== 7'd64 || done !== 1'b0 || range_error !== 1'b0) fail("reset state");
+        check_idle("in reset");
+        #37 rst_n = 1'b1;
+        clocks(6);
+        if (code !== 7'd64 || done !== 1'b0) fail("state after reset release");
+        check_idle("after reset");
+        if (strobes != 0) fail("ramp without request");
+
+        // searches to known codes
+        search(90.0, 90, 1'b0);
+        search(64.0, 64, 1'b0);
+        search(63.0, 63, 1'b0);
+        search(1.0, 1, 1'b0);
+        search(37.0, 37, 1'b0);
+        search(126.0, 126, 1'b0);
+        search(0.0, 0, 1'b1);
+        search(-20.0, 0, 1'b1);
+        search(127.0, 127, 1'b1);
+        search(150.0, 127, 1'b1);
+
+        // one ramp leaves code and done alone
+        search(90.0, 90, 1'b0);
+        ramp.target = 20.0;
+        strobes_before = strobes;
+        pulse_go;
+        clocks(70);
+        if (strobes - strobes_before != 1) fail($sformatf("%0d ramps for one ramp_go", strobes - strobes_before));
+        if (ramp.strobe_code != 90) fail("ramp_go ramp did not use the trimmed code");
+        if (code !== 7'd90 || done !== 1'b1 || range_error !== 1'b0) fail("ramp_go changed the result");
+        check_idle("after ramp_go");
+
+        // trim held high starts one search only
+        ramp.target = 45.0;
+        strobes_before = strobes;
+        #17 trim = 1'b1;
+        clocks(3 * 56 * 7);
+        if (strobes - strobes_before != 7) fail($sformatf("%0d ramps with trim held high", strobes - strobes_before));
+        if (code !== 7'd45 || done !== 1'b1) fail("held trim result");
+        trim = 1'b0;
+        clocks(60);
+        if (strobes - strobes_before != 7) fail("trim fall started a ramp");
+
+        // ramp_go held high runs one ramp only
+        strobes_before = strobes;
+        #17 ramp_go = 1'b1;
+        clocks(4 * 56);
+        if (strobes - strobes_before != 1) fail($sformatf("%0d ramps with ramp_go held high", strobes - strobes_before));
+        ramp_go = 1'b0;
+        clocks(60);
+        if (strobes - strobes_before != 1) fail("ramp_go fall started a ramp");
+
+        // requests while busy are dropped
+        ramp.target = 100.0;
+        strobes_before = strobes;
+        pulse_trim;
+        clocks(100);
+        pulse_go;
+        clocks(100);
+        pulse_trim;
+        clocks(8 * 56);
+        if (strobes - strobes_before != 7) fail($sformatf("%0d ramps with requests during a search", strobes - strobes_before));
+        if (code !== 7'd100) fail("search disturbed by requests");
+        strobes_before = strobes;
+        pulse_go;
+        clocks(20);
+        pulse_trim;
+        clocks(100);
+        if (strobes - strobes_before != 1 || done !== 1'b1) fail("trim accepted during a ramp_go ramp");
+
+        // reset in the middle of a search
+        ramp.target = 30.0;
+        pulse_trim;
+        clocks(150);
+        apply_reset(1'b0, 7'd0);
+        if (code !== 7'd64 || done !== 1'b0) fail("reset during a search");
+        check_idle("after reset during a search");
+
+        // fused code
+        apply_reset(1'b1, 7'd37);
+        if (code !== 7'd37 || done !== 1'b0) fail($sformatf("fused code %0d after reset", code));
+        fuse_valid = 1'b0;
+        fuse_code = 7'd99;
+        clocks(10);
+        if (code !== 7'd37) fail("fuse inputs read after reset release");
+        strobes_before = strobes;
+        pulse_go;
+        clocks(70);
+        if (strobes - strobes_before != 1 || ramp.strobe_code != 37) fail("ramp with the fused code");
+        if (code !== 7'd37 || done !== 1'b0) fail("ramp_go after fuse load");
+
+        // a request held through reset starts nothing
+        trim = 1'b1;
+        apply_reset(1'b0, 7'd0);
+        strobes_before = strobes;
+        clocks(100);
+        if (strobes != strobes_before) fail("trim held through reset started a search");
+        trim = 1'b0;
+        clocks(5);
+        search(77.0, 77, 1'b0);
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
+        if (failures != 0) $fatal(1, "trim_search testbench failed");
+        $finish;
+    end
+
+endmodule
