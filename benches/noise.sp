@@ -28,8 +28,8 @@ hsense sense 0 vramp 1
 * load capacitance: one array and the column load (2 kohm of poly, 1.5 pF of MIM), probed mid-ramp
 vprobe load 0 dc 0.75 ac 1
 xarray load 0 ramp_cap
-xwire load tap 0 sky130_fd_pr__res_high_po w=0.69 l=3.13
-xinput tap 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcolumns load 0 column_load
+.include benches/include/column_load.spice
 
 .control
 * load capacitance at a low frequency, where the 2 kohm is invisible
