@@ -45,11 +45,14 @@ A larger latch slowed the decision
 Logic and cosimulation
 ----------------------
 
-Requests held through reset
-   A synchroniser that reset low saw a ``trim`` held high through reset as a new rising edge. The request synchronisers reset high.
+Icarus took a packed test as unknown
+   Icarus 13's ``$isunknown`` returned 1 for a concatenation of known bits, so the reset test failed on good outputs. The testbench packs the outputs into one 12-bit argument before the test.
 
-Unknown clock edges in Icarus
-   An ``adc_bridge`` with a gap between its low and high thresholds passed a slow edge as an unknown value, which Icarus counts as a clock edge. Both thresholds are at half the supply.
+Reset from a declaration made no edge
+   Setting ``rst_n`` to 0 in its declaration gave no falling edge, so the asynchronous reset waited for the first clock. The testbench drives ``rst_n`` from unknown to 0 at 5 ns, as at power-up.
+
+Testbench request shorter than a clock
+   A 17 ns low gap on ``trim`` fell between two clock edges and was never seen, so a later search did not start. The testbench holds requests low for 5 clocks.
 
 Benches
 -------
@@ -58,7 +61,7 @@ Comparisons read as redirection
    The ngspice control language takes ``>`` and ``<`` in an expression as redirection of the output, and a test deck left files named after the right-hand side in the work tree. The decks use ``gt``, ``lt``, ``ge`` and ``le``.
 
 Search state lost between ramps
-   Vectors made with ``let`` belong to the plot that is current, and every ``tran`` makes a new one, so the search's code and supply vanished after the first ramp. The state is kept in ``set`` variables.
+   Vectors made with ``let`` belong to the plot that is current, and every ``tran`` or ``linearize`` makes a new one, so the search's code and supply vanished after the first ramp. The state is kept in ``set`` variables.
 
 Supply level missing from the search
    A ``save`` list given before the operating point left out ``VDD``, so the supply level that sets the code pins could not be read. The search saves ``VDD`` for the operating point alone and the ramp nodes for the transients.

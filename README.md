@@ -40,7 +40,18 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `code[6:0]` | input | logic | Trim code |
 | `cmp` | output | logic | High when the ramp was above `vref` at the last strobe |
 
-The logic's ports and its 56-clock cycle (5 clocks of reset, a 50-clock window, `sense` 2 clocks before its end, `strobe` at its end) are described in `rtl/trim_search.sv`. `trim` and `ramp_go` act on a rising edge accepted only when idle, and `done` and the code hold until the next accepted request or a reset. When `fuse_valid` is high at reset release the code is `fuse_code`, otherwise 64.
+| Logic port | Direction | Function |
+|---|---|---|
+| `clk` | input | 10 MHz |
+| `rst_n` | input | Asynchronous reset, low. The ramp is held in reset |
+| `trim` | input | Rising edge starts a search, accepted only when idle |
+| `ramp_go` | input | Rising edge starts one ramp with the present code, accepted only when idle |
+| `cmp` | input | Comparator decision |
+| `fuse_code[6:0]`, `fuse_valid` | input | When `fuse_valid` is high at reset release the code is `fuse_code`, otherwise 64 |
+| `ramp_rst`, `sense`, `strobe`, `code[6:0]` | output | To the macro, and `code` to the pins for the fuses |
+| `done`, `range_error` | output | Search finished, held until the next accepted request or a reset. `range_error` is high when the search ended at code 0 or 127 |
+
+A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. The code changes only while the ramp is held in reset, and a search takes 7 ramps.
 
 ## Results
 
