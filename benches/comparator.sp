@@ -82,7 +82,7 @@ set tread = "$&timing"
 
 * one decision at plus and minus 1 mV, with the slope set to 0.18 V/us
 foreach side 1 -1
-  if $side > 0
+  if $side gt 0
     set name = plus
     alterparam shift = $shiftplus
     alterparam qstart = 0
@@ -106,7 +106,7 @@ foreach side 1 -1
   meas tran held find v(cmp) at=395n > /dev/null
   let cmphigh = v(cmp) gt $&half
   meas tran hightime integ cmphigh from=$&tstrobe to=$&tend > /dev/null
-  if $side > 0
+  if $side gt 0
     let delay = $tread - hightime
   else
     let delay = hightime
@@ -155,7 +155,7 @@ repeat 7
   meas tran tstrobe when v(strobe)=$&half rise=1 > /dev/null
   let tend = tstrobe + 20n
   meas tran decision find v(cmp) at=$&tend > /dev/null
-  if decision > $&half
+  if decision gt $&half
     set high = $middle
   else
     set low = $middle

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the macro, with its cause and the fix. All were seen on the schematic at ``tt`` unless a corner is named.
+Each failure met while building the macro, with its cause and the fix. All were seen on the schematic at ``tt`` unless a corner is named. The figures of the DAC and mirror come from the ``current`` bench, those of the comparator from the ``comparator`` bench, each run with ``signoff sim`` and no mismatch.
 
 Trim DAC and mirror
 -------------------

@@ -149,15 +149,18 @@ module trim_search_tb;
         #10;
     endtask
 
+    task automatic expect_known(input string where);
+        if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
+            unknown_outputs = unknown_outputs + 1;
+            fail({"unknown output ", where});
+        end
+    endtask
+
     task automatic apply_reset(input logic valid, input logic [6:0] fused);
         fuse_valid = valid;
         fuse_code = fused;
         #13 rst_n = 1'b0;
-        #1;
-        if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
-            unknown_outputs = unknown_outputs + 1;
-            fail("unknown output in reset");
-        end
+        #1 expect_known("in reset");
         clocks(3);
         #27 rst_n = 1'b1;
         clocks(4);
@@ -205,11 +208,7 @@ module trim_search_tb;
         // reset test: rst_n is asserted from x, as at power-up
         $timeformat(-9, 1, " ns", 10);
         #5 rst_n = 1'b0;
-        #1;
-        if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
-            unknown_outputs = unknown_outputs + 1;
-            fail("unknown output at reset");
-        end
+        #1 expect_known("at reset");
         clocks(3);
         checking = 1'b1;
         if (code !== 7'd64 || done !== 1'b0 || range_error !== 1'b0) fail("reset state");

@@ -19,7 +19,7 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 |---|---|---|
 | `trim_dac` | `ip/trim_dac.spice` | Reference diode, fixed leg and 7 binary-weighted sinks steered between the mirror and VDD, all built from one l=60 unit |
 | `ramp_mirror` | `ip/ramp_mirror.spice` | 4:1 wide-swing cascode mirror of low-Vt PMOS, with its cascode bias leg fed from the reference diode |
-| `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` |
+| `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` by the kit's area and edge terms |
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
 | `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, 9.9 pF of MIM on `vref` |
 | `begonia_ramp` | `ip/begonia_ramp.spice` | Top level. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads are estimates |
@@ -91,6 +91,8 @@ With the reference current removed (`iiref` set to 0 in a copy of the `macro` de
 `make` builds the logic image for d_cosim and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it runs the logic testbench in Icarus and the Tcl tests of the measurements, then `signoff run signoff/begonia_ramp.toml` whole. CI runs `.ci/run`, which installs its packages, calls `make check`, and prints the pending list and its own run time.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+Each run time below is one `signoff sim signoff/begonia_ramp.toml BENCH --corner tt --samples 0` on an otherwise idle machine.
 
 | Bench | Deck | Run time at `tt`, one core |
 |---|---|---|
