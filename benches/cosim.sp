@@ -11,8 +11,10 @@ vrst rst_source 0 pwl(0 0 320n 0 320.1n {vdd})
 rrst rst_source rst_n 100
 vtrim trim_source 0 pwl(0 0 1.03u 0 1.0301u {vdd} 1.43u {vdd} 1.4301u 0)
 rtrim trim_source trim 100
+* one imaging ramp once the search is done
+vgo go_source 0 pwl(0 0 42.03u 0 42.0301u {vdd} 42.43u {vdd} 42.4301u 0)
+rgo go_source ramp_go 100
 vlow low_source 0 0
-rgo low_source ramp_go 100
 rfuse_valid low_source fuse_valid 100
 rfuse0 low_source fuse_code0 100
 rfuse1 low_source fuse_code1 100
@@ -52,11 +54,11 @@ rcmp cmp_source cmp 100
 ccmp cmp 0 5f
 
 .control
-save v(supply) v(strobe) v(ramp_rst) v(done) v(range_error) v(code0) v(code1) v(code2) v(code3)
+save v(supply) v(strobe) v(sense) v(ramp_rst) v(done) v(range_error) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6)
-tran 1n 42u 0 10n
+tran 1n 49u 0 10n
 
-linearize v(supply) v(strobe) v(ramp_rst) v(done) v(range_error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+linearize v(supply) v(strobe) v(sense) v(ramp_rst) v(done) v(range_error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 let last = length(time) - 1
 let half = v(supply)[0] / 2
 let trim_time = 1.03u
@@ -73,6 +75,16 @@ let reset_before = v(ramp_rst)[0,last-6]
 let strobe_after = v(strobe)[6,last]
 let reset_in_strobe = mean((reset_now ge half) * (reset_before lt half) * (strobe_after gt half)) * (last - 5)
 
+* imaging ramp: one release, and neither sense nor strobe rises
+let go_time = 42.03u
+let after_go = time[1,last] gt go_time
+let releases = v(ramp_rst)[1,last] lt half
+let releases_before = v(ramp_rst)[0,last-1] ge half
+let imaging_ramps = mean(releases * releases_before * after_go) * last
+let sense_before = v(sense)[0,last-1]
+let sense_rises = (v(sense)[1,last] gt half) * (sense_before le half)
+let imaging_strobes = mean(((strobe_now gt half) * (strobe_before le half) + sense_rises) * after_go) * last
+
 let code = 0
 let index = 0
 while index < 7
@@ -80,10 +92,14 @@ while index < 7
   let code = code + bit * 2^index
   let index = index + 1
 end
+let code_error = abs(code - 90)
 let done = v(done)[last] gt half
 let range_error = v(range_error)[last] gt half
 
 echo "code = $&code"
+echo "code_error = $&code_error"
+echo "imaging_ramps = $&imaging_ramps"
+echo "imaging_strobes = $&imaging_strobes"
 echo "ramps = $&ramps"
 echo "done = $&done"
 echo "range_error = $&range_error"

@@ -100,8 +100,10 @@ module trim_search (
             count <= (count == CYCLE_LAST) ? '0 : count + 6'd1;
 
             if (count == WINDOW_FIRST - 1) ramp_rst <= 1'b0;
-            if (count == SENSE_FIRST - 1) sense <= 1'b1;
-            if (count == CYCLE_LAST - 1) strobe <= 1'b1;
+
+            // imaging ramps keep the sense gate open and the latch idle, so their top codes stay straight
+            if (searching && count == SENSE_FIRST - 1) sense <= 1'b1;
+            if (searching && count == CYCLE_LAST - 1) strobe <= 1'b1;
 
             if (count == CYCLE_LAST) begin
                 strobe   <= 1'b0;

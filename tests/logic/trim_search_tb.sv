@@ -12,6 +12,7 @@ module ramp_model (
     real    release_time = 0.0;
     real    end_voltage = 0.0;
     integer strobe_code = -1;
+    integer window_code = -1;
 
     function automatic real gain(input real value);
         return 0.76 + 0.48 * value / 128.0;
@@ -24,7 +25,10 @@ module ramp_model (
 
     initial cmp = 1'b0;
 
-    always @(negedge ramp_rst) release_time = $realtime;
+    always @(negedge ramp_rst) begin
+        release_time = $realtime;
+        window_code = code;
+    end
 
     always @(posedge strobe) begin
         strobe_code = code;
@@ -90,7 +94,7 @@ module trim_search_tb;
     logic [6:0] last_code = 7'd64;
     integer     clock_count = 0;
     integer     release_at = -1000, sense_at = -1000, strobe_at = -1000, reset_at = -1000;
-    integer     strobes = 0;
+    integer     strobes = 0, senses = 0, releases = 0;
 
     always @(negedge clk) begin
         clock_count = clock_count + 1;
@@ -105,14 +109,19 @@ module trim_search_tb;
                 reset_at = clock_count;
                 if (strobe) fail("ramp_rst rose while strobe is high");
                 if (sense) fail("ramp_rst rose while sense is high");
+                // rst_n cuts a window short on purpose
+                if (rst_n && last_rst_n && clock_count - release_at != 51)
+                    fail($sformatf("ramp of %0d clocks", clock_count - release_at));
             end
 
             if (!ramp_rst && last_ramp_rst) begin
+                releases = releases + 1;
                 release_at = clock_count;
                 if (clock_count - reset_at < 5) fail("reset phase shorter than 5 clocks");
             end
 
             if (sense && !last_sense) begin
+                senses = senses + 1;
                 sense_at = clock_count;
                 if (ramp_rst) fail("sense rose during reset");
             end
@@ -170,6 +179,16 @@ module trim_search_tb;
         if (!ramp_rst || sense || strobe) fail({"not idle ", where});
     endtask
 
+    // ramps since a count of releases, senses and strobes, all of them imaging ramps
+    task automatic check_imaging(input integer expected, input integer releases_before,
+                                 input integer senses_before, input integer strobes_before,
+                                 input string where);
+        if (releases - releases_before != expected)
+            fail($sformatf("%0d ramps %s, expected %0d", releases - releases_before, where, expected));
+        if (senses != senses_before || strobes != strobes_before)
+            fail({"sense or strobe rose during an imaging ramp ", where});
+    endtask
+
     task automatic pulse_trim;
         #17 trim = 1'b1;
         clocks(3);
@@ -184,9 +203,10 @@ module trim_search_tb;
 
     // one search to a known code
     task automatic search(input real target, input integer expected, input logic expected_error);
-        integer start, first_strobe;
+        integer start, first_strobe, first_sense;
         ramp.target = target;
         first_strobe = strobes;
+        first_sense = senses;
         start = clock_count;
         pulse_trim;
         for (integer count = 0; count < 8 * 56 && done !== 1'b1; count = count + 1) clocks(1);
@@ -195,14 +215,14 @@ module trim_search_tb;
         if (code !== expected) fail($sformatf("search ended at %0d, expected %0d", code, expected));
         if (range_error !== expected_error)
             fail($sformatf("range_error %b at code %0d", range_error, expected));
-        if (strobes - first_strobe != 7)
-            fail($sformatf("%0d ramps in a search", strobes - first_strobe));
+        if (strobes - first_strobe != 7 || senses - first_sense != 7)
+            fail($sformatf("%0d strobes and %0d senses in a search", strobes - first_strobe, senses - first_sense));
         check_idle("after search");
         $display("search: target %5.1f, code %3d, range_error %b, %0d ramps, %0d clocks",
                  target, code, range_error, strobes - first_strobe, clock_count - start);
     endtask
 
-    integer strobes_before;
+    integer strobes_before, senses_before, releases_before;
 
     initial begin
         // reset test: rst_n is asserted from x, as at power-up
@@ -234,11 +254,11 @@ module trim_search_tb;
         // one ramp leaves code and done alone
         search(90.0, 90, 1'b0);
         ramp.target = 20.0;
-        strobes_before = strobes;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
         pulse_go;
         clocks(70);
-        if (strobes - strobes_before != 1) fail($sformatf("%0d ramps for one ramp_go", strobes - strobes_before));
-        if (ramp.strobe_code != 90) fail("ramp_go ramp did not use the trimmed code");
+        check_imaging(1, releases_before, senses_before, strobes_before, "for one ramp_go");
+        if (ramp.window_code != 90) fail("ramp_go ramp did not use the trimmed code");
         if (code !== 7'd90 || done !== 1'b1 || range_error !== 1'b0) fail("ramp_go changed the result");
         check_idle("after ramp_go");
 
@@ -254,31 +274,33 @@ module trim_search_tb;
         if (strobes - strobes_before != 7) fail("trim fall started a ramp");
 
         // ramp_go held high runs one ramp only
-        strobes_before = strobes;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
         #17 ramp_go = 1'b1;
         clocks(4 * 56);
-        if (strobes - strobes_before != 1) fail($sformatf("%0d ramps with ramp_go held high", strobes - strobes_before));
+        check_imaging(1, releases_before, senses_before, strobes_before, "with ramp_go held high");
         ramp_go = 1'b0;
         clocks(60);
-        if (strobes - strobes_before != 1) fail("ramp_go fall started a ramp");
+        check_imaging(1, releases_before, senses_before, strobes_before, "after ramp_go fell");
 
         // requests while busy are dropped
         ramp.target = 100.0;
-        strobes_before = strobes;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
         pulse_trim;
         clocks(100);
         pulse_go;
         clocks(100);
         pulse_trim;
         clocks(8 * 56);
-        if (strobes - strobes_before != 7) fail($sformatf("%0d ramps with requests during a search", strobes - strobes_before));
+        if (releases - releases_before != 7 || strobes - strobes_before != 7)
+            fail($sformatf("%0d ramps with requests during a search", releases - releases_before));
         if (code !== 7'd100) fail("search disturbed by requests");
-        strobes_before = strobes;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
         pulse_go;
         clocks(20);
         pulse_trim;
         clocks(100);
-        if (strobes - strobes_before != 1 || done !== 1'b1) fail("trim accepted during a ramp_go ramp");
+        check_imaging(1, releases_before, senses_before, strobes_before, "with trim during a ramp_go ramp");
+        if (done !== 1'b1) fail("trim accepted during a ramp_go ramp");
 
         // reset in the middle of a search
         ramp.target = 30.0;
@@ -295,18 +317,19 @@ module trim_search_tb;
         fuse_code = 7'd99;
         clocks(10);
         if (code !== 7'd37) fail("fuse inputs read after reset release");
-        strobes_before = strobes;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
         pulse_go;
         clocks(70);
-        if (strobes - strobes_before != 1 || ramp.strobe_code != 37) fail("ramp with the fused code");
+        check_imaging(1, releases_before, senses_before, strobes_before, "with the fused code");
+        if (ramp.window_code != 37) fail("ramp with the fused code");
         if (code !== 7'd37 || done !== 1'b0) fail("ramp_go after fuse load");
 
         // a request held through reset starts nothing
         trim = 1'b1;
         apply_reset(1'b0, 7'd0);
-        strobes_before = strobes;
+        releases_before = releases;
         clocks(100);
-        if (strobes != strobes_before) fail("trim held through reset started a search");
+        if (releases != releases_before) fail("trim held through reset started a search");
         trim = 1'b0;
         clocks(5);
         search(77.0, 77, 1'b0);
