@@ -49,7 +49,7 @@ ccmp cmp 0 5f
 .include benches/include/trim_logic.spice
 
 .control
-save v(VDD) v(ramp) v(vref) v(xdut.rst_int) v(strobe) v(done) v(range_error) i(vsupply)
+save v(VDD) v(ramp) v(vref) v(xdut.xcore.rst_int) v(strobe) v(done) v(range_error) i(vsupply)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 tran 5n 46.1u 0 10n
 
@@ -74,7 +74,7 @@ let strobe_rise_mv = 1000 * (ramp_at_fall - ramp_at_rise)
 echo "strobe_rise_mv = $&strobe_rise_mv"
 
 * verification ramp, read 5.0 us after the buffered reset falls
-meas tran release when v(xdut.rst_int)=$&half fall=1 td=40.3u
+meas tran release when v(xdut.xcore.rst_int)=$&half fall=1 td=40.3u
 let finish = release + 5u
 meas tran ramp_end find v(ramp) at=$&finish
 meas tran vref_end find v(vref) at=$&finish

@@ -1,12 +1,22 @@
-# endpoint-fit ramp inl from 0.35 to 1.15 V of the fine ramp that the deck wrote
+# endpoint-fit inl of the fine ramps that the deck wrote: the macro's from 0.35 to 1.15 V and from
+# 0.31 to 1.19 V, and the change in the first that the comparator makes against the macro without it
 
 source [file join [file dirname [info script]] trace.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder ramp_fine.txt]}]
+set bare [expr {$argc > 1 ? [lindex $argv 1] : [file join $folder ramp_bare.txt]}]
 
-if {[catch {trace::endpoint_inl [trace::read $path] 0.35 1.15} inl]} {
-    puts stderr "inl: $inl"
+if {[catch {
+    set points [trace::read $path]
+    set inl [trace::endpoint_inl $points 0.35 1.15]
+    set full [trace::endpoint_inl $points 0.31 1.19]
+    set unloaded [trace::endpoint_inl [trace::read $bare] 0.35 1.15]
+} message]} {
+    puts stderr "inl: $message"
     exit 1
 }
 puts [format "inl_mv = %.4f" [expr {$inl * 1e3}]]
+puts [format "full_inl_mv = %.4f" [expr {$full * 1e3}]]
+puts [format "unloaded_inl_mv = %.4f" [expr {$unloaded * 1e3}]]
+puts [format "comparator_inl_mv = %.4f" [expr {abs($inl - $unloaded) * 1e3}]]

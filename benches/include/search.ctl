@@ -8,7 +8,7 @@ let supply_value = v(VDD)
 let half_value = supply_value / 2
 set supply = "$&supply_value"
 set half = "$&half_value"
-save v(ramp) v(vref) v(xdut.rst_int)
+save v(ramp) v(vref) v(xdut.xcore.rst_int)
 
 set code = 0
 foreach weight 64 32 16 8 4 2 1 0
@@ -27,7 +27,7 @@ foreach weight 64 32 16 8 4 2 1 0
 
   if $weight gt 0
     tran 10n 5.52u 0 20n
-    meas tran release when v(xdut.rst_int)=$half fall=1
+    meas tran release when v(xdut.xcore.rst_int)=$half fall=1
     let finish = release + 5u
     meas tran ramp_end find v(ramp) at=$&finish
     meas tran vref_end find v(vref) at=$&finish
@@ -38,4 +38,10 @@ foreach weight 64 32 16 8 4 2 1 0
   end
 end
 echo "trimmed code $code"
+.endc
+
+* the ramps after the search are imaging ramps, with the sense gate open and no strobe
+.control
+alter @vsense[pwl] = [ 0 0 6u 0 ]
+alter @vstrobe[pwl] = [ 0 0 6u 0 ]
 .endc

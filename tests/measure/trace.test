@@ -6,11 +6,11 @@ source [file join $root measure trace.tcl]
 set cases [file join $root tests cases]
 set scratch [makeDirectory trace_scratch]
 
-# ramp from 0.3 to 1.2 V over 5 us, bowed by bow volts midway between its 0.35 and 1.15 V crossings
-proc bowed_ramp {bow {offset 0.0} {count 2000}} {
+# ramp from 0.3 to 1.2 V over 5 us, bowed by bow volts midway between its low and high crossings
+proc bowed_ramp {bow {offset 0.0} {count 2000} {low 0.35} {high 1.15}} {
     set slope 0.18e6
-    set start [expr {0.05 / $slope}]
-    set span [expr {0.8 / $slope}]
+    set start [expr {($low - 0.3) / $slope}]
+    set span [expr {($high - $low) / $slope}]
     set points {}
     for {set i 0} {$i <= $count} {incr i} {
         set time [expr {5e-6 * $i / $count}]
@@ -37,6 +37,9 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# a straight ramp of the macro without its comparator, for the cases that read the macro's own
+set straight [write_trace [file join $scratch ramp_straight.txt] [bowed_ramp 0.0]]
+
 test inl-1 {a bow of 0.4 mV reads 0.4 mV} {
     near [trace::endpoint_inl [bowed_ramp 0.4e-3] 0.35 1.15] 0.4e-3 0.004e-3
 } 1
@@ -58,8 +61,8 @@ test inl-4 {a step outside 0.35 to 1.15 V is left out} {
 
 test inl-5 {the command prints the figure in millivolts} {
     set path [write_trace [file join $scratch ramp_fine.txt] [bowed_ramp 0.3e-3]]
-    set output [exec tclsh [file join $root measure inl.tcl] $path]
-    regexp {^inl_mv = ([0-9.]+)$} $output -> figure
+    set output [exec tclsh [file join $root measure inl.tcl] $path $straight]
+    regexp -line {^inl_mv = ([0-9.]+)$} $output -> figure
     near $figure 0.3 0.003
 } 1
 
@@ -70,6 +73,46 @@ test inl-6 {a ramp that never reaches 1.15 V fails} -body {
     }
     trace::endpoint_inl $points 0.35 1.15
 } -returnCodes error -match glob -result {*never rises through 1.15*}
+
+test inl-7 {the command prints the inl from 0.31 to 1.19 V} {
+    set path [write_trace [file join $scratch ramp_full.txt] [bowed_ramp -0.25e-3 0.0 2000 0.31 1.19]]
+    set output [exec tclsh [file join $root measure inl.tcl] $path $straight]
+    regexp -line {^full_inl_mv = ([0-9.]+)$} $output -> figure
+    near $figure 0.25 0.003
+} 1
+
+test inl-8 {a bend above 1.15 V shows in the wider range alone} {
+    set points [bowed_ramp 0.0]
+    set bent {}
+    foreach point $points {
+        lassign $point time value
+        if {$value > 1.16} {
+            set value [expr {$value - 0.5e-3}]
+        }
+        lappend bent [list $time $value]
+    }
+    set path [write_trace [file join $scratch ramp_bent.txt] $bent]
+    set output [exec tclsh [file join $root measure inl.tcl] $path $straight]
+    regexp -line {^inl_mv = ([0-9.]+)$} $output -> inl
+    regexp -line {^full_inl_mv = ([0-9.]+)$} $output -> full
+    list [near $inl 0.0 1e-6] [expr {$full > 0.4 && $full < 0.6}]
+} {1 1}
+
+test inl-9 {the comparator's share is the inl difference, in either order} {
+    set loaded [write_trace [file join $scratch loaded.txt] [bowed_ramp 0.3e-3]]
+    set unloaded [write_trace [file join $scratch unloaded.txt] [bowed_ramp 0.1e-3]]
+    set figures {}
+    foreach order [list [list $loaded $unloaded] [list $unloaded $loaded]] {
+        set output [exec tclsh [file join $root measure inl.tcl] {*}$order]
+        regexp -line {^comparator_inl_mv = ([0-9.]+)$} $output -> figure
+        lappend figures [near $figure 0.2 0.003]
+    }
+    set figures
+} {1 1}
+
+test inl-10 {a missing ramp of the macro without its comparator fails} -body {
+    exec tclsh [file join $root measure inl.tcl] [file join $scratch loaded.txt] [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*missing*}
 
 test deviation-1 {a copy shifted by 0.2 mV reads 0.2 mV} {
     near [trace::deviation [bowed_ramp 0.0] [bowed_ramp 0.0 0.2e-3] 0.35 1.15] 0.2e-3 1e-7
