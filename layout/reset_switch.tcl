@@ -3,20 +3,22 @@ load reset_switch
 box 0 0 0 0
 
 # switch in its p-tap ring, ring metal on the bottom side only
-set switch [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] {w 2 l 0.5 nf 1 viagb 100}]
+set width 3
+set half [expr {$width / 2.0}]
+set switch [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $width l 0.5 nf 1 viagb 100]]
 sky130::sky130_fd_pr__nfet_01v8_draw $switch
 
 # ports on the generator's metal
-box 0.28um -1um 0.51um 1um
+box 0.28um -${half}um 0.51um ${half}um
 label ramp c met1
 port make 1
-box -0.51um -1um -0.28um 1um
+box -0.51um -${half}um -0.28um ${half}um
 label vstart c met1
 port make 2
-box -0.23um 1.16um 0.23um 1.39um
+box -0.23um [expr {$half + 0.16}]um 0.23um [expr {$half + 0.39}]um
 label rst c met1
 port make 3
-box -0.94um -1.9um 0.94um -1.67um
+box -0.94um [expr {-$half - 0.9}]um 0.94um [expr {-$half - 0.67}]um
 label VSS c met1
 port make 4
 
