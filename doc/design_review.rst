@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project, or the pending row that stands until that part is built.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, and a review of the first landing and of the layout and model plan added six more. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project, or the pending row that stands until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +22,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The top of the trim range had 0.1 % to 1.5 % of margin at the high capacitance corner, so the search could pin at code 127 while the end error still passed.
      - serious
      - Trim law 0.76 + 0.48·code/128, unit sides of 10 um or more, ``range_error`` output.
-     - Row ``range_margin`` (at least 4 codes) at every corner. The crossing corners (slow MOS with low capacitance, fast MOS with high capacitance) are still to be run and stand in the pending list.
+     - Row ``range_margin`` (at least 4 codes) at every corner, and ``macro`` at the crossing corners (slow MOS with low capacitance, fast MOS with high capacitance among them), recorded in the crossing-corner record.
    * - The comparator's input capacitance alone gave 0.15 to 0.30 mV of INL, while its offset needs a large input pair.
      - serious
      - Sense transmission gate, closed only for the last 2 clocks of the window, with the latch input held at ``vref`` before that.
-     - The ``comparator`` bench prints the capacitance change that the ramp sees from 0.35 to 1.15 V. The ``linearity`` run without the comparator stands in the pending list.
+     - The ``comparator`` bench prints the capacitance change that the ramp sees from 0.35 to 1.15 V. ``linearity`` runs the macro and a copy without the comparator side by side, and the row ``comparator_inl`` holds the difference in INL to 0.05 mV.
    * - Kickback on an undecoupled ``vref`` behind 1 kOhm dips it by 8 to 20 mV, and the search lands that much low.
      - serious
      - MIM capacitor on ``vref`` inside the macro, ``vref`` driven through its source impedance in every bench.
@@ -41,8 +41,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The logic testbench resets with ``fuse_valid`` high and then runs one ramp with the fused code.
    * - Rows that the specification sets on extracted transistors (INL, supply ripple, model agreement) are judged on schematics, and a DRC or LVS error in a drawn block would pass every row.
      - serious
-     - A configuration of kind ``analog`` for the drawn blocks, with DRC, LVS and the extracted benches.
-     - Not built yet. The layout stands in the pending list, and every row is marked as met on the schematic until then.
+     - ``trim_dac``, ``ramp_mirror``, ``reset_switch`` and ``ramp_cap`` are drawn, each with a configuration of kind ``analog``. The whole-macro configuration simulates their extracted netlists.
+     - ``drc``, ``lvs`` and the block row in each block configuration. Every specification bench runs on the extracted core. The planted fault ``ramp_cap_dummy_live`` must fail ``lvs``.
    * - A tester that holds ``trim`` high until ``done`` restarts the search and fuses a trial code.
      - serious
      - ``trim`` and ``ramp_go`` act on a rising edge, accepted only when idle. ``done`` and the code hold until the next accepted request or a reset.
@@ -51,3 +51,27 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - ``supply`` runs six phases of the square wave against the release, including a rising and a falling edge 1 ns before and after it, and prints the largest deviation.
      - ``supply`` at every corner. Its post log lists each phase.
+   * - ``sense`` and ``strobe`` acted on every ramp. On an imaging ramp the sense gate stepped the ramp by about 0.2 mV at 1.164 V and bent its top 40 codes by 1.3 to 1.5 mV, and the strobe's kick dipped it 9 mV after the window. The INL row from 0.35 to 1.15 V could not see it.
+     - serious
+     - Imaging ramps (``ramp_go``) leave ``sense`` and ``strobe`` low. The end-of-window row is read on the imaging ramp.
+     - ``linearity`` runs its fine ramp as an imaging ramp and prints ``full_inl_mv`` from 0.31 to 1.19 V, held by the row ``full_inl`` (at most 0.44 mV). With the gate closing as before, the same run at ``tt`` read 0.96 mV. The logic testbench fails if ``sense`` or ``strobe`` rises during an imaging ramp, and ``cosim`` counts their edges during one (row ``cosim_imaging_strobes``).
+   * - The model was to be characterised on current alone, so the ramp node's capacitance and the start level at each corner came from no simulation, and a knee fitted up to 1.15 V missed code 127's end near 1.56 V.
+     - serious
+     - The ``model`` bench takes the effective capacitance and start level from an imaging ramp of the transistors at the same corner, and the current up to 1.55 V.
+     - Not built yet. ``model_match`` stands in the pending list.
+   * - The sense gate shares 0.25 pF held at ``vref`` with the ramp, which moves the end voltage by +6 to -10 mV away from the trimmed code. No model term carried it.
+     - serious
+     - Solved by the fix above, because imaging ramps leave the gate open. On a search ramp the sharing pulls the ramp toward ``vref`` and never across it.
+     - ``macro`` reads the end error on an imaging ramp. The comparison of the model on imaging ramps and the logic bench around the model are not built yet and stand in the pending list.
+   * - CI time grows once extracted netlists replace schematics, since every extracted device is simulated, dummies included. A full dummy ring round the DAC adds about 110 devices to the 334 of the macro.
+     - serious
+     - Dummies only where the matching needs them. One extracted ``macro`` run timed as soon as ``trim_dac`` extracted.
+     - The DAC has 17 dummy slots (51 devices) on its long sides and one row end. One ``macro`` run at ``tt`` on one core took 46 s on schematics and 71 s with the first extracted DAC. The README's time table and the run time that ``.ci/run`` prints.
+   * - Two planned block rows could not fail. A MIM array has the same capacitance at 0.35 and 1.15 V, and a 1.6 kOhm switch settles 10 pF in 31 time constants.
+     - moderate
+     - ``ramp_cap`` prints its wiring share against 36 kit units in the same bench. ``reset_switch`` holds the reset level within 5 mV of ``vstart`` with the code-127 current flowing.
+     - Rows ``wiring_share`` and ``reset_level`` in the block configurations. The planted live dummy raises the wiring share to 3.5 to 3.7 % and fails ``lvs``.
+   * - The mirror's floorplan had an n-well and a VDD ring but no p-tap for its NMOS bias sink, so LVS would see an untied substrate. The DAC array fails the same way without its own ring.
+     - moderate
+     - A p-tap ring to VSS round the mirror's NMOS sink and round the DAC array.
+     - ``lvs`` in the ``ramp_mirror`` and ``trim_dac`` configurations.

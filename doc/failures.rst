@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the macro, with its cause and the fix. All were seen on the schematic at ``tt`` unless a corner is named. The figures of the DAC and mirror come from the ``current`` bench, those of the comparator from the ``comparator`` bench, each run with ``signoff sim`` and no mismatch.
+Each failure met while building the macro, with its cause and the fix. All were seen on the schematic at ``tt`` unless a corner is named. The figures of the DAC and mirror come from the ``current`` bench, those of the comparator from the ``comparator`` bench, each run with ``signoff sim`` and no mismatch. The layout failures were met with ``make layout`` and ``signoff run`` on each block's own configuration.
 
 Trim DAC and mirror
 -------------------
@@ -42,6 +42,39 @@ Input lagged the ramp at ``ss_cold``
 A larger latch slowed the decision
    A w=8 l=1 latch took 3.8 to 7 ns to decide, and ``vref`` recovered through its 1 kOhm meanwhile, so the differential kick rose to 1.2 to 2.2 mV. The latch is back at w=4 l=0.5, and the offset margin comes from a 16 um² input pair.
 
+Layout and extraction
+---------------------
+
+Every device drawn at the origin
+   The kit's generators reset the box to the origin before they draw, so devices placed by moving the box piled up on each other, and LVS saw one merged device. The DAC draws each device as a cell of its own and places it with ``getcell``. The mirror draws each device at the origin and moves it aside. The MIM array is one generator call with ``nx`` and ``ny`` of 8.
+
+Widths rounded by the generator
+   The generator centres the diffusion on the device, so a width that is an odd number of 5 nm steps is drawn 5 nm wider (1.435 became 1.44). Every DAC width is a whole number of 10 nm, and bit 2 is 1.43.
+
+Contacts meeting at guard-ring corners
+   With vias on every side of a guard ring, the side and end contact strips met at the corners (``ct.2``, ``mcon.2``, ``m1.1``), and in the DAC the local-interconnect strips of two sides stood 0.135 um apart (``li.3``). The mirror's ring has its side vias at 90 %, the short ring of its NMOS sink has none and joins the source on local interconnect, and each side of the DAC's ring runs the full outer extent.
+
+Latch-up distance in the mirror well
+   The lower ends of the 16 um cascodes lay 16.4 um from the n-tap ring, over the 15 um of rule ``LU.3``. An n-tap strip now crosses the well between the two rows.
+
+Metal spacing and area in the DAC
+   The via ears on the reference gate line came 0.125 um from the gate strip of the next slot (``m1.2``), so the line is 0.36 um wide. The unused gate pads of the 29 switch row devices were under the minimum metal area (``m1.6``) and are grown to 0.36 by 0.26 um.
+
+Abutment box of one device
+   Magic kept the last generator's outline as the cell's abutment box, so the block's boundary covered one device. The scripts set the box to the whole cell.
+
+MIM array wiring share of 6.3 %
+   The kit's Magic technology extracts ``met4`` over a MIM capacitor as coupling to its ``met3`` bottom plate, because ``capm`` shields nothing there. A unit as the generator draws it, with its full contact strip, then carries 10.8 fF that is already in the device model, and the array read 6.3 % (7.2 % at ``ff_hot``) above 36 units. Each top plate now has one contact in its middle and a short ``met4`` leaf to a strip in every other row gap, the rows are 2.8 um apart, and the ``met3`` joins of the bottom plates stop under the strips. The share is 0.87 % at ``ff_hot``, most of it still this extraction effect.
+
+Mirror bench at a false operating point
+   An ideal 7.2 uA source on the mirror input, with 100 MOhm across it, converged with the input near -606 V and gave 0.2 uA at the output. The bench draws its input current through a 1:1 NMOS mirror, which cannot pull the node below ground.
+
+Mirror bench diode off its overdrive
+   A single w=4.32 l=20 device (the W/L of the DAC's reference diode) sat 30 mV below the DAC's stack of w=1.44 devices, from the narrow-width effect. The bench diode is w=3.6 l=20, within 4 mV of the DAC's at every corner.
+
+Reset level near its limit, slow and hot at the low supply
+   At the crossing corner of slow devices, 85 C and 1.71 V, the w=2 reset switch left the ramp 4.83 mV above ``vstart`` with the code-127 current flowing, against 5 mV. The switch is w=3, which gives 3.22 mV there, and the row ``reset_level_hot_low`` holds the case at 85 C and 1.71 V at every corner.
+
 Logic and cosimulation
 ----------------------
 
@@ -68,6 +101,9 @@ Supply level missing from the search
 
 File names from a counter
    ``wrdata ramp_ripple_$&phase.txt`` made ngspice look for a variable named ``phase.txt``. Each rippled run is named after its delay.
+
+Crossing runs in one folder
+   Several ``signoff sim`` runs of one configuration at once refused to share its output folder. ``make crossings`` runs each bench once with every crossing corner and a folder of its own.
 
 No noise per device
    A ``save`` list stopped ``.noise`` from keeping data, and without its last argument it kept no spectrum per device. The noise deck saves nothing and passes 1 as the last argument of ``.noise``.

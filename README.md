@@ -22,7 +22,7 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` by the kit's area and edge terms |
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
 | `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, 9.9 pF of MIM on `vref` |
-| `begonia_ramp` | `ip/begonia_ramp.spice` | Top level. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads are estimates |
+| `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch and their buffers) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
 | `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer and 7-step search, cosimulated in ngspice through d_cosim and Icarus |
 
 ## Pins
@@ -51,61 +51,100 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `ramp_rst`, `sense`, `strobe`, `code[6:0]` | output | To the macro, and `code` to the pins for the fuses |
 | `done`, `range_error` | output | Search finished, held until the next accepted request or a reset. `range_error` is high when the search ended at code 0 or 127 |
 
-A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. The code changes only while the ramp is held in reset, and a search takes 7 ramps.
+A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. On the ramps of a search, `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. Imaging ramps (`ramp_go`) leave `sense` and `strobe` low, because the closing sense gate would bend the top 40 codes of every column by more than 1 mV. The code changes only while the ramp is held in reset, and a search takes 7 ramps.
+
+## Layout
+
+The core is drawn: `trim_dac`, `ramp_mirror`, `reset_switch` and `ramp_cap`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. `make layout` writes their GDS under `build/layout/`. The comparator and the top level stay schematic, and the top level keeps its estimated wire loads for the nets between blocks.
+
+Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and one row on a bench that holds the block alone. The whole-macro configuration simulates the four extracted netlists. The figures below come from `signoff run signoff/BLOCK.toml` on 2026-12-20, on the extracted netlists.
+
+| Block | Floorplan | Size | Extracted devices (dummies) | Row | Limit | Worst | Where |
+|---|---|---|---|---|---|---|---|
+| `trim_dac` | 8 × 8 slots of three series l=20 devices in common centroid, 17 dummy slots on the long sides and one row end, p-tap ring, switch row below | 538.35 × 37.53 um | 269 (51) | DNL at the seven major transitions, 10 samples a corner | at most 0.5 step | 0.304 step | `ff_hot` sample 6 |
+| `ramp_mirror` | D I I O I I D with the cascodes above in the same order, bias device beside, n-tap ring, NMOS bias sink in its own p-tap ring | 115.4 × 34.3 um | 16 (4) | Ramp INL implied by the output conductance at 7.2 uA | at most 0.15 mV | 0.0475 mV | `ss_cold` |
+| `reset_switch` | One device in a p-tap ring | 2.46 × 5.10 um | 1 (0) | Reset level above `vstart`, with the code-127 current flowing | at most 5 mV | 2.47 mV | `ff_hot` |
+| `ramp_cap` | 6 × 6 live units in a ring of 28 dummy units, top plates on `met4` strips, bottom plates on `met3` | 109.04 × 108.56 um | 64 (28) | Wiring share against 36 kit units | at most 1 % | 0.87 % | `ff_hot` |
+
+The DAC's worst figures at `tt` and `ss_cold` are 0.257 and 0.275 step. The reset switch has a second row, `reset_level_hot_low`, at 85 C and 1.71 V at each corner (3.22 mV worst, slow devices), because that crossing corner left the least margin. Every drawn width is a whole number of 10 nm and the schematics carry the drawn widths. After the DAC widths were put on that grid, the whole current path (`current`, extracted DAC) shows 0.027 to 0.099 step of DNL at its seven transitions over the corners without mismatch.
+
+Magic's extraction with the kit's technology counts `met4` over a MIM capacitor as coupling to its `met3` bottom plate, which the device model already holds, so part of the array's 0.87 % is that effect. The array drawn with the generator's full contact strips read 6.3 %, so each top plate is contacted in its middle and reached by a short leaf of `met4`.
+
+![The four drawn blocks, side by side](doc/core_layout.png)
+
+The picture places the four blocks side by side for viewing (the DAC below, then the mirror, the reset switch and the array). It is made by `make plots` with `doc/layout_picture.py`.
 
 ## Results
 
-From `signoff run signoff/begonia_ramp.toml` on 2026-12-20 (its `spec/table.md`). Every figure comes from schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the rows that the specification sets on extracted transistors are met on the schematic only. The `end_error` row holds 10 fixed-seed mismatch samples at each corner. The noise figure is an estimate from `.noise` with flicker, weighted by the 5.0 us window, plus reset kT/C.
+From `signoff run signoff/begonia_ramp.toml` on 2026-12-20 (its `spec/table.md`). Every figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "on the schematic" because part of the circuit is still a schematic, and the table below says "extracted core" for them. The `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The `end_error` row holds 10 fixed-seed mismatch samples at each corner, and `comparator_offset` holds 3 sigma of 10 samples at each corner. The noise figure is an estimate from `.noise` with flicker, weighted by the 5.0 us window, plus reset kT/C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed end-of-window error of the whole macro with its logic, typical corner | at most 18 | 0.794 | mV | tt | 0.794 | 0.794 | met on the schematic |
-| Trimmed end-of-window error of the whole macro with its logic | at most 18 | 2.12 | mV | ff_hot | 0.794 | 2.12 | met on the schematic |
-| End-of-window voltage after trim against Vref, comparator offset included, across mismatch | at most 18 | 6.233 | mV | tt sample 3 | 0.125 | 6.233 | met on the schematic |
-| Ramps until the trim search settles | at most 8 | 7 | ramps | tt | 7 | 7 | met on the schematic |
-| Endpoint-fit ramp INL from 0.35 to 1.15 V after trim | at most 0.44 | 0.0787 | mV | ss_cold | 0.0582 | 0.0787 | met on the schematic |
-| Ramp deviation from the clean run, 0.35 to 1.15 V, with a 50 mV p-p 20 MHz square wave on VDD | at most 0.5 | 0.1474 | mV | ss_cold | 0.1114 | 0.1474 | met on the schematic |
-| Ramp noise at the end of the window, estimated from .noise with flicker, plus reset kT/C | at most 300 | 125.93 | uV | ff_hot | 93.472 | 125.93 | met on the schematic |
-| Supply power while ramping | at most 60 | 25.118 | uW | tt | 25.118 | 25.118 | met on the schematic |
+| Trimmed end-of-window error of the whole macro with its logic, typical corner | at most 18 | 1.795 | mV | tt | 1.795 | 1.795 | met, extracted core |
+| Trimmed end-of-window error of the whole macro with its logic | at most 18 | 1.795 | mV | tt | 0.167 | 1.795 | met, extracted core |
+| End-of-window voltage after trim against Vref, comparator offset included, across mismatch | at most 18 | 4.389 | mV | ss_cold sample 3 | 0.171 | 4.389 | met, extracted core |
+| Ramps until the trim search settles | at most 8 | 7 | ramps | tt | 7 | 7 | met, extracted core |
+| Endpoint-fit ramp INL from 0.35 to 1.15 V after trim | at most 0.44 | 0.0795 | mV | ss_cold | 0.0583 | 0.0795 | met, extracted core |
+| Ramp deviation from the clean run, 0.35 to 1.15 V, with a 50 mV p-p 20 MHz square wave on VDD | at most 0.5 | 0.2937 | mV | ss_cold | 0.28 | 0.2937 | met, extracted core |
+| Ramp noise at the end of the window, estimated from .noise with flicker, plus reset kT/C | at most 300 | 124.83 | uV | ff_hot | 92.848 | 124.83 | met, extracted core |
+| Supply power while ramping | at most 60 | 25.134 | uW | tt | 25.134 | 25.134 | met, extracted core |
 | Behavioural model against transistors on end-of-window voltage | at most 2.7 |  | mV |  |  |  | not measured |
-| Slope drift from -20 to 85 C with the code trimmed at 27 C | at most 0.5 | 0.085637 | % | ss_cold | 0.033133 | 0.085637 | met on the schematic (stretch) |
+| Slope drift from -20 to 85 C with the code trimmed at 27 C | at most 0.5 | 0.080483 | % | ss_cold | 0.051391 | 0.080483 | met, extracted core (stretch) |
 | Self-checking bench of the trim search around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs left unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Distance of the trimmed code from either end of the trim range | at least 4 | 27 | codes | ss_cold | 27 | 63 | met on the schematic |
-| Rise of the last search ramp from the strobe's rising edge to its falling edge | at least 5 | 7.937 | mV | ff_hot | 7.937 | 11.039 | met on the schematic |
-| Worst DNL of the trim current at the seven bit transitions | at most 0.5 | 0.11363 | steps | ss_cold | 0.035543 | 0.11363 | met on the schematic |
-| Ramp INL implied by the current change of code 127 from 0.35 to 1.15 V | at most 0.15 | 0.063072 | mV | ss_cold | 0.05081 | 0.063072 | met on the schematic |
-| Comparator decision threshold at 3 sigma over mismatch | at most 6 | 3.5456 | mV | tt, 3sigma of 10 samples | -3.5144 | 3.5456 | met on the schematic |
-| Differential kickback on the comparator inputs during the decision | at most 0.5 | 0.19684 | mV | ff_hot | 0.084054 | 0.19684 | met on the schematic |
-| Decision time from strobe to cmp at 1 mV overdrive | at most 20 | 1.5115 | ns | ss_cold | 1.0241 | 1.5115 | met on the schematic |
+| Distance of the trimmed code from either end of the trim range | at least 4 | 25 | codes | ss_cold | 25 | 62 | met, extracted core |
+| Rise of the last search ramp from the strobe's rising edge to its falling edge | at least 5 | 8.028 | mV | ff_hot | 8.028 | 11.094 | met, extracted core |
+| Endpoint-fit INL of an imaging ramp from 0.31 to 1.19 V after trim | at most 0.44 | 0.0988 | mV | ss_cold | 0.0725 | 0.0988 | met, extracted core |
+| Change in the ramp INL from 0.35 to 1.15 V that the comparator makes, against the macro without it | at most 0.05 | 0.0186 | mV | ff_hot | 0.0145 | 0.0186 | met, extracted core |
+| Worst DNL of the trim current at the seven bit transitions | at most 0.5 | 0.099409 | steps | ss_cold | 0.027258 | 0.099409 | met, extracted core |
+| Ramp INL implied by the current change of code 127 from 0.35 to 1.15 V | at most 0.15 | 0.063135 | mV | ss_cold | 0.050873 | 0.063135 | met, extracted core |
+| Comparator decision threshold at 3 sigma over mismatch | at most 6 | 3.5456 | mV | tt, 3sigma of 10 samples | -3.5144 | 3.5456 | met, extracted core |
+| Differential kickback on the comparator inputs during the decision | at most 0.5 | 0.19684 | mV | ff_hot | 0.084054 | 0.19684 | met, extracted core |
+| Decision time from strobe to cmp at 1 mV overdrive | at most 20 | 1.5115 | ns | ss_cold | 1.0241 | 1.5115 | met, extracted core |
+| Distance of the cosimulated search's code from the known code of the bench ramp | at most 0 | 0 | codes | tt | 0 | 0 | met |
+| Ramp resets of the cosimulated logic that start while the strobe is high | at most 0 | 0 | resets | tt | 0 | 0 | met |
+| Ramps started by one ramp_go request in the cosimulated logic | at least 1, at most 1 | 1 | ramps | tt | 1 | 1 | met |
+| Sense and strobe edges of the cosimulated logic during an imaging ramp | at most 0 | 0 | edges | tt | 0 | 0 | met |
+
+With the core extracted, `supply_ripple` rose from 0.15 mV (schematics, previous landing) to 0.29 mV, still within its 0.5 mV. The cause lies in the DAC. With only the DAC extracted, `supply` gave 0.24 mV at `tt` against 0.12 mV on schematics, and `current` gave a ripple figure of 0.34 mV against 0.11 mV, and 0.18 mV on schematics with 100 fF added on the DAC output (each one `signoff sim` at `tt` with a scratch copy of the configuration). The mirror input and the steered sink nodes follow VDD, so each supply edge moves their charge through the mirror, and the DAC's steering buses across its 538 um array add to that charge.
 
 The `drift` bench holds the bench reference current constant over temperature, so its figure is the drift of the mirror, the DAC ratios and the capacitors alone.
 
-With the reference current removed (`iiref` set to 0 in a copy of the `macro` deck, run once at `tt` by `signoff sim`), the search ended at code 127 with `range_error` high, as it must.
+On schematics in the previous landing, with the reference current removed (`iiref` set to 0 in a copy of the `macro` deck, run once at `tt` by `signoff sim`), the search ended at code 127 with `range_error` high, as it must.
 
 ## Use
 
-`make` builds the logic image for d_cosim and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it runs the logic testbench in Icarus and the Tcl tests of the measurements, then `signoff run signoff/begonia_ramp.toml` whole. CI runs `.ci/run`, which installs its packages, calls `make check`, and prints the pending list and its own run time.
+`make` builds the logic image for d_cosim and the layout, and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it runs the logic testbench in Icarus and the Tcl tests of the measurements, then `signoff run` whole on every configuration in `signoff/` (the whole macro and the four drawn blocks). CI runs `.ci/run`, which installs its packages, calls `make check`, prints the pending list, every verdict and its own run time, and fails if any configuration ends SIGNOFF FAIL or ERROR.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-Each run time below is one `signoff sim signoff/begonia_ramp.toml BENCH --corner tt --samples 0` on an otherwise idle machine.
+| Target | Does |
+|---|---|
+| `make layout` | Draws the core into `build/layout/` |
+| `make plots` | Remakes `doc/core_layout.png` from the layout |
+| `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-| Bench | Deck | Run time at `tt`, one core |
-|---|---|---|
-| `macro` | `benches/macro.sp` | 59 s |
-| `linearity` | `benches/linearity.sp` | 25 s |
-| `supply` | `benches/supply.sp` | 179 s |
-| `noise` | `benches/noise.sp` | 10 s |
-| `drift` | `benches/drift.sp` | 24 s |
-| `current` | `benches/current.sp` | 67 s |
-| `comparator` | `benches/comparator.sp` | 8 s |
-| `cosim` | `benches/cosim.sp` | 2 s |
+Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on an otherwise idle machine, with the core extracted.
 
-A whole `signoff run` took 702 s for the rows and 101 s for the planted faults on 8 cores.
+| Configuration | Bench | Deck | Run time at `tt`, one core |
+|---|---|---|---|
+| `begonia_ramp` | `macro` | `benches/macro.sp` | 91 s |
+| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 72 s |
+| `begonia_ramp` | `supply` | `benches/supply.sp` | 153 s |
+| `begonia_ramp` | `noise` | `benches/noise.sp` | 10 s |
+| `begonia_ramp` | `drift` | `benches/drift.sp` | 29 s |
+| `begonia_ramp` | `current` | `benches/current.sp` | 54 s |
+| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 5 s |
+| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 2 s |
+| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 8 s |
+| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 2 s |
+| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
+| `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 2 s |
+
+`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. A whole `signoff run signoff/begonia_ramp.toml` took 599 s for the rows and 97 s for the planted faults on 8 cores. The four block configurations take 25, 5, 5 and 6 s, most of it the DAC's 30 mismatch runs, its DRC and its LVS.
 
 ## Tools
 
@@ -115,12 +154,14 @@ A whole `signoff run` took 702 s for the rows and 101 s for the planted faults o
 | ngspice 45 with XSPICE d_cosim | Every bench |
 | Icarus Verilog | The logic in d_cosim and its testbench |
 | Tcl 8.6 with tcltest | Measurements and their tests |
-| SKY130 (`sky130A` under `PDK_ROOT`) | Device models and the `sky130_fd_sc_hd` cells |
+| Magic 8.3 and Netgen | Layout scripts with the kit's device generators, and the extraction and LVS that signoff runs |
+| KLayout | The kit's DRC deck that signoff runs, and the layout picture |
+| SKY130 (`sky130A` under `PDK_ROOT`) | Device models, device generators and the `sky130_fd_sc_hd` cells |
 
 ## Pending
 
-`signoff/pending` lists every row not met yet and every part not built yet: the Verilog-A model and the rows it carries, the logic bench around the model and its reset test, the OpenROAD flow of the logic, the layout of `trim_dac`, `ramp_mirror`, `reset_switch` and `ramp_cap` with the extracted configuration, the crossing-corner runs, the linearity run without the comparator, the planted model and layout faults, and the datasheet.
+`signoff/pending` lists every row not met yet and every part not built yet: the Verilog-A model and the rows it carries (`model_match`), the sweeps that run on it, the logic bench around the model and its reset test (`logic_bench`, `logic_reset`), the OpenROAD flow of the logic (`flow_setup`, `flow_hold`, `flow_route`), the planted fault that moves a figure of the model, and the datasheet. Every other row is met at every corner on the extracted core.
 
 ## Documents
 
-The design review record in `doc/` holds the findings of the reviews of the plan and the tests that cover them, and the failure log beside it holds each design failure met on the way, with its cause and fix. The reference paper is "Adaptive LUT-Based System for In Situ ADC Auto-correction" (S. Bernard et al., IMS3TW 2010), whose section III.D describes the adaptive ramp generator that this macro trims in 7 ramps.
+The design review record in `doc/` holds the findings of the reviews of the plan and the tests that cover them, the failure log beside it holds each design failure met on the way, with its cause and fix, and the crossing-corner record holds the runs at the corners that cross the extremes of the specification's ranges. The reference paper is "Adaptive LUT-Based System for In Situ ADC Auto-correction" (S. Bernard et al., IMS3TW 2010), whose section III.D describes the adaptive ramp generator that this macro trims in 7 ramps.
