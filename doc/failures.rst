@@ -102,6 +102,9 @@ Supply level missing from the search
 File names from a counter
    ``wrdata ramp_ripple_$&phase.txt`` made ngspice look for a variable named ``phase.txt``. Each rippled run is named after its delay.
 
+End error taken for a wrong unit
+   With the w=3 reset switch the trimmed end error at ``tt`` came to 0.374 mV, and signoff took a figure so far under its 18 mV limit for one printed without its unit prefix, which failed ``function_typical`` and left both planted faults nothing to catch. The figure is right, since the search lands anywhere within a 3.4 mV step of ``vref``, so the ``macro`` bench lists ``end_error_mv`` under ``as_printed``.
+
 Crossing runs in one folder
    Several ``signoff sim`` runs of one configuration at once refused to share its output folder. ``make crossings`` runs each bench once with every crossing corner and a folder of its own.
 

@@ -80,24 +80,24 @@ From `signoff run signoff/begonia_ramp.toml` on 2026-12-20 (its `spec/table.md`)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed end-of-window error of the whole macro with its logic, typical corner | at most 18 | 1.795 | mV | tt | 1.795 | 1.795 | met, extracted core |
-| Trimmed end-of-window error of the whole macro with its logic | at most 18 | 1.795 | mV | tt | 0.167 | 1.795 | met, extracted core |
-| End-of-window voltage after trim against Vref, comparator offset included, across mismatch | at most 18 | 4.389 | mV | ss_cold sample 3 | 0.171 | 4.389 | met, extracted core |
+| Trimmed end-of-window error of the whole macro with its logic, typical corner | at most 18 | 0.374 | mV | tt | 0.374 | 0.374 | met, extracted core |
+| Trimmed end-of-window error of the whole macro with its logic | at most 18 | 1.393 | mV | ss_cold | 0.004 | 1.393 | met, extracted core |
+| End-of-window voltage after trim against Vref, comparator offset included, across mismatch | at most 18 | 4.488 | mV | ff_hot sample 4 | 0.08 | 4.488 | met, extracted core |
 | Ramps until the trim search settles | at most 8 | 7 | ramps | tt | 7 | 7 | met, extracted core |
-| Endpoint-fit ramp INL from 0.35 to 1.15 V after trim | at most 0.44 | 0.0795 | mV | ss_cold | 0.0583 | 0.0795 | met, extracted core |
-| Ramp deviation from the clean run, 0.35 to 1.15 V, with a 50 mV p-p 20 MHz square wave on VDD | at most 0.5 | 0.2937 | mV | ss_cold | 0.28 | 0.2937 | met, extracted core |
+| Endpoint-fit ramp INL from 0.35 to 1.15 V after trim | at most 0.44 | 0.0781 | mV | ss_cold | 0.0572 | 0.0781 | met, extracted core |
+| Ramp deviation from the clean run, 0.35 to 1.15 V, with a 50 mV p-p 20 MHz square wave on VDD | at most 0.5 | 0.2917 | mV | ss_cold | 0.2815 | 0.2917 | met, extracted core |
 | Ramp noise at the end of the window, estimated from .noise with flicker, plus reset kT/C | at most 300 | 124.83 | uV | ff_hot | 92.848 | 124.83 | met, extracted core |
-| Supply power while ramping | at most 60 | 25.134 | uW | tt | 25.134 | 25.134 | met, extracted core |
+| Supply power while ramping | at most 60 | 25.145 | uW | tt | 25.145 | 25.145 | met, extracted core |
 | Behavioural model against transistors on end-of-window voltage | at most 2.7 |  | mV |  |  |  | not measured |
-| Slope drift from -20 to 85 C with the code trimmed at 27 C | at most 0.5 | 0.080483 | % | ss_cold | 0.051391 | 0.080483 | met, extracted core (stretch) |
+| Slope drift from -20 to 85 C with the code trimmed at 27 C | at most 0.5 | 0.077833 | % | ss_cold | 0.051429 | 0.077833 | met, extracted core (stretch) |
 | Self-checking bench of the trim search around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs left unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Distance of the trimmed code from either end of the trim range | at least 4 | 25 | codes | ss_cold | 25 | 62 | met, extracted core |
-| Rise of the last search ramp from the strobe's rising edge to its falling edge | at least 5 | 8.028 | mV | ff_hot | 8.028 | 11.094 | met, extracted core |
-| Endpoint-fit INL of an imaging ramp from 0.31 to 1.19 V after trim | at most 0.44 | 0.0988 | mV | ss_cold | 0.0725 | 0.0988 | met, extracted core |
+| Distance of the trimmed code from either end of the trim range | at least 4 | 25 | codes | ss_cold | 25 | 61 | met, extracted core |
+| Rise of the last search ramp from the strobe's rising edge to its falling edge | at least 5 | 8.041 | mV | ff_hot | 8.041 | 11.103 | met, extracted core |
+| Endpoint-fit INL of an imaging ramp from 0.31 to 1.19 V after trim | at most 0.44 | 0.0976 | mV | ss_cold | 0.071 | 0.0976 | met, extracted core |
 | Change in the ramp INL from 0.35 to 1.15 V that the comparator makes, against the macro without it | at most 0.05 | 0.0186 | mV | ff_hot | 0.0145 | 0.0186 | met, extracted core |
 | Worst DNL of the trim current at the seven bit transitions | at most 0.5 | 0.099409 | steps | ss_cold | 0.027258 | 0.099409 | met, extracted core |
 | Ramp INL implied by the current change of code 127 from 0.35 to 1.15 V | at most 0.15 | 0.063135 | mV | ss_cold | 0.050873 | 0.063135 | met, extracted core |
@@ -144,7 +144,7 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 | `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 2 s |
 
-`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. A whole `signoff run signoff/begonia_ramp.toml` took 599 s for the rows and 97 s for the planted faults on 8 cores. The four block configurations take 25, 5, 5 and 6 s, most of it the DAC's 30 mismatch runs, its DRC and its LVS.
+`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. A whole `signoff run signoff/begonia_ramp.toml` took 554 s for the rows and 59 s for the planted faults on 8 cores. The four block configurations take 25, 5, 5 and 6 s, most of it the DAC's 30 mismatch runs, its DRC and its LVS.
 
 ## Tools
 
