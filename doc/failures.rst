@@ -64,7 +64,7 @@ Abutment box of one device
    Magic kept the last generator's outline as the cell's abutment box, so the block's boundary covered one device. The scripts set the box to the whole cell.
 
 MIM array wiring share of 6.3 %
-   The kit's Magic technology extracts ``met4`` over a MIM capacitor as coupling to its ``met3`` bottom plate, because ``capm`` shields nothing there. A unit as the generator draws it, with its full contact strip, then carries 10.8 fF that is already in the device model, and the array read 6.3 % (7.2 % at ``ff_hot``) above 36 units. Each top plate now has one contact in its middle and a short ``met4`` leaf to a strip in every other row gap, the rows are 2.8 um apart, and the ``met3`` joins of the bottom plates stop under the strips. The share is 0.87 % at ``ff_hot``, most of it still this extraction effect.
+   The kit's Magic technology extracts ``met4`` over a MIM capacitor as coupling to its ``met3`` bottom plate, because ``capm`` shields nothing there. A unit as the generator draws it, with its full contact strip, then carries 10.8 fF that is already in the device model, and the array read 6.3 % (7.2 % at ``ff_hot``) above 36 units. Each top plate now has one contact in its middle and a short ``met4`` leaf to a strip in every other row gap, the rows are 2.8 um apart, and the ``met3`` joins of the bottom plates stop under the strips. The share is 0.87 % at ``ff_hot``, and part of it is still this extraction effect, which was not separated from the real wiring.
 
 Mirror bench at a false operating point
    An ideal 7.2 uA source on the mirror input, with 100 MOhm across it, converged with the input near -606 V and gave 0.2 uA at the output. The bench draws its input current through a 1:1 NMOS mirror, which cannot pull the node below ground.

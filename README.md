@@ -144,7 +144,7 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 | `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 2 s |
 
-`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. A whole `signoff run signoff/begonia_ramp.toml` took 554 s for the rows and 59 s for the planted faults on 8 cores. The four block configurations take 25, 5, 5 and 6 s, most of it the DAC's 30 mismatch runs, its DRC and its LVS.
+`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. A whole `signoff run signoff/begonia_ramp.toml` took 554 s for the rows and 59 s for the planted faults on 8 cores. In the same work tree the four block configurations took 25, 5, 5 and 6 s, most of it the DAC's 30 mismatch runs, its DRC and its LVS. A clean-clone `.ci/run` took 622 s in all.
 
 ## Tools
 
