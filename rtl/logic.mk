@@ -17,5 +17,12 @@ $(LOGIC_TESTBENCH_IMAGE): $(LOGIC_SOURCES) tests/logic/trim_search_tb.sv
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s trim_search_tb -o $@ $^
 
-logic-test: $(LOGIC_TESTBENCH_IMAGE)
-	$(VVP) -n $<
+LOGIC_RESET_IMAGE := $(LOGIC_BUILD)/reset_tb.vvp
+
+$(LOGIC_RESET_IMAGE): $(LOGIC_SOURCES) tests/logic/reset_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s reset_tb -o $@ $^
+
+logic-test: $(LOGIC_TESTBENCH_IMAGE) $(LOGIC_RESET_IMAGE)
+	$(VVP) -n $(LOGIC_TESTBENCH_IMAGE)
+	$(VVP) -n $(LOGIC_RESET_IMAGE)

@@ -1,0 +1,422 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure logic_bench.tcl]
+
+proc abort {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+if {[info exists env(SIGNOFF_DIR)]} {
+    set run_dir [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set run_dir [file join $root build logic]
+}
+file mkdir $run_dir
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? double($env(SIGNOFF_VDD)) : 1.8}]
+set vref 1.2
+set vstart 0.3
+set edge_time 100e-12
+
+# tools and built images
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        abort "$tool is not installed"
+    }
+}
+set osdi [file join $root build model ramp_source.osdi]
+set logic_image [file join $root build rtl trim_search_cosim.vvp]
+foreach path [list $osdi $logic_image] {
+    if {![file readable $path]} {
+        abort "$path is missing (make model logic)"
+    }
+}
+set defaults [logic_bench::model_defaults [file join $root model ramp_source.va]]
+
+# the logic subcircuit, with the project root written in for the run outside signoff
+set channel [open [file join $root benches include trim_logic.spice] r]
+set logic_text [read $channel]
+close $channel
+set channel [open [file join $run_dir trim_logic.spice] w]
+puts -nonewline $channel [string map [list {$ROOT} $root] $logic_text]
+close $channel
+
+# stimulus
+proc us {value} {
+    expr {$value * 1e-6}
+}
+
+# piecewise-linear source from level changes {time level ...}, with edges of 100 ps
+proc pwl {initial changes} {
+    global edge_time
+    set points [list 0 $initial]
+    set level $initial
+    foreach {time next} $changes {
+        lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge_time}]] $next
+        set level $next
+    }
+    return "pwl([join $points])"
+}
+
+# requests as {rise fall} pairs, an empty fall holding the request high to the end
+proc request_changes {pulses} {
+    global vdd
+    set changes {}
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        lappend changes $rise $vdd
+        if {$fall ne ""} {
+            lappend changes $fall 0
+        }
+    }
+    return $changes
+}
+
+# one fuse line from {time fuse_valid fuse_code ...}, bit 7 being fuse_valid
+proc fuse_levels {fuse bit} {
+    global vdd
+    set levels {}
+    foreach {time valid code} $fuse {
+        set word [expr {($valid << 7) | $code}]
+        lappend levels $time [expr {($word >> $bit) & 1 ? $vdd : 0}]
+    }
+    return [list [lindex $levels 1] [lrange $levels 2 end]]
+}
+
+proc deck {case} {
+    global vdd vref vstart run_dir osdi defaults
+    set name [dict get $case name]
+    set results [file join $run_dir $name.results]
+
+    set reset_changes [list 320e-9 $vdd]
+    foreach low [dict get $case resets] {
+        lappend reset_changes [lindex $low 0] 0 [lindex $low 1] $vdd
+    }
+
+    set text "Begonia-Ramp logic bench: $name\n\n"
+    append text ".include [file join $run_dir trim_logic.spice]\n\n"
+    append text "vsupply VDD 0 $vdd\n\n"
+
+    append text "* clock and requests through 100 ohm\n"
+    append text "vclk clk_source 0 pulse(0 $vdd 50n 100p 100p 49.9n 100n)\n"
+    append text "rclk clk_source clk 100\n"
+    append text "vrst rst_source 0 [pwl 0 $reset_changes]\n"
+    append text "rrst rst_source rst_n 100\n"
+    append text "vtrim trim_source 0 [pwl 0 [request_changes [dict get $case trim]]]\n"
+    append text "rtrim trim_source trim 100\n"
+    append text "vgo go_source 0 [pwl 0 [request_changes [dict get $case ramp_go]]]\n"
+    append text "rgo go_source ramp_go 100\n"
+    lassign [fuse_levels [dict get $case fuse] 7] initial changes
+    append text "vfuse_valid fuse_valid_source 0 [pwl $initial $changes]\n"
+    append text "rfuse_valid fuse_valid_source fuse_valid 100\n"
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lassign [fuse_levels [dict get $case fuse] $bit] initial changes
+        append text "vfuse$bit fuse${bit}_source 0 [pwl $initial $changes]\n"
+        append text "rfuse$bit fuse${bit}_source fuse_code$bit 100\n"
+    }
+    append text "\nxlogic clk rst_n trim ramp_go cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3\n"
+    append text "+ fuse_code4 fuse_code5 fuse_code6 ramp_rst sense strobe code0 code1 code2 code3 code4 code5 code6\n"
+    append text "+ done range_error VDD 0 trim_logic supply=$vdd\n\n"
+
+    append text "* model ramp, references through their source resistances\n"
+    append text "vvref vref_source 0 $vref\n"
+    append text "rvref vref_source vref 1k\n"
+    append text "vvstart vstart_source 0 $vstart\n"
+    append text "rvstart vstart_source vstart 100\n"
+    set parameters {}
+    dict for {key value} [dict get $case model] {
+        lappend parameters $key=[format %.6g $value]
+    }
+    append text ".model ramp_model ramp_source [join $parameters]\n"
+    append text "nramp VDD 0 ramp ramp_rst vstart vref decision code6 code5 code4 code3 code2 code1 code0 ramp_model\n\n"
+
+    append text "* decision latched at the strobe\n"
+    set half [expr {$vdd / 2}]
+    append text ".model level_in adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p\n"
+    append text ".model decision_latch d_dff rise_delay=20n fall_delay=20n clk_delay=10p ic=0\n"
+    append text "+ data_load=1f clk_load=1f set_load=1f reset_load=1f\n"
+    append text ".model decision_out dac_bridge out_low=0 out_high=$vdd out_undef=$half input_load=1f\n"
+    append text "+ t_rise=100p t_fall=100p\n"
+    append text "adecision \[decision strobe\] \[decision_d strobe_d\] level_in\n"
+    append text "alatch decision_d strobe_d null null cmp_d null decision_latch\n"
+    append text "acmp \[cmp_d\] \[cmp_source\] decision_out\n"
+    append text "rcmp cmp_source cmp 100\n"
+    append text "ccmp cmp 0 5f\n\n"
+
+    set logic_nodes {ramp_rst sense strobe done range_error code0 code1 code2 code3 code4 code5 code6}
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "set numdgt=12\n"
+    append text "pre_osdi $osdi\n"
+    append text "save v(ramp)"
+    foreach node $logic_nodes {
+        append text " v($node)"
+    }
+    append text "\ntran 1n [format %.6g [dict get $case stop]] 0 10n\n\n"
+    append text "let last = length(time) - 1\n"
+    append text "let half = $half\n"
+    append text "let time_now = time\[1,last\]\n"
+    append text "let time_before = time\[0,last-1\]\n"
+    append text "let stop_time = time\[last\]\n"
+    append text "print stop_time > $results\n"
+
+    # edges, interpolated at half the supply, printed latest first
+    # A failed let keeps the old vector, so every vector made here is removed first and goes missing instead.
+    foreach node {ramp_rst sense strobe done} {
+        foreach {direction test_now test_before} {rise gt le fall lt ge} {
+            set vector ${node}_$direction
+            append text "\n* $node $direction\n"
+            append text "unlet now before mask span edges\n"
+            append text "let now = v($node)\[1,last\]\n"
+            append text "let before = v($node)\[0,last-1\]\n"
+            append text "let mask = (now $test_now half) * (before $test_before half)\n"
+            append text "let span = (now - before) * mask + 1 - mask\n"
+            append text "let edges = mask * (time_before + (half - before) * (time_now - time_before) / span)\n"
+            append text "let ${vector}_count = mean(mask) * last\n"
+            append text "print ${vector}_count >> $results\n"
+            append text "while vecmax(edges) gt 0\n"
+            append text "  let $vector = vecmax(edges)\n"
+            append text "  print $vector >> $results\n"
+            if {$vector eq "ramp_rst_fall"} {
+                append text "  unlet end_time hit step ramp_now ramp_before ramp_at ramp_end\n"
+                append text "  let end_time = $vector + $logic_bench::window\n"
+                append text "  let hit = (time_now ge end_time) * (time_before lt end_time)\n"
+                append text "  let step = (time_now - time_before) * hit + 1 - hit\n"
+                append text "  let ramp_now = v(ramp)\[1,last\]\n"
+                append text "  let ramp_before = v(ramp)\[0,last-1\]\n"
+                append text "  let ramp_at = ramp_before + (end_time - time_before) * (ramp_now - ramp_before) / step\n"
+                append text "  let ramp_end = mean(hit * ramp_at) / mean(hit)\n"
+                append text "  print ramp_end >> $results\n"
+            }
+            append text "  let edges = edges * (edges lt $vector)\n"
+            append text "end\n"
+        }
+    }
+
+    # logic levels and code at the sample times
+    append text "\n* samples\n"
+    append text "let code_value = v(code0) gt half\n"
+    for {set bit 1} {$bit < 7} {incr bit} {
+        append text "let code_value = code_value + [expr {1 << $bit}] * (v(code$bit) gt half)\n"
+    }
+    # an unknown logic output drives its bridge to half the supply, which a level test reads as low
+    append text "let undefined = 0\n"
+    foreach node $logic_nodes {
+        append text "let undefined = undefined + (v($node) gt [expr {0.1 * $vdd}]) * (v($node) lt [expr {0.9 * $vdd}])\n"
+    }
+    set index 0
+    foreach sample [dict get $case samples] {
+        incr index
+        set time [format %.6g [dict get $sample time]]
+        append text "unlet hit\n"
+        append text "let hit = (time_now ge $time) * (time_before lt $time)\n"
+        foreach {key vector} {code code_value done v(done) range_error v(range_error) ramp_rst v(ramp_rst)
+                              sense v(sense) strobe v(strobe) undefined undefined} {
+            if {$key in {code undefined}} {
+                set level "$vector\[1,last\]"
+            } else {
+                set level "($vector\[1,last\] gt half)"
+            }
+            append text "let ${key}_at_$index = mean(hit * $level) / mean(hit)\n"
+            append text "print ${key}_at_$index >> $results\n"
+        }
+    }
+    append text ".endc\n\n.end\n"
+
+    set path [file join $run_dir $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# known answers
+proc model_parameters {case} {
+    global defaults
+    dict merge $defaults [dict get $case model]
+}
+
+proc known {case} {
+    global vdd vstart vref
+    lassign [logic_bench::known_code [model_parameters $case] $vdd $vstart $vref] code range_error margin
+    # a threshold within half a millivolt of a ramp end would leave the answer to the soft decision edge
+    if {$margin < 0.5e-3} {
+        set millivolts [expr {$margin * 1e3}]
+        error [format "known code %d lies %.3f mV from the threshold, too close to decide" $code $millivolts]
+    }
+    return [list $code $range_error]
+}
+
+proc imaging_end {case code} {
+    global vdd vstart
+    logic_bench::model_end [model_parameters $case] $code $vdd $vstart
+}
+
+proc new_case {name model args} {
+    dict merge [dict create name $name model $model trim {} ramp_go {} resets {} fuse {0 0 0} \
+        counts {} samples {} imaging {}] $args
+}
+
+# one search from a trim pulse at 1.03 us, then nothing more
+proc search_case {name model} {
+    set case [new_case $name $model trim [list [list [us 1.03] [us 1.43]]] stop [us 44]]
+    lassign [known $case] code range_error
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 1.03] 0] \
+        [list ramp_rst_fall [us 1.03] [us 44] 7] \
+        [list strobe_rise 0 [us 44] 7] \
+        [list sense_rise 0 [us 44] 7] \
+        [list done_rise 0 [us 44] 1] \
+        [list done_fall 0 [us 44] 0]]
+    dict set case samples [list \
+        [dict create time [us 1.0] code 64 done 0 range_error 0 ramp_rst 1] \
+        [dict create time [us 43.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+    return $case
+}
+
+# trim and ramp_go raised during idle and during the search, and held to the end
+proc held_case {name model} {
+    set case [new_case $name $model trim [list [list [us 1.03] {}]] ramp_go [list [list [us 1.53] {}]] stop [us 56]]
+    lassign [known $case] code range_error
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 56] 7] \
+        [list strobe_rise 0 [us 56] 7] \
+        [list sense_rise 0 [us 56] 7] \
+        [list done_rise 0 [us 56] 1] \
+        [list done_fall 0 [us 56] 0]]
+    dict set case samples [list \
+        [dict create time [us 55.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+    return $case
+}
+
+# rst_n low for 4 clocks in the third ramp of a search, then a second trim
+proc reset_case {name model} {
+    set case [new_case $name $model trim [list [list [us 1.03] [us 1.43]] [list [us 20.03] [us 20.43]]] \
+        resets [list [list [us 15.03] [us 15.43]]] stop [us 61]]
+    lassign [known $case] code range_error
+    dict set case counts [list \
+        [list strobe_rise 0 [us 15.03] 2] \
+        [list ramp_rst_fall [us 15.03] [us 20.03] 0] \
+        [list strobe_rise [us 15.03] [us 20.03] 0] \
+        [list sense_rise [us 15.03] [us 20.03] 0] \
+        [list ramp_rst_fall [us 20.03] [us 61] 7] \
+        [list strobe_rise [us 20.03] [us 61] 7] \
+        [list sense_rise [us 20.03] [us 61] 7] \
+        [list done_rise 0 [us 61] 1]]
+    dict set case samples [list \
+        [dict create time [us 15.5] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
+        [dict create time [us 19.9] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
+        [dict create time [us 60.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+    return $case
+}
+
+# fuse_valid high through reset release, then other fuse inputs and one imaging ramp with the fused code
+proc fuse_case {name model fuse_code} {
+    set case [new_case $name $model fuse [list 0 1 $fuse_code [us 0.8] 0 [expr {127 - $fuse_code}]] \
+        ramp_go [list [list [us 1.03] [us 1.43]]] stop [us 8]]
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 8] 1] \
+        [list strobe_rise 0 [us 8] 0] \
+        [list sense_rise 0 [us 8] 0] \
+        [list done_rise 0 [us 8] 0]]
+    dict set case samples [list \
+        [dict create time [us 0.75] code $fuse_code done 0 range_error 0 ramp_rst 1] \
+        [dict create time [us 1.0] code $fuse_code done 0 range_error 0 ramp_rst 1] \
+        [dict create time [us 7.9] code $fuse_code done 0 range_error 0 ramp_rst 1 sense 0 strobe 0]]
+    dict set case imaging [list [dict create after [us 1.03] end [imaging_end $case $fuse_code]]]
+    return $case
+}
+
+# a search, then one ramp_go at 42.03 us
+proc imaging_case {name model} {
+    set case [new_case $name $model trim [list [list [us 1.03] [us 1.43]]] \
+        ramp_go [list [list [us 42.03] [us 42.43]]] stop [us 49]]
+    lassign [known $case] code range_error
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 42.03] 7] \
+        [list ramp_rst_fall [us 42.03] [us 49] 1] \
+        [list strobe_rise 0 [us 49] 7] \
+        [list sense_rise 0 [us 49] 7] \
+        [list done_rise 0 [us 49] 1] \
+        [list done_fall 0 [us 49] 0]]
+    dict set case samples [list \
+        [dict create time [us 41.9] code $code done 1 range_error $range_error] \
+        [dict create time [us 48.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+    dict set case imaging [list [dict create after [us 42.03] end [imaging_end $case $code]]]
+    return $case
+}
+
+# cases
+set builders {
+    {search_case search_bottom {c_ramp 12e-12 i0 2.793e-6}}
+    {search_case search_low {c_ramp 11e-12 i0 2.35e-6 threshold 2e-3}}
+    {search_case search_middle {c_ramp 10e-12 i0 1.797e-6 lambda0 0.01 lambda1 0.02}}
+    {search_case search_high {c_ramp 9e-12 i0 1.451e-6 supply_gain 0.1 vdd_nominal 1.75}}
+    {search_case search_top {c_ramp 8.5e-12 i0 1.248e-6 start_offset 2e-3 knee0 1.5 knee1 0.05 knee_width 0.05}}
+    {search_case above_range {c_ramp 6e-12 i0 2.0e-6}}
+    {search_case below_range {c_ramp 14e-12 i0 1.2e-6}}
+    {held_case held_requests {c_ramp 10e-12 i0 1.903e-6}}
+    {reset_case reset_in_search {c_ramp 10.5e-12 i0 1.72e-6}}
+    {fuse_case fuse_load {c_ramp 10e-12 i0 1.8e-6 lambda0 0.02} 37}
+    {imaging_case imaging_after_search {c_ramp 10e-12 i0 1.7e-6}}
+}
+
+# ngspice and d_cosim write their errors to stderr and go on, so any line there but a note voids the run
+proc run_deck {path} {
+    set base [file rootname $path]
+    file delete -force $base.results
+    set status [catch {exec ngspice -b $path > $base.log 2> $base.err} message]
+    if {$status} {
+        error "ngspice failed on [file tail $path]: $message"
+    }
+    set channel [open $base.err r]
+    set errors [read $channel]
+    close $channel
+    foreach line [split $errors "\n"] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "Note: *" $line]} {
+            error "ngspice on [file tail $path]: $line"
+        }
+    }
+    logic_bench::read_results $base.results
+}
+
+set failures 0
+set broken 0
+foreach builder $builders {
+    set name [lindex $builder 1]
+    if {[catch {
+        set case [{*}$builder]
+        set results [run_deck [deck $case]]
+        logic_bench::judge $results $case
+    } reasons]} {
+        set reasons [list "could not run: $reasons"]
+        set broken 1
+    }
+    if {[llength $reasons] == 0} {
+        puts "case $name: pass"
+    } else {
+        incr failures
+        puts "case $name: FAIL [join $reasons {; }]"
+    }
+}
+puts "failures = $failures"
+
+# reset test in Icarus
+set image [file join $run_dir reset_tb.vvp]
+if {[catch {exec iverilog -g2012 -Wall -s reset_tb -o $image [file join $root rtl trim_search.sv] \
+        [file join $root tests logic reset_tb.sv] 2>@1} message]} {
+    abort "reset test does not compile: $message"
+}
+set status [catch {exec vvp -n $image 2>@1} output]
+set channel [open [file join $run_dir reset_tb.log] w]
+puts $channel $output
+close $channel
+if {![regexp -line {^unknown_outputs = (\d+)$} $output -> unknown_outputs]} {
+    abort "reset test printed no count of unknown outputs: [string trim $output]"
+}
+puts "unknown_outputs = $unknown_outputs"
+
+if {$status} {
+    puts stderr "logic: reset test failed: [string trim $output]"
+}
+exit [expr {$broken || $status}]

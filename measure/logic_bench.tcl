@@ -1,0 +1,341 @@
+# results of the logic bench decks: one "name = number" a line, written by ngspice print
+
+source [file join [file dirname [file normalize [info script]]] trace.tcl]
+
+namespace eval logic_bench {
+    variable clock 100e-9
+    variable window 5.0e-6
+    variable time_tolerance 1e-9
+    variable end_tolerance 0.2e-3
+    variable vstart_resistance 100.0
+    variable steps 100
+}
+
+proc logic_bench::read_results {path} {
+    if {![file readable $path]} {
+        error "results file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set results [dict create]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            error "$path line $number: garbled line \"$line\""
+        }
+        if {![trace::finite $value]} {
+            error "$path line $number: not a number in \"$line\""
+        }
+        dict lappend results $name [expr {double($value)}]
+    }
+    if {[dict size $results] == 0} {
+        error "results file $path is empty"
+    }
+    return $results
+}
+
+proc logic_bench::single {results name} {
+    if {![dict exists $results $name]} {
+        error "no value of $name"
+    }
+    set values [dict get $results $name]
+    if {[llength $values] != 1} {
+        error "$name printed [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+proc logic_bench::values {results name} {
+    if {[dict exists $results $name]} {
+        return [dict get $results $name]
+    }
+    return {}
+}
+
+# edge times, checked against the count that the deck printed beside them
+proc logic_bench::edges {results name} {
+    # the deck counts as a mean times a length, so the count may miss a whole number by rounding
+    set count [single $results ${name}_count]
+    if {abs($count - round($count)) > 1e-6} {
+        error "${name}_count $count is not a whole number"
+    }
+    set times [values $results $name]
+    if {[llength $times] != round($count)} {
+        error "$name: [llength $times] edges printed, count says [expr {round($count)}]"
+    }
+    return [lsort -real $times]
+}
+
+# ramp voltage 5.0 us after each release, printed beside its release, as sorted pairs
+proc logic_bench::ramp_ends {results} {
+    edges $results ramp_rst_fall
+    set releases [values $results ramp_rst_fall]
+    set ends [values $results ramp_end]
+    if {[llength $ends] != [llength $releases]} {
+        error "[llength $ends] ramp ends printed for [llength $releases] releases"
+    }
+    set pairs {}
+    foreach release $releases end $ends {
+        lappend pairs [list $release $end]
+    }
+    return [lsort -real -index 0 $pairs]
+}
+
+proc logic_bench::count_between {times from to} {
+    set count 0
+    foreach time $times {
+        if {$time >= $from && $time < $to} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc logic_bench::latest_before {times limit} {
+    set latest {}
+    foreach time $times {
+        if {$time < $limit} {
+            set latest $time
+        }
+    }
+    return $latest
+}
+
+proc logic_bench::first_after {times limit} {
+    foreach time $times {
+        if {$time > $limit} {
+            return $time
+        }
+    }
+    return {}
+}
+
+proc logic_bench::in_us {time} {
+    format %.4f [expr {$time * 1e6}]
+}
+
+# failures of one case against its expectation, an empty list when it passes
+proc logic_bench::judge {results expect} {
+    variable clock
+    variable window
+    variable time_tolerance
+    variable end_tolerance
+
+    set failures {}
+    set stop [single $results stop_time]
+    if {$stop < [dict get $expect stop] - $time_tolerance} {
+        lappend failures "simulation stopped at [in_us $stop] us"
+    }
+
+    foreach name {ramp_rst_rise ramp_rst_fall sense_rise sense_fall strobe_rise strobe_fall done_rise done_fall} {
+        set edge($name) [edges $results $name]
+    }
+    set ends [ramp_ends $results]
+
+    # every search ramp: window, sense lead, strobe width
+    foreach rise $edge(strobe_rise) {
+        set release [latest_before $edge(ramp_rst_fall) $rise]
+        if {$release eq ""} {
+            lappend failures "strobe at [in_us $rise] us without a release before it"
+        } elseif {abs($rise - $release - $window) > $time_tolerance} {
+            lappend failures "strobe at [in_us $rise] us ends a window of [in_us [expr {$rise - $release}]] us"
+        }
+        set sense [latest_before $edge(sense_rise) $rise]
+        if {$sense eq "" || abs($rise - $sense - 2 * $clock) > $time_tolerance} {
+            lappend failures "sense did not rise 2 clocks before the strobe at [in_us $rise] us"
+        }
+        set fall [first_after $edge(strobe_fall) $rise]
+        if {$fall eq "" || abs($fall - $rise - $clock) > $time_tolerance} {
+            lappend failures "strobe at [in_us $rise] us is not one clock long"
+        }
+    }
+
+    # reset never starts while the strobe is high
+    foreach reset $edge(ramp_rst_rise) {
+        set rise [latest_before $edge(strobe_rise) $reset]
+        if {$rise eq ""} {
+            continue
+        }
+        set fall [first_after $edge(strobe_fall) $rise]
+        if {$fall eq "" || $fall > $reset + $time_tolerance} {
+            lappend failures "ramp_rst rose at [in_us $reset] us while strobe was high"
+        }
+    }
+
+    # done rises one clock after the last strobe of its search
+    foreach rise $edge(done_rise) {
+        set fall [latest_before $edge(strobe_fall) $rise]
+        if {$fall eq "" || abs($rise - $fall - $clock) > $time_tolerance} {
+            lappend failures "done rose at [in_us $rise] us, not one clock after a search ramp"
+        }
+    }
+
+    foreach count [dict get [dict merge {counts {}} $expect] counts] {
+        lassign $count name from to expected
+        set found [count_between $edge($name) $from $to]
+        if {$found != $expected} {
+            lappend failures "$found $name edges from [in_us $from] to [in_us $to] us, expected $expected"
+        }
+    }
+
+    set index 0
+    foreach sample [dict get [dict merge {samples {}} $expect] samples] {
+        incr index
+        set undefined [single $results undefined_at_$index]
+        if {$undefined != 0} {
+            set time [in_us [dict get $sample time]]
+            lappend failures "[expr {int(round($undefined))}] logic outputs undefined at $time us"
+        }
+        dict for {name expected} $sample {
+            if {$name eq "time"} {
+                continue
+            }
+            set found [single $results ${name}_at_$index]
+            if {abs($found - $expected) > 1e-6} {
+                set time [in_us [dict get $sample time]]
+                lappend failures "$name [expr {int(round($found))}] at $time us, expected $expected"
+            }
+        }
+    }
+
+    # imaging ramps: one release of 51 clocks, no sense or strobe, and the model's end voltage
+    foreach imaging [dict get [dict merge {imaging {}} $expect] imaging] {
+        set after [dict get $imaging after]
+        set release {}
+        foreach pair $ends {
+            if {[lindex $pair 0] > $after} {
+                lassign $pair release end
+                break
+            }
+        }
+        if {$release eq ""} {
+            lappend failures "no imaging ramp after [in_us $after] us"
+            continue
+        }
+        set reset [first_after $edge(ramp_rst_rise) $release]
+        if {$reset eq ""} {
+            lappend failures "imaging ramp at [in_us $release] us is never reset"
+            set reset $stop
+        } elseif {abs($reset - $release - $window - $clock) > $time_tolerance} {
+            set length [in_us [expr {$reset - $release}]]
+            lappend failures "imaging ramp at [in_us $release] us is released for $length us"
+        }
+        set edges [count_between [concat $edge(sense_rise) $edge(strobe_rise)] $after $reset]
+        if {$edges != 0} {
+            lappend failures "$edges sense or strobe edges in the imaging ramp at [in_us $release] us"
+        }
+        set expected [dict get $imaging end]
+        if {abs($end - $expected) > $end_tolerance} {
+            lappend failures [format "imaging ramp ends at %.4f V, the model says %.4f V" $end $expected]
+        }
+    }
+    return $failures
+}
+
+# model parameters and their defaults, from the Verilog-A source
+proc logic_bench::model_defaults {path} {
+    if {![file readable $path]} {
+        error "model source $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set defaults [dict create]
+    foreach {-> name value} [regexp -all -inline {parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)} $text] {
+        dict set defaults $name [expr {double($value)}]
+    }
+    foreach name {i0 a b lambda0 lambda1 v_mid knee0 knee1 knee_width supply_gain vdd_nominal
+                  c_ramp start_offset reset_on reset_off threshold} {
+        if {![dict exists $defaults $name]} {
+            error "model source $path has no parameter $name"
+        }
+    }
+    return $defaults
+}
+
+proc logic_bench::limexp {x} {
+    if {$x < 80.0} {
+        return [expr {exp($x)}]
+    }
+    return [expr {exp(80.0) * (1.0 + $x - 80.0)}]
+}
+
+# charging current of the model at ramp voltage v
+proc logic_bench::model_current {parameters code vdd v} {
+    dict with parameters {}
+    set lambda [expr {$lambda0 + $lambda1 * $code / 128.0}]
+    set knee [expr {$knee0 + $knee1 * $code / 128.0}]
+    set drive [expr {$i0 * ($a + $b * $code / 128.0) * (1.0 + $supply_gain * ($vdd - $vdd_nominal))}]
+    set shape [expr {1.0 + [limexp [expr {($v - $knee) / $knee_width}]]}]
+    return [expr {$drive * (1.0 - $lambda * ($v - $v_mid)) / $shape}]
+}
+
+# level held in reset, with the current flowing out through the switch and the vstart source
+proc logic_bench::model_start {parameters code vdd vstart} {
+    variable vstart_resistance
+    set switch [expr {[dict get $parameters reset_on] + [dict get $parameters reset_off]}]
+    set resistance [expr {$vstart_resistance + 1.0 / $switch}]
+    set level [expr {$vstart + [dict get $parameters start_offset]}]
+    for {set i 0} {$i < 20} {incr i} {
+        set current [model_current $parameters $code $vdd $level]
+        set level [expr {$vstart + [dict get $parameters start_offset] + $current * $resistance}]
+    }
+    return $level
+}
+
+# ramp voltage a time after release, integrated with fixed-step Runge-Kutta
+proc logic_bench::model_end {parameters code vdd vstart {time 5.0e-6}} {
+    variable steps
+    set capacitance [dict get $parameters c_ramp]
+    set leak [dict get $parameters reset_off]
+    set rest [expr {$vstart + [dict get $parameters start_offset]}]
+    set v [model_start $parameters $code $vdd $vstart]
+    set h [expr {$time / $steps}]
+    for {set i 0} {$i < $steps} {incr i} {
+        set k {}
+        foreach {fraction previous} {0.0 0 0.5 0 0.5 1 1.0 2} {
+            set point [expr {$fraction == 0.0 ? $v : $v + $fraction * $h * [lindex $k $previous]}]
+            set current [model_current $parameters $code $vdd $point]
+            lappend k [expr {($current - $leak * ($point - $rest)) / $capacitance}]
+        }
+        lassign $k k1 k2 k3 k4
+        set v [expr {$v + $h * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4) / 6.0}]
+    }
+    return $v
+}
+
+# the code a search must end at, as {code range_error margin}: the largest code whose ramp ends
+# below vref + threshold, or 0 or 127 when no decision changes, and the distance from the threshold
+# of the nearer of the two ends around it
+proc logic_bench::known_code {parameters vdd vstart vref} {
+    set level [expr {$vref + [dict get $parameters threshold]}]
+    set ends {}
+    for {set code 0} {$code < 128} {incr code} {
+        set end [model_end $parameters $code $vdd $vstart]
+        if {$code > 0 && $end <= [lindex $ends end]} {
+            error "model ramp end does not rise from code [expr {$code - 1}] to $code"
+        }
+        lappend ends $end
+    }
+    set below -1
+    foreach end $ends {
+        if {$end < $level} {
+            incr below
+        }
+    }
+    if {$below < 0} {
+        return [list 0 1 [expr {[lindex $ends 0] - $level}]]
+    }
+    if {$below == 127} {
+        return [list 127 1 [expr {$level - [lindex $ends 127]}]]
+    }
+    set margin [expr {min($level - [lindex $ends $below], [lindex $ends $below+1] - $level)}]
+    return [list $below 0 $margin]
+}

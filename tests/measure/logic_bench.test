@@ -1,0 +1,207 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root measure logic_bench.tcl]
+set cases [file join $root tests cases]
+
+# the model's parameters at nominal, held here so that a new default in the model moves no answer
+set defaults [logic_bench::model_defaults [file join $cases logic_bench_parameters.va]]
+
+# the imaging_after_search case: a search to code 79 from 1.03 us, then one ramp_go at 42.03 us
+set expect {
+    stop 49e-6
+    counts {
+        {ramp_rst_fall 0 42.03e-6 7}
+        {ramp_rst_fall 42.03e-6 49e-6 1}
+        {strobe_rise 0 49e-6 7}
+        {sense_rise 0 49e-6 7}
+        {done_rise 0 49e-6 1}
+        {done_fall 0 49e-6 0}
+    }
+    samples {
+        {time 41.9e-6 code 79 done 1 range_error 0}
+        {time 48.9e-6 code 79 done 1 range_error 0 ramp_rst 1 sense 0 strobe 0}
+    }
+    imaging {{after 42.03e-6 end 1.19799}}
+}
+
+proc good {} {
+    logic_bench::read_results [file join $::cases logic_bench_good.txt]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# every list of a results dictionary in the opposite order
+proc reversed {results} {
+    set flipped [dict create]
+    dict for {name values} $results {
+        dict set flipped $name [lreverse $values]
+    }
+    return $flipped
+}
+
+proc shifted {results name index offset} {
+    set values [dict get $results $name]
+    lset values $index [expr {[lindex $values $index] + $offset}]
+    dict set results $name $values
+    return $results
+}
+
+test read-1 {a good result reads every value under its name} {
+    set results [good]
+    list [llength [dict get $results strobe_rise]] [logic_bench::single $results code_at_2] \
+        [logic_bench::single $results stop_time]
+} {7 79.0 4.9e-5}
+
+test judge-1 {a good result passes} {
+    logic_bench::judge [good] $expect
+} {}
+
+test judge-2 {edges printed in either order judge alike} {
+    logic_bench::judge [reversed [good]] $expect
+} {}
+
+test judge-3 {a wrong code counts as a failure} {
+    logic_bench::judge [logic_bench::read_results [file join $cases logic_bench_wrong_code.txt]] $expect
+} {{code 78 at 48.9000 us, expected 79}}
+
+test judge-4 {an imaging ramp one step off its model end fails} {
+    set wrong [dict replace $expect imaging {{after 42.03e-6 end 1.20136}}]
+    logic_bench::judge [good] $wrong
+} {{imaging ramp ends at 1.1980 V, the model says 1.2014 V}}
+
+test judge-5 {a window one clock off fails, whichever ramp it is} {
+    # releases are printed latest first, and the latest is the imaging ramp's
+    set results [good]
+    set first [logic_bench::judge [shifted $results ramp_rst_fall end -100e-9] $expect]
+    set last [logic_bench::judge [shifted $results ramp_rst_fall 1 100e-9] $expect]
+    list $first $last
+} {{{strobe at 6.7503 us ends a window of 5.1000 us}} {{strobe at 40.3503 us ends a window of 4.9000 us}}}
+
+test judge-6 {a reset while the strobe is high fails} {
+    set results [shifted [good] strobe_fall 0 2e-9]
+    logic_bench::judge $results $expect
+} [list {strobe at 40.3503 us is not one clock long} {ramp_rst rose at 40.4503 us while strobe was high} \
+      {done rose at 40.5503 us, not one clock after a search ramp}]
+
+test judge-7 {an extra search ramp fails its count} {
+    set wrong [dict replace $expect counts {{strobe_rise 0 49e-6 8}}]
+    logic_bench::judge [good] $wrong
+} {{7 strobe_rise edges from 0.0000 to 49.0000 us, expected 8}}
+
+test judge-8 {a simulation cut short fails} {
+    logic_bench::judge [good] [dict replace $expect stop 50e-6]
+} {{simulation stopped at 49.0000 us}}
+
+test judge-9 {a sample of a signal the deck did not print is an error} -body {
+    logic_bench::judge [good] [dict replace $expect samples {{time 1e-6 trim 0}}]
+} -returnCodes error -result {no value of trim_at_1}
+
+test judge-10 {an output left at half the supply fails} {
+    set results [good]
+    dict set results undefined_at_2 1.0
+    logic_bench::judge $results $expect
+} {{1 logic outputs undefined at 48.9000 us}}
+
+test read-2 {a missing edge is an error} -body {
+    logic_bench::judge [logic_bench::read_results [file join $cases logic_bench_missing_edge.txt]] $expect
+} -returnCodes error -result {strobe_rise: 6 edges printed, count says 7}
+
+test read-3 {a missing value is an error} -body {
+    logic_bench::judge [logic_bench::read_results [file join $cases logic_bench_missing_value.txt]] $expect
+} -returnCodes error -result {no value of stop_time}
+
+test read-4 {a garbled line is an error} -body {
+    logic_bench::read_results [file join $cases logic_bench_garbled.txt]
+} -returnCodes error -match glob -result {*line 28: garbled line "ramp_end = 1.150169107418e+00 V"}
+
+test read-5 {a value that is not a number is an error} -body {
+    logic_bench::read_results [file join $cases logic_bench_not_a_number.txt]
+} -returnCodes error -match glob -result {*line 26: not a number*}
+
+test read-6 {a missing file is an error} -body {
+    logic_bench::read_results [file join $cases logic_bench_absent.txt]
+} -returnCodes error -match glob -result {*missing}
+
+test read-7 {a ramp end missing beside its release is an error} -body {
+    set results [good]
+    dict set results ramp_end [lrange [dict get $results ramp_end] 1 end]
+    logic_bench::ramp_ends $results
+} -returnCodes error -result {7 ramp ends printed for 8 releases}
+
+test read-8 {a count that is not a whole number is an error} -body {
+    set results [good]
+    dict set results done_rise_count 1.5
+    logic_bench::edges $results done_rise
+} -returnCodes error -result {done_rise_count 1.5 is not a whole number}
+
+# start level 0.3 V + 101 ohm x 1.8 uA, then 1.8 uA into 10 pF for 5.0 us
+test model-1 {a constant current ramp ends at start + I t / C} {
+    near [logic_bench::model_end $defaults 64 1.8 0.3] [expr {0.3 + 101 * 1.8e-6 + 0.9}] 1e-6
+} 1
+
+test model-2 {a relative output conductance bends the ramp by its closed form} {
+    set lambda 0.1
+    set drive 1.8e-6
+    set start [expr {(0.3 + 101 * $drive * (1 + 0.75 * $lambda)) / (1 + 101 * $drive * $lambda)}]
+    set rate [expr {$drive / 10e-12 * $lambda}]
+    set end [expr {0.75 + 1 / $lambda - (1 / $lambda - ($start - 0.75)) * exp(-$rate * 5e-6)}]
+    set found [logic_bench::model_end [dict replace $defaults lambda0 $lambda] 64 1.8 0.3]
+    list [near $found $end 1e-6] [near $found 1.19959 1e-5]
+} {1 1}
+
+test model-3 {the supply term raises the current above nominal VDD} {
+    set parameters [dict replace $defaults supply_gain 0.1]
+    list [near [logic_bench::model_end $parameters 64 1.9 0.3] [expr {0.3 + 101 * 1.818e-6 + 0.909}] 1e-6] \
+        [near [logic_bench::model_end $parameters 64 1.7 0.3] [expr {0.3 + 101 * 1.782e-6 + 0.891}] 1e-6]
+} {1 1}
+
+test model-4 {a knee below the ramp's end holds it back} {
+    set parameters [dict replace $defaults knee0 1.0 knee_width 0.02]
+    set end [logic_bench::model_end $parameters 64 1.8 0.3]
+    expr {$end > 0.95 && $end < 1.05}
+} 1
+
+test known-1 {the largest code that ends below vref is the known code} {
+    lrange [logic_bench::known_code [dict replace $defaults i0 1.797e-6] 1.8 0.3 1.2] 0 1
+} {64 0}
+
+test known-2 {a threshold above vref moves the known code up} {
+    lrange [logic_bench::known_code [dict replace $defaults i0 1.797e-6 threshold 3.4e-3] 1.8 0.3 1.2] 0 1
+} {65 0}
+
+test known-3 {every code above vref ends the search at 0 with range_error} {
+    lrange [logic_bench::known_code [dict replace $defaults c_ramp 6e-12 i0 2e-6] 1.8 0.3 1.2] 0 1
+} {0 1}
+
+test known-4 {every code below vref ends the search at 127 with range_error} {
+    lrange [logic_bench::known_code [dict replace $defaults c_ramp 14e-12 i0 1.2e-6] 1.8 0.3 1.2] 0 1
+} {127 1}
+
+test known-5 {the margin is the distance of the nearer end from the threshold} {
+    set parameters [dict replace $defaults i0 1.797e-6]
+    set low [expr {1.2 - [logic_bench::model_end $parameters 64 1.8 0.3]}]
+    set high [expr {[logic_bench::model_end $parameters 65 1.8 0.3] - 1.2}]
+    near [lindex [logic_bench::known_code $parameters 1.8 0.3 1.2] 2] [expr {min($low, $high)}] 1e-12
+} 1
+
+test defaults-1 {the model's defaults are read from its source} {
+    list [dict size $defaults] [dict get $defaults i0] [dict get $defaults c_ramp] [dict get $defaults b]
+} {16 1.8e-6 1e-11 0.48}
+
+test defaults-4 {the model itself declares every parameter that the known answers use} {
+    expr {[dict size [logic_bench::model_defaults [file join $root model ramp_source.va]]] >= 16}
+} 1
+
+test defaults-2 {a source without the model's parameters is an error} -body {
+    logic_bench::model_defaults [file join $cases logic_bench_good.txt]
+} -returnCodes error -match glob -result {*has no parameter i0}
+
+test defaults-3 {a missing model source is an error} -body {
+    logic_bench::model_defaults [file join $cases absent.va]
+} -returnCodes error -match glob -result {*missing}
+
+cleanupTests
