@@ -114,3 +114,19 @@ proc trace::deviation {reference points low high} {
     }
     return $worst
 }
+
+# distance of every point from the straight line through the crossings of low and high, against its value
+proc trace::endpoint_curve {points low high} {
+    set start [trace::crossing $points $low]
+    set end [trace::crossing $points $high]
+    set slope [expr {($high - $low) / ($end - $start)}]
+    set curve {}
+    foreach point $points {
+        lassign $point time value
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        lappend curve [list $value [expr {$value - ($low + $slope * ($time - $start))}]]
+    }
+    return $curve
+}

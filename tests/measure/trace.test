@@ -165,4 +165,29 @@ test read-5 {the inl command exits non-zero on a garbled file} -body {
     exec tclsh [file join $root measure inl.tcl] [file join $cases trace_garbled.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
+test endpoint-curve-bow-up "a bow up peaks at its height midway, with a positive sign" -body {
+    set curve [trace::endpoint_curve [bowed_ramp 0.5e-3] 0.35 1.15]
+    set peak [lindex [lsort -real -decreasing -index 1 $curve] 0]
+    list [near [lindex $peak 1] 0.5e-3 5e-6] [near [lindex $peak 0] 0.7505 0.01]
+} -result {1 1}
+
+test endpoint-curve-bow-down "a bow down gives a negative deviation" -body {
+    set curve [trace::endpoint_curve [bowed_ramp -0.5e-3] 0.35 1.15]
+    set trough [lindex [lsort -real -increasing -index 1 $curve] 0]
+    near [lindex $trough 1] -0.5e-3 5e-6
+} -result 1
+
+test endpoint-curve-straight "a straight ramp lies on its line from low to high" -body {
+    set curve [trace::endpoint_curve [bowed_ramp 0.0] 0.35 1.15]
+    set worst 0.0
+    foreach point $curve {
+        set worst [expr {max($worst, abs([lindex $point 1]))}]
+    }
+    list [expr {$worst < 1e-9}] [expr {[lindex $curve 0 0] >= 0.35}] [expr {[lindex $curve end 0] <= 1.15}]
+} -result {1 1 1}
+
+test endpoint-curve-short "a ramp that never reaches high fails" -body {
+    trace::endpoint_curve [bowed_ramp 0.0 0.0 2000 0.35 1.15] 0.35 1.3
+} -returnCodes error -match glob -result {*never rises through 1.3*}
+
 cleanupTests
