@@ -73,6 +73,18 @@ meas tran ramp_at_fall find v(ramp) at=$&strobe_fall
 let strobe_rise_mv = 1000 * (ramp_at_fall - ramp_at_rise)
 echo "strobe_rise_mv = $&strobe_rise_mv"
 
+* untrimmed slope: the first search ramp runs at code 64, read before its sense gate opens
+* and carried on to the end of the window, signed against vref
+meas tran first_release when v(xdut.xcore.rst_int)=$&half fall=1 td=0.3u
+let early_time = first_release + 0.5u
+let late_time = first_release + 4.75u
+meas tran early_level find v(ramp) at=$&early_time
+meas tran late_level find v(ramp) at=$&late_time
+meas tran first_vref find v(vref) at=$&late_time
+let untrimmed_end = late_level + (late_level - early_level) * 0.25u / 4.25u
+let untrimmed_end_mv = 1000 * (untrimmed_end - first_vref)
+echo "untrimmed_end_mv = $&untrimmed_end_mv"
+
 * verification ramp, read 5.0 us after the buffered reset falls
 meas tran release when v(xdut.xcore.rst_int)=$&half fall=1 td=40.3u
 let finish = release + 5u

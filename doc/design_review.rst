@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, and a review of the first landing and of the layout and model plan added six more. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project, or the pending row that stands until that part is built.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, and a review of the first landing and of the layout and model plan added six more. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +58,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The model was to be characterised on current alone, so the ramp node's capacitance and the start level at each corner came from no simulation, and a knee fitted up to 1.15 V missed code 127's end near 1.56 V.
      - serious
      - The ``model`` bench takes the effective capacitance and start level from an imaging ramp of the transistors at the same corner, and the current up to 1.55 V.
-     - Not built yet. ``model_match`` stands in the pending list.
+     - ``model`` at every corner: the start level and ``c_ramp`` from the code-64 imaging ramp, the current from 0.35 to 1.55 V, and separate transistor and model imaging ramps at the trimmed code and 16 codes either side (row ``model_match``, at most 2.7 mV).
    * - The sense gate shares 0.25 pF held at ``vref`` with the ramp, which moves the end voltage by +6 to -10 mV away from the trimmed code. No model term carried it.
      - serious
      - Solved by the fix above, because imaging ramps leave the gate open. On a search ramp the sharing pulls the ramp toward ``vref`` and never across it.
-     - ``macro`` reads the end error on an imaging ramp. The comparison of the model on imaging ramps and the logic bench around the model are not built yet and stand in the pending list.
+     - ``macro`` reads the end error on an imaging ramp. ``model`` compares the model with the transistors on imaging ramps 16 codes either side of the trimmed code, and ``logic`` runs the search around the model over eleven cases with known codes (rows ``logic_bench`` and ``logic_reset``).
    * - CI time grows once extracted netlists replace schematics, since every extracted device is simulated, dummies included. A full dummy ring round the DAC adds about 110 devices to the 334 of the macro.
      - serious
      - Dummies only where the matching needs them. One extracted ``macro`` run timed as soon as ``trim_dac`` extracted.

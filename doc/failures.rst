@@ -110,3 +110,54 @@ Crossing runs in one folder
 
 No noise per device
    A ``save`` list stopped ``.noise`` from keeping data, and without its last argument it kept no spectrum per device. The noise deck saves nothing and passes 1 as the last argument of ``.noise``.
+
+Model, logic bench and flow
+---------------------------
+
+Code pins never set in the characterisation deck
+   A first deck read the supply with ``let`` before any analysis and built the code levels in the control language, which failed quietly, so every code ran at 0. The model bench writes every supply and code level into the deck as a number.
+
+File names cut short
+   ``wrdata current_${code}_$step.txt`` and ``current.$code.$step.txt`` gave files named ``current_$code_`` and ``current.``. File names are made in Tcl, or in ngspice as ``"current_{$code}_{$step}.txt"`` in a ``set``.
+
+Three corners in one folder
+   Three hand runs of the characterisation deck at once wrote the same file names into one folder, so each code read another run's current. Every run has a folder of its own.
+
+Gmin stepping at every point
+   Under signoff's start-up file (``ngbehavior=hsa``), a dc sweep of the held ramp at codes 0 and 127 needed gmin stepping at every point, and the first sweep of nine took 2 min 40 s. A sweep at code 64, or any sweep outside that start-up file, needed none. ``itl2`` and ``rshunt`` did not help. The nominal supply is swept in 20 mV steps and the supply's ends in 100 mV steps, and the model bench takes 47 s at ``tt``.
+
+Column load counted twice
+   The first model deck put the 2 kOhm and 1.5 pF column load beside the model, whose ``c_ramp`` already holds the columns because it comes from the ramp's slope. The model deck has no column load.
+
+Start level raised by the sweep's shared source
+   All 128 model instances of the code sweep reset through one 100 Ohm source, whose drop raised every start level by 25 mV and moved the code at ``vref`` from 102.6 to 94.8 at ``ss_cold``. The sweep's start source has no resistance, since the fitted start level already holds the switch's drop.
+
+Knee inside the conductance fit
+   In a synthetic test with the code-127 knee at 1.40 V and 30 mV wide, the fall-off below 1.15 V bent the fitted lambda of that code. The knees of the drawn mirror lie at 1.64 V and above, about 50 mV wide, so at 1.15 V the knee takes less than 0.01 % of the current. The test keeps its knees at 1.5 V and above.
+
+A planted bias fault that stopped the bench
+   The mirror's bias input on ``dac_out`` cut the output current at codes 64 and 127 to 40 pA, and the knee fit stopped with an error instead of moving a figure. The planted fault ties the bias input to VDD, which keeps the mirror working but pulls the cascode gates low: the fitted output resistance falls from 0.73 to 1.87 GOhm to 0.17 to 0.23 GOhm and the model's INL rises from 0.03 to 0.05 mV to 0.27 to 0.35 mV, above its 0.15 mV row.
+
+Logic bench values printed to six digits
+   ngspice ``echo`` prints six significant digits, too few for edge times. The logic bench prints with ``print`` at ``numdgt=12`` into a results file.
+
+A failed ``let`` left its old value
+   A ``let`` that fails keeps the old vector, writes its error to stderr and exits 0. The logic bench unsets every vector before it is computed again, counts every edge list, and fails on any stderr line other than a note.
+
+Missing cosimulation image passed
+   With the d_cosim image missing, ngspice printed "Unable to open input file" and exited 0. The logic bench fails on it.
+
+An unreset output read as low
+   An output with no reset sits at half the supply in the cosimulation, which the bridges read as low, so every case passed. The logic bench counts outputs at half the supply at every sample, and the Icarus reset test counts unknown bits.
+
+Synthesis period read from the constraints
+   The stock flow takes the synthesis clock period from the constraints file by text, which would have read the name of a Tcl variable, and wants picoseconds where the constraints are in nanoseconds. ``flow/config.mk`` sets ``ABC_CLOCK_PERIOD_IN_PS`` to 100000.
+
+Slack of one corner only
+   The stock reports give the worst slack over both corners. A hook after the final report (``flow/corner_slack.tcl``) writes each corner's setup and hold slack, and the flow bench checks them against the flow's own worst figures.
+
+No fanout limit
+   The kit's Liberty sets no fanout limit, so the fanout count was always zero. The constraints set a limit of 10, the flow bench fails on a limit of zero, and the repair added buffers (210 to 225 cells).
+
+Core area off the site grid
+   The floorplan snapped a core area that was off the site grid (IFP-0028). The core area lies on the grid.

@@ -23,7 +23,8 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
 | `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, 9.9 pF of MIM on `vref` |
 | `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch and their buffers) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
-| `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer and 7-step search, cosimulated in ngspice through d_cosim and Icarus |
+| `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer and 7-step search, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
+| `ramp_source` | `model/ramp_source.va` | Verilog-A model of the current path and the ramp node, built with OpenVAF, its parameters fitted to the extracted core at each corner by the `model` bench |
 
 ## Pins
 
@@ -76,7 +77,7 @@ The picture places the four blocks side by side for viewing (the DAC below, then
 
 ## Results
 
-From `signoff run signoff/begonia_ramp.toml` on 2026-12-20 (its `spec/table.md`). Every figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "on the schematic" because part of the circuit is still a schematic, and the table below says "extracted core" for them. The `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The `end_error` row holds 10 fixed-seed mismatch samples at each corner, and `comparator_offset` holds 3 sigma of 10 samples at each corner. The noise figure is an estimate from `.noise` with flicker, weighted by the 5.0 us window, plus reset kT/C.
+From `signoff run signoff/begonia_ramp.toml` on 2026-12-21 in the work tree of this landing (its `spec/table.md`), which ended SIGNOFF PASS. Every transistor figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "on the schematic" because part of the circuit is still a schematic, and the table below says "extracted core" for them. The model rows compare the fitted Verilog-A model with the extracted core at each corner. The `logic` rows run the search around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The `end_error` row holds 10 fixed-seed mismatch samples at each corner, and `comparator_offset` holds 3 sigma of 10 samples at each corner. The noise figure is an estimate from `.noise` with flicker, weighted by the 5.0 us window, plus reset kT/C. The three planted faults of this configuration were caught: `comparator_inputs_crossed` by `function_typical` (341 mV), `search_keeps_bit` by `logic_bench` (9 failures) and `mirror_bias_on_supply` by `model_inl` (0.27 to 0.35 mV against 0.15 mV). The layout fault `ramp_cap_dummy_live` is caught by `lvs` in the `ramp_cap` configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,13 +89,13 @@ From `signoff run signoff/begonia_ramp.toml` on 2026-12-20 (its `spec/table.md`)
 | Ramp deviation from the clean run, 0.35 to 1.15 V, with a 50 mV p-p 20 MHz square wave on VDD | at most 0.5 | 0.2917 | mV | ss_cold | 0.2815 | 0.2917 | met, extracted core |
 | Ramp noise at the end of the window, estimated from .noise with flicker, plus reset kT/C | at most 300 | 124.83 | uV | ff_hot | 92.848 | 124.83 | met, extracted core |
 | Supply power while ramping | at most 60 | 25.145 | uW | tt | 25.145 | 25.145 | met, extracted core |
-| Behavioural model against transistors on end-of-window voltage | at most 2.7 |  | mV |  |  |  | not measured |
+| Behavioural model against transistors on end-of-window voltage | at most 2.7 | 0.922 | mV | ff_hot | 0.1479 | 0.922 | met, model and extracted core |
 | Slope drift from -20 to 85 C with the code trimmed at 27 C | at most 0.5 | 0.077833 | % | ss_cold | 0.051429 | 0.077833 | met, extracted core (stretch) |
-| Self-checking bench of the trim search around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs left unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Self-checking bench of the trim search around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 77.574 | ns | tt | 77.574 | 77.574 | met |
+| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.2057 | ns | tt | 0.2057 | 0.2057 | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Distance of the trimmed code from either end of the trim range | at least 4 | 25 | codes | ss_cold | 25 | 61 | met, extracted core |
 | Rise of the last search ramp from the strobe's rising edge to its falling edge | at least 5 | 8.041 | mV | ff_hot | 8.041 | 11.103 | met, extracted core |
 | Endpoint-fit INL of an imaging ramp from 0.31 to 1.19 V after trim | at most 0.44 | 0.0976 | mV | ss_cold | 0.071 | 0.0976 | met, extracted core |
@@ -108,6 +109,7 @@ From `signoff run signoff/begonia_ramp.toml` on 2026-12-20 (its `spec/table.md`)
 | Ramp resets of the cosimulated logic that start while the strobe is high | at most 0 | 0 | resets | tt | 0 | 0 | met |
 | Ramps started by one ramp_go request in the cosimulated logic | at least 1, at most 1 | 1 | ramps | tt | 1 | 1 | met |
 | Sense and strobe edges of the cosimulated logic during an imaging ramp | at most 0 | 0 | edges | tt | 0 | 0 | met |
+| Endpoint INL from 0.35 to 1.15 V of the fitted model's ramp at the trimmed code, from the mirror's output resistance and knee | at most 0.15 | 0.0548 | mV | ss_cold | 0.0275 | 0.0548 | met, model and extracted core |
 
 With the core extracted, `supply_ripple` rose from 0.15 mV (schematics, previous landing) to 0.29 mV, still within its 0.5 mV. The cause lies in the DAC. With only the DAC extracted, `supply` gave 0.24 mV at `tt` against 0.12 mV on schematics, and `current` gave a ripple figure of 0.34 mV against 0.11 mV, and 0.18 mV on schematics with 100 fF added on the DAC output (each one `signoff sim` at `tt` with a scratch copy of the configuration). The mirror input and the steered sink nodes follow VDD, so each supply edge moves their charge through the mirror, and the DAC's steering buses across its 538 um array add to that charge.
 
@@ -115,16 +117,26 @@ The `drift` bench holds the bench reference current constant over temperature, s
 
 On schematics in the previous landing, with the reference current removed (`iiref` set to 0 in a copy of the `macro` deck, run once at `tt` by `signoff sim`), the search ended at code 127 with `range_error` high, as it must.
 
+## Model and production trim
+
+The Verilog-A model (`model/ramp_source.va`) holds the trim law, the output conductance, the saturation knee and the supply sensitivity of the current path, with the ramp capacitance, the start level and the comparator threshold as parameters. The `model` bench fits it at every corner to the extracted core and compares separate imaging ramps of the model and the transistors at the trimmed code and 16 codes either side (`model_match`, 0.92 mV worst against 2.7 mV). It also prints the INL that the fitted model predicts (`model_inl`), which the planted fault `mirror_bias_on_supply` moves above its limit. The fit and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
+
+The `logic` bench runs the search in d_cosim around the model over eleven cases with known answers: four trim settings from code 3 to 123, both ends out of range, requests held high, a reset in the middle of a search, a fuse load at reset and an imaging ramp after a search. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, and 7 ramps a search. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
+
 ## Use
 
-`make` builds the logic image for d_cosim and the layout, and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it runs the logic testbench in Icarus and the Tcl tests of the measurements, then `signoff run` whole on every configuration in `signoff/` (the whole macro and the four drawn blocks). CI runs `.ci/run`, which installs its packages, calls `make check`, prints the pending list, every verdict and its own run time, and fails if any configuration ends SIGNOFF FAIL or ERROR.
+`make` builds the logic image for d_cosim, the model and the layout, and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it builds everything, runs the logic testbench and the reset test in Icarus and the Tcl tests of the measurements, then `signoff run` whole on every configuration in `signoff/` (the whole macro and the four drawn blocks). CI runs `.ci/run`, which installs its packages, calls `make check`, prints the pending list, every verdict and its own run time, and fails if any configuration ends SIGNOFF FAIL or ERROR.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Target | Does |
 |---|---|
 | `make layout` | Draws the core into `build/layout/` |
-| `make plots` | Remakes `doc/core_layout.png` from the layout |
+| `make model` | Builds the Verilog-A model into `build/model/` |
+| `make flow` | Runs the stock OpenROAD flow of the logic alone into `build/flow/` |
+| `make sweep` | Fits the model at -20, 27 and 85 C and runs all 128 codes on it, outside CI (`doc/model_records.rst`) |
+| `make column` | Code density of one 10-bit column on the model's and the transistors' imaging ramps, outside CI (`doc/model_records.rst`) |
+| `make plots` | Runs `sweep`, `column` and the `linearity` and `noise` benches, and remakes the PNG files in `doc/` with gnuplot and KLayout |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI (`doc/crossings.rst`) |
 
 Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on an otherwise idle machine, with the core extracted.
@@ -139,12 +151,15 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 | `begonia_ramp` | `current` | `benches/current.sp` | 54 s |
 | `begonia_ramp` | `comparator` | `benches/comparator.sp` | 5 s |
 | `begonia_ramp` | `cosim` | `benches/cosim.sp` | 2 s |
+| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 47 s |
+| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 10 s |
+| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 90 s |
 | `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 8 s |
 | `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 2 s |
 | `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 2 s |
 
-`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. A whole `signoff run signoff/begonia_ramp.toml` took 554 s for the rows and 59 s for the planted faults on 8 cores. In the same work tree the four block configurations took 25, 5, 5 and 6 s, most of it the DAC's 30 mismatch runs, its DRC and its LVS. A clean-clone `.ci/run` took 622 s in all.
+`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. The `model` time is its first `signoff sim` at `tt`, and the `logic` and `flow` times are single runs of each on an otherwise idle machine. A whole `signoff run signoff/begonia_ramp.toml` on 2026-12-21 took 547 s for the rows and 59 s for the planted faults on 8 cores (607 s in all). The four block configurations took 25, 5, 5 and 6 s in the previous landing.
 
 ## Tools
 
@@ -156,12 +171,15 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 | Tcl 8.6 with tcltest | Measurements and their tests |
 | Magic 8.3 and Netgen | Layout scripts with the kit's device generators, and the extraction and LVS that signoff runs |
 | KLayout | The kit's DRC deck that signoff runs, and the layout picture |
+| OpenVAF | The Verilog-A model |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (`FLOW_HOME`) | The stock flow of the logic on `sky130hd` |
+| gnuplot (`gnuplot-nox`, outside CI) | The datasheet's curves, made by `make plots` |
 | SKY130 (`sky130A` under `PDK_ROOT`) | Device models, device generators and the `sky130_fd_sc_hd` cells |
 
 ## Pending
 
-`signoff/pending` lists every row not met yet and every part not built yet: the Verilog-A model and the rows it carries (`model_match`), the sweeps that run on it, the logic bench around the model and its reset test (`logic_bench`, `logic_reset`), the OpenROAD flow of the logic (`flow_setup`, `flow_hold`, `flow_route`), the planted fault that moves a figure of the model, and the datasheet. Every other row is met at every corner on the extracted core.
+`signoff/pending` lists every row not met yet and every part of the specification not built yet. It is empty: every row is met at every corner, every planted fault is caught, and the model, its long records, the logic bench, the flow and the datasheet are built.
 
 ## Documents
 
-The design review record in `doc/` holds the findings of the reviews of the plan and the tests that cover them, the failure log beside it holds each design failure met on the way, with its cause and fix, and the crossing-corner record holds the runs at the corners that cross the extremes of the specification's ranges. The reference paper is "Adaptive LUT-Based System for In Situ ADC Auto-correction" (S. Bernard et al., IMS3TW 2010), whose section III.D describes the adaptive ramp generator that this macro trims in 7 ramps.
+The datasheet (`doc/datasheet.rst`) gives the macro's pins, operating conditions, characteristics, timing and tester procedure. The model record (`doc/model_records.rst`) holds the model's fitted parameters, the code sweep over temperature and the code density of one column. The design review record in `doc/` holds the findings of the reviews of the plan and the tests that cover them, the failure log beside it holds each design failure met on the way, with its cause and fix, and the crossing-corner record holds the runs at the corners that cross the extremes of the specification's ranges. The reference paper is "Adaptive LUT-Based System for In Situ ADC Auto-correction" (S. Bernard et al., IMS3TW 2010), whose section III.D describes the adaptive ramp generator that this macro trims in 7 ramps.
