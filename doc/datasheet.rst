@@ -27,50 +27,50 @@ of the window, and the range covers 0.76 to 1.236 times the nominal current.
 Pins
 ----
 
-========================  =========  ===================  ==============================================
-Pin                       Direction  Level                Function
-========================  =========  ===================  ==============================================
-``VDD``, ``VSS``          supply     1.71 to 1.89 V       Analog blocks and interface buffers
-``iref``                  input      2.0 uA into the pin  Reference current
-``vstart``                input      0.3 V                Start level, through the reset switch
-``vref``                  input      1.2 V                Comparator reference, decoupled inside the macro
-``ramp``                  output     0.3 to 1.2 V         Ramp to the columns
-``rst``                   input      logic                High holds the ramp at ``vstart``
-``sense``                 input      logic                High connects the ramp to the comparator
-``strobe``                input      logic                Rising edge makes the decision
-``code[6:0]``             input      logic                Trim code
-``cmp``                   output     logic                High when the ramp was above ``vref`` at the last strobe
-========================  =========  ===================  ==============================================
+================  =========  ===================  ========================================================
+Pin               Direction  Level                Function
+================  =========  ===================  ========================================================
+``VDD``, ``VSS``  supply     1.71 to 1.89 V       Analog blocks and interface buffers
+``iref``          input      2.0 uA into the pin  Reference current
+``vstart``        input      0.3 V                Start level, through the reset switch
+``vref``          input      1.2 V                Comparator reference, decoupled inside the macro
+``ramp``          output     0.3 to 1.2 V         Ramp to the columns
+``rst``           input      logic                High holds the ramp at ``vstart``
+``sense``         input      logic                High connects the ramp to the comparator
+``strobe``        input      logic                Rising edge makes the decision
+``code[6:0]``     input      logic                Trim code
+``cmp``           output     logic                High when the ramp was above ``vref`` at the last strobe
+================  =========  ===================  ========================================================
 
 The trim logic (``trim_search``) drives ``rst``, ``sense``, ``strobe`` and ``code`` and reads ``cmp``.
 
-===============================  =========  =====================================================================
-Logic port                       Direction  Function
-===============================  =========  =====================================================================
-``clk``                          input      10 MHz
-``rst_n``                        input      Asynchronous reset, low. The ramp is held in reset
-``trim``                         input      Rising edge starts a search, accepted only when idle
-``ramp_go``                      input      Rising edge starts one imaging ramp with the present code, accepted only when idle
-``fuse_code[6:0]``, ``fuse_valid``  input   When ``fuse_valid`` is high at reset release the code is ``fuse_code``, otherwise 64
-``code[6:0]``                    output     Present code, to the macro and to the fuses
-``done``                         output     Search finished, held until the next accepted request or a reset
-``range_error``                  output     The search ended at code 0 or 127, which a search reaches only when every decision was the same
-===============================  =========  =====================================================================
+==================================  =========  ===============================================================================================
+Logic port                          Direction  Function
+==================================  =========  ===============================================================================================
+``clk``                             input      10 MHz
+``rst_n``                           input      Asynchronous reset, low. The ramp is held in reset
+``trim``                            input      Rising edge starts a search, accepted only when idle
+``ramp_go``                         input      Rising edge starts one imaging ramp with the present code, accepted only when idle
+``fuse_code[6:0]``, ``fuse_valid``  input      When ``fuse_valid`` is high at reset release the code is ``fuse_code``, otherwise 64
+``code[6:0]``                       output     Present code, to the macro and to the fuses
+``done``                            output     Search finished, held until the next accepted request or a reset
+``range_error``                     output     The search ended at code 0 or 127, which a search reaches only when every decision was the same
+==================================  =========  ===============================================================================================
 
 Operating conditions
 --------------------
 
-==============================  ====================================  ==========================================
-Parameter                       Value                                 Note
-==============================  ====================================  ==========================================
-Supply ``VDD``                  1.71 to 1.89 V                        One supply for analog blocks and buffers
-Temperature                     −20 to 85 C
-``iref``                        2.0 uA, source of 100 MOhm or more    Drawn from VDD into the pin
-``vstart``                      0.3 V, source of 100 Ohm
-``vref``                        1.2 V, source of 1 kOhm               Decoupled by 9.9 pF inside the macro
-Ramp load                       1.5 pF of MIM behind 2 kOhm of poly   The columns, 10 pF with the array
-``clk``                         10 MHz
-==============================  ====================================  ==========================================
+==============  ===================================  ========================================
+Parameter       Value                                Note
+==============  ===================================  ========================================
+Supply ``VDD``  1.71 to 1.89 V                       One supply for analog blocks and buffers
+Temperature     −20 to 85 C
+``iref``        2.0 uA, source of 100 MOhm or more   Drawn from VDD into the pin
+``vstart``      0.3 V, source of 100 Ohm
+``vref``        1.2 V, source of 1 kOhm              Decoupled by 9.9 pF inside the macro
+Ramp load       1.5 pF of MIM behind 2 kOhm of poly  The columns, 10 pF with the array
+``clk``         10 MHz
+==============  ===================================  ========================================
 
 Ramp cycle and search timing
 ----------------------------
@@ -122,32 +122,32 @@ netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch`` and ``ramp_cap`` wit
 the interface buffers and the top level, whose nets between blocks carry estimated wire loads. Mismatch runs use
 10 fixed-seed samples a corner.
 
-=====================================================  ==============  ===========  ==================  ===================
-Parameter                                              Limit           Worst        Where               Source
-=====================================================  ==============  ===========  ==================  ===================
-End-of-window error after trim, with offset, mismatch  at most 18 mV   4.49 mV      ``ff_hot`` sample 4  extracted core, logic
-End-of-window error after trim, nominal                at most 18 mV   1.39 mV      ``ss_cold``          extracted core, logic
-Ramps until the search settles                         at most 8       7            every corner         extracted core, logic
-Trimmed code from either end of the range              at least 4      25 codes     ``ss_cold``          extracted core, logic
-Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV 0.078 mV     ``ss_cold``          extracted core
-Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV 0.098 mV     ``ss_cold``          extracted core
-Ramp INL added by the comparator                       at most 0.05 mV 0.019 mV     ``ff_hot``           extracted core
-Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV  0.29 mV      ``ss_cold``          extracted core
-Ramp noise at the end of the window (estimate)         at most 300 uV  125 uV       ``ff_hot``           extracted core
-Power while ramping                                    at most 60 uW   25.1 uW      ``tt``               extracted core
-Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %   0.078 %      ``ss_cold``          extracted core (stretch)
-DAC DNL at the seven major transitions                 at most 0.5     0.099 step   ``ss_cold``          extracted core
-Comparator threshold, 3 sigma                          at most 6 mV    3.55 mV      ``tt``               schematic
-Comparator kickback, differential                      at most 0.5 mV  0.20 mV      ``ff_hot``           schematic
-Comparator decision time, 1 mV overdrive               at most 20 ns   1.51 ns      ``ss_cold``          schematic
-Model against transistors, end-of-window voltage       at most 2.7 mV  0.92 mV      ``ff_hot``           model and extracted core
-Model INL at the trimmed code                          at most 0.15 mV 0.055 mV     ``ss_cold``          model
-Logic bench failures around the model                  0               0            eleven cases         logic and model
-Unknown outputs after reset (Icarus)                   0               0                                 logic
-Setup slack, slow and fast, 5 % derate                 at least 0 ns   77.57 ns     slow                 routed logic
-Hold slack, slow and fast, 5 % derate                  at least 0 ns   0.206 ns     fast                 routed logic
-Routing and DRC violations                             0               0                                 routed logic
-=====================================================  ==============  ===========  ==================  ===================
+=====================================================  ===============  ==========  ===================  ========================
+Parameter                                              Limit            Worst       Where                Source
+=====================================================  ===============  ==========  ===================  ========================
+End-of-window error after trim, with offset, mismatch  at most 18 mV    4.49 mV     ``ff_hot`` sample 4  extracted core, logic
+End-of-window error after trim, nominal                at most 18 mV    1.39 mV     ``ss_cold``          extracted core, logic
+Ramps until the search settles                         at most 8        7           every corner         extracted core, logic
+Trimmed code from either end of the range              at least 4       25 codes    ``ss_cold``          extracted core, logic
+Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.078 mV    ``ss_cold``          extracted core
+Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.098 mV    ``ss_cold``          extracted core
+Ramp INL added by the comparator                       at most 0.05 mV  0.019 mV    ``ff_hot``           extracted core
+Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.29 mV     ``ss_cold``          extracted core
+Ramp noise at the end of the window (estimate)         at most 300 uV   125 uV      ``ff_hot``           extracted core
+Power while ramping                                    at most 60 uW    25.1 uW     ``tt``               extracted core
+Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.078 %     ``ss_cold``          extracted core (stretch)
+DAC DNL at the seven major transitions                 at most 0.5      0.099 step  ``ss_cold``          extracted core
+Comparator threshold, 3 sigma                          at most 6 mV     3.55 mV     ``tt``               schematic
+Comparator kickback, differential                      at most 0.5 mV   0.20 mV     ``ff_hot``           schematic
+Comparator decision time, 1 mV overdrive               at most 20 ns    1.51 ns     ``ss_cold``          schematic
+Model against transistors, end-of-window voltage       at most 2.7 mV   0.92 mV     ``ff_hot``           model and extracted core
+Model INL at the trimmed code                          at most 0.15 mV  0.055 mV    ``ss_cold``          model
+Logic bench failures around the model                  0                0           eleven cases         logic and model
+Unknown outputs after reset (Icarus)                   0                0                                logic
+Setup slack, slow and fast, 5 % derate                 at least 0 ns    77.57 ns    slow                 routed logic
+Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.206 ns    fast                 routed logic
+Routing and DRC violations                             0                0                                routed logic
+=====================================================  ===============  ==========  ===================  ========================
 
 The noise figure is an estimate from ``.noise`` of the current path at code 64 with flicker, weighted by the 5.0 us
 window, plus reset kT/C, because ngspice's devices are silent in a transient. The drift bench holds the reference
@@ -176,13 +176,13 @@ gate opens and carries its slope to the end of the window (``untrimmed_end_mv``)
 ramp's end error against ``vref`` (``end_error_mv``). Both come from the same 33 ``macro`` runs of the signoff run
 above (the nominal run and 10 mismatch samples at each corner), extracted core with the logic in d_cosim.
 
-==========  ==================================  =================  ==================================
-Corner      Code 64 end against vref (mV)       Slope error (%)    Trimmed end error, largest (mV)
-==========  ==================================  =================  ==================================
-``tt``      −13.9 to +3.0 (mean −7.2)           −1.5 to +0.3       3.95
-``ss_cold`` −121.5 to −103.3 (mean −114.3)      −13.5 to −11.5     3.62
-``ff_hot``  +115.3 to +131.4 (mean +121.7)      +12.8 to +14.6     4.49
-==========  ==================================  =================  ==================================
+===========  ==============================  ===============  ===============================
+Corner       Code 64 end against vref (mV)   Slope error (%)  Trimmed end error, largest (mV)
+===========  ==============================  ===============  ===============================
+``tt``       −13.9 to +3.0 (mean −7.2)       −1.5 to +0.3     3.95
+``ss_cold``  −121.5 to −103.3 (mean −114.3)  −13.5 to −11.5   3.62
+``ff_hot``   +115.3 to +131.4 (mean +121.7)  +12.8 to +14.6   4.49
+===========  ==============================  ===============  ===============================
 
 Across process, supply, temperature and mismatch, the untrimmed slope spreads over 28 % (253 mV at the end of the
 window). After trim every run ends within 4.5 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
