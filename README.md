@@ -159,7 +159,7 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 | `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 2 s |
 
-`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. The `model` time is its first `signoff sim` at `tt`, and the `logic` and `flow` times are single runs of each on an otherwise idle machine. A whole `signoff run signoff/begonia_ramp.toml` on 2026-12-21 took 547 s for the rows and 59 s for the planted faults on 8 cores (607 s in all). The four block configurations took 25, 5, 5 and 6 s in the previous landing.
+`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. The `model` time is its first `signoff sim` at `tt`, and the `logic` and `flow` times are single runs of each on an otherwise idle machine. A whole `signoff run signoff/begonia_ramp.toml` on 2026-12-21 took 547 s for the rows and 59 s for the planted faults on 8 cores (607 s in all). The four block configurations took 25, 5, 5 and 6 s in the previous landing. A clean-clone `.ci/run` of this landing took 651 s in all, and every configuration ended SIGNOFF PASS.
 
 ## Tools
 
