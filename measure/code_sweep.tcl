@@ -11,18 +11,8 @@ namespace eval code_sweep {
 # end-of-window voltage of every code, in code order
 proc code_sweep::read {path} {
     variable codes
-    if {![file readable $path]} {
-        error "table $path is missing"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
+    foreach {number line} [trace::lines $path table] {
+        if {[string index $line 0] eq "#"} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]

@@ -12,21 +12,8 @@ namespace eval logic_bench {
 }
 
 proc logic_bench::read_results {path} {
-    if {![file readable $path]} {
-        error "results file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set results [dict create]
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
+    foreach {number line} [trace::lines $path "results file"] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
             error "$path line $number: garbled line \"$line\""
         }

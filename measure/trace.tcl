@@ -10,22 +10,30 @@ proc trace::finite {text} {
     return [expr {$text == $text && abs($text) < 1e300}]
 }
 
-proc trace::read {path} {
+# the lines of a text file that hold anything, each as its line number and trimmed text
+proc trace::lines {path what} {
     if {![file readable $path]} {
-        error "trace file $path is missing"
+        error "$what $path is missing"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
 
-    set points {}
+    set lines {}
     set number 0
     foreach line [split $text "\n"] {
         incr number
         set line [string trim $line]
-        if {$line eq ""} {
-            continue
+        if {$line ne ""} {
+            lappend lines $number $line
         }
+    }
+    return $lines
+}
+
+proc trace::read {path} {
+    set points {}
+    foreach {number line} [lines $path "trace file"] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2} {
             error "$path line $number: expected time and value, got \"$line\""

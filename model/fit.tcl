@@ -224,19 +224,8 @@ proc modelfit::end_delta {transistor model} {
 
 # parameter file of the model bench, one "name value" a line
 proc modelfit::read_parameters {path} {
-    if {![file readable $path]} {
-        error "parameter file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set fit {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {number line} [trace::lines $path "parameter file"] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2 || ![trace::finite [lindex $fields 1]]} {
             error "$path line $number: expected a name and a number, got \"$line\""

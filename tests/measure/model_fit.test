@@ -159,4 +159,39 @@ test end-delta-missing "a model ramp missing for a code fails" -body {
     modelfit::end_delta {50 1.2 66 1.25} {50 1.2}
 } -returnCodes error -match glob -result {*no model ramp at code 66*}
 
+proc parameter_file {name lines} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+set parameter_lines {"a 0.76" "b 0.48" "lambda0 4e-4" "lambda1 3e-4" "knee0 1.7" "knee1 -0.04"
+    "knee_width 0.05" "supply_gain 0.017" "c_ramp 1.0e-11" "" "start 0.3015" "vdd_nominal 1.8" "trimmed_code 65"}
+
+test parameters-known "a parameter file reads back, blank lines skipped" -body {
+    set fit [modelfit::read_parameters [parameter_file good.txt $parameter_lines]]
+    list [dict get $fit c_ramp] [dict get $fit start] [dict get $fit trimmed_code]
+} -result {1.0e-11 0.3015 65}
+
+test parameters-start-offset "the model's start offset is the start level over vstart, with its sign" -body {
+    set fit [modelfit::read_parameters [parameter_file good.txt $parameter_lines]]
+    list [regexp {start_offset=0.0015\d*} [modelfit::instance_parameters $fit 1.8 0.3]] \
+        [regexp {start_offset=-0.0985\d*} [modelfit::instance_parameters $fit 1.8 0.4]]
+} -result {1 1}
+
+test parameters-missing-key "a file without c_ramp fails" -body {
+    modelfit::read_parameters [parameter_file no_c.txt [lsearch -all -inline -not $parameter_lines "c_ramp *"]]
+} -returnCodes error -match glob -result {*no c_ramp}
+
+test parameters-garbled "a value that is no number fails, with its line number" -body {
+    modelfit::read_parameters [parameter_file garbled.txt [lreplace $parameter_lines 2 2 "lambda0 fast"]]
+} -returnCodes error -match glob -result {*line 3: expected a name and a number*}
+
+test parameters-missing-file "a missing parameter file fails" -body {
+    modelfit::read_parameters [file join $scratch absent_parameters.txt]
+} -returnCodes error -match glob -result {parameter file * is missing}
+
 cleanupTests

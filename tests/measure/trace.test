@@ -33,6 +33,15 @@ proc write_trace {path points} {
     return $path
 }
 
+proc write_trace_text {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -189,5 +198,14 @@ test endpoint-curve-straight "a straight ramp lies on its line from low to high"
 test endpoint-curve-short "a ramp that never reaches high fails" -body {
     trace::endpoint_curve [bowed_ramp 0.0 0.0 2000 0.35 1.15] 0.35 1.3
 } -returnCodes error -match glob -result {*never rises through 1.3*}
+
+test lines-numbered "lines keep their numbers past blank lines, trimmed" -body {
+    set path [write_trace_text lines.txt "first\n\n  third  \n"]
+    trace::lines $path "test file"
+} -result {1 first 3 third}
+
+test lines-missing "a missing file is named with its kind" -body {
+    trace::lines [file join $scratch absent_lines.txt] "test file"
+} -returnCodes error -match glob -result {test file * is missing}
 
 cleanupTests
