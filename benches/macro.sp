@@ -73,7 +73,7 @@ meas tran ramp_at_fall find v(ramp) at=$&strobe_fall
 let strobe_rise_mv = 1000 * (ramp_at_fall - ramp_at_rise)
 echo "strobe_rise_mv = $&strobe_rise_mv"
 
-* untrimmed slope: the first search ramp runs at code 64, read before its sense gate opens
+* untrimmed slope: the first search ramp runs at code 64, read before sense rises and its gate closes
 * and carried on to the end of the window, signed against vref
 meas tran first_release when v(xdut.xcore.rst_int)=$&half fall=1 td=0.3u
 let early_time = first_release + 0.5u

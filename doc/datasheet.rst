@@ -171,8 +171,8 @@ capacitance or fanout violation. These are the flow's own OpenROAD figures.
 Slope spread before and after trim
 ----------------------------------
 
-The first ramp of every search runs at code 64, the untrimmed code. The ``macro`` bench reads it before the sense
-gate opens and carries its slope to the end of the window (``untrimmed_end_mv``), then reads the trimmed imaging
+The first ramp of every search runs at code 64, the untrimmed code. The ``macro`` bench reads it before ``sense``
+rises and carries its slope to the end of the window (``untrimmed_end_mv``), then reads the trimmed imaging
 ramp's end error against ``vref`` (``end_error_mv``). Both come from the same 33 ``macro`` runs of the signoff run
 above (the nominal run and 10 mismatch samples at each corner), extracted core with the logic in d_cosim.
 

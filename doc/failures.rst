@@ -124,19 +124,19 @@ Three corners in one folder
    Three hand runs of the characterisation deck at once wrote the same file names into one folder, so each code read another run's current. Every run has a folder of its own.
 
 Gmin stepping at every point
-   Under signoff's start-up file (``ngbehavior=hsa``), a dc sweep of the held ramp at codes 0 and 127 needed gmin stepping at every point, and the first sweep of nine took 2 min 40 s. A sweep at code 64, or any sweep outside that start-up file, needed none. ``itl2`` and ``rshunt`` did not help. The nominal supply is swept in 20 mV steps and the supply's ends in 100 mV steps, and the model bench takes 47 s at ``tt``.
+   Under signoff's start-up file (``ngbehavior=hsa``), a dc sweep of the held ramp at codes 0 and 127 needed gmin stepping at every point, and in the first ``signoff sim`` of the model bench at ``tt`` the first sweep of nine took 2 min 40 s. A sweep at code 64, or any sweep outside that start-up file, needed none. ``itl2`` and ``rshunt`` did not help. The nominal supply is swept in 20 mV steps and the supply's ends in 100 mV steps, and the model bench takes 47 s at ``tt``.
 
 Column load counted twice
    The first model deck put the 2 kOhm and 1.5 pF column load beside the model, whose ``c_ramp`` already holds the columns because it comes from the ramp's slope. The model deck has no column load.
 
 Start level raised by the sweep's shared source
-   All 128 model instances of the code sweep reset through one 100 Ohm source, whose drop raised every start level by 25 mV and moved the code at ``vref`` from 102.6 to 94.8 at ``ss_cold``. The sweep's start source has no resistance, since the fitted start level already holds the switch's drop.
+   All 128 model instances of the code sweep reset through one 100 Ohm source, whose drop raised every start level by 25 mV and moved the code at ``vref`` from 102.6 to 94.8 (``model/sweep.tcl`` on the ``ss_cold`` fit of a ``signoff sim`` of the model bench). The sweep's start source has no resistance, since the fitted start level already holds the switch's drop.
 
 Knee inside the conductance fit
-   In a synthetic test with the code-127 knee at 1.40 V and 30 mV wide, the fall-off below 1.15 V bent the fitted lambda of that code. The knees of the drawn mirror lie at 1.64 V and above, about 50 mV wide, so at 1.15 V the knee takes less than 0.01 % of the current. The test keeps its knees at 1.5 V and above.
+   In a tcltest case with the code-127 knee at 1.40 V and 30 mV wide, the fall-off below 1.15 V bent the fitted lambda of that code. The knees of the drawn mirror lie at 1.64 V and above, about 50 mV wide, so at 1.15 V the knee takes less than 0.01 % of the current. The test keeps its knees at 1.5 V and above.
 
 A planted bias fault that stopped the bench
-   The mirror's bias input on ``dac_out`` cut the output current at codes 64 and 127 to 40 pA, and the knee fit stopped with an error instead of moving a figure. The planted fault ties the bias input to VDD, which keeps the mirror working but pulls the cascode gates low: the fitted output resistance falls from 0.73 to 1.87 GOhm to 0.17 to 0.23 GOhm and the model's INL rises from 0.03 to 0.05 mV to 0.27 to 0.35 mV, above its 0.15 mV row.
+   The mirror's bias input on ``dac_out`` cut the output current at codes 64 and 127 to 40 pA, and the knee fit stopped with an error instead of moving a figure. The planted fault ties the bias input to VDD, which keeps the mirror working but pulls the cascode gates low: the fitted output resistance falls from 0.73 to 1.87 GOhm to 0.17 to 0.23 GOhm and the model's INL rises from 0.03 to 0.05 mV to 0.27 to 0.35 mV, above its 0.15 mV row (the model bench by ``signoff sim`` at the three corners in a patched copy, and the faults check of ``signoff run``).
 
 Logic bench values printed to six digits
    ngspice ``echo`` prints six significant digits, too few for edge times. The logic bench prints with ``print`` at ``numdgt=12`` into a results file.
