@@ -3,10 +3,14 @@ load reset_switch
 box 0 0 0 0
 
 # switch in its p-tap ring, ring metal on the bottom side only
-set width 3
+set width 1.1
 set half [expr {$width / 2.0}]
-set switch [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $width l 0.5 nf 1 viagb 100]]
+set switch [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $width l 0.15 nf 1 viagb 100 botc 0]]
 sky130::sky130_fd_pr__nfet_01v8_draw $switch
+
+# the gate contact's metal of a 0.15 um gate is under the minimum metal area, so it is grown upward
+box -0.115um [expr {$half + 0.175}]um 0.115um [expr {$half + 0.6}]um
+paint met1
 
 # ports on the generator's metal
 box 0.28um -${half}um 0.51um ${half}um
