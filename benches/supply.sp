@@ -1,6 +1,9 @@
 Begonia-Ramp supply ripple: trimmed ramp with a 50 mV p-p 20 MHz square wave on VDD
 
-vsupply VDD 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 24n 50n)
+* the square wave starts from its mean, so the operating point and the clean run share one supply
+* level. A wave that starts at its low level steps the mean by 25 mV, and the slow iref line then
+* drifts through the window
+vsupply VDD 0 dc {vdd} pwl(0 {vdd} 0.5n {vdd} 24.5n {vdd} 25.5n {vdd} 49.5n {vdd} 50.5n {vdd} r=0.5n td=0)
 .include benches/include/ramp_sources.spice
 .include benches/include/search.ctl
 
@@ -8,14 +11,15 @@ vsupply VDD 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 24n 50n)
 tran 1n 5.52u 0 2n
 wrdata ramp_clean.txt v(ramp)
 
-* a rising VDD edge this long after the 0.5 us release; 49 ns is an edge 1 ns before it,
-* 24 ns and 26 ns put the falling edge 1 ns after and before it
+* the wave crosses its mean rising at delay + k 50 ns. 49.5n puts a rising edge 0.5 ns before the
+* 0.5 us release, 24.5n and 25.5n a falling edge just after and before it
 let low = $supply - 0.025
 let high = $supply + 0.025
 set low = "$&low"
 set high = "$&high"
-foreach delay 1n 12.5n 24n 26n 37.5n 49n
-  alter @vsupply[pulse] = [ $low $high $delay 1n 1n 24n 50n ]
+alter @vsupply[pwl] = [ 0 $supply 0.5n $high 24.5n $high 25.5n $low 49.5n $low 50.5n $high ]
+foreach delay 0.5n 12.5n 24.5n 25.5n 37.5n 49.5n
+  alter @vsupply[td] = $delay
   tran 1n 5.52u 0 2n
   wrdata ramp_ripple_$delay v(ramp)
 end
