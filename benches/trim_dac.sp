@@ -1,4 +1,4 @@
-Begonia-Ramp trim DAC alone, output held at the mirror input level
+Begonia-Ramp trim DAC alone, its output on the mirror's input
 
 .param code = 0
 .func bit(c, weight) {vdd*(floor(c/weight) - 2*floor(c/(2*weight)))}
@@ -34,11 +34,15 @@ xbuf6 code_pin6 0 0 VDD VDD code6 sky130_fd_sc_hd__buf_2
 
 xdac iref out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
 
-* the mirror's diode input sits near VDD - |Vgs|, about 0.8 V
-vout out 0 dc 0.8
+* the mirror's input sets the output level, and its output is held mid-ramp
+vout out mirror_in dc 0
+xmirror mirror_in ramp iref VDD 0 ramp_mirror
+vramp ramp 0 dc 0.75
+
+.include ip/ramp_mirror.spice
 
 .control
-save i(vout)
+save i(vout) v(out)
 set numdgt = 12
 
 * end codes set the step
@@ -57,6 +61,8 @@ let current0 = $current0
 let current127 = $current127
 let step = (current127 - current0)/127
 set step = $&step
+let out_level = v(out)
+echo "out_level_v = $&out_level"
 let i_code0_ua = current0*1e6
 let i_code127_ua = current127*1e6
 let step_na = step*1e9
