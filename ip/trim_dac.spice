@@ -108,7 +108,8 @@ xfixed23c fixed iref fixed23_2 VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118
 xfixed24a fixed24_1 iref VSS VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 xfixed24b fixed24_2 iref fixed24_1 VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 xfixed24c fixed iref fixed24_2 VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-* always on, to match the drop of a steering switch
+* always on, in the place of a steering switch. It carries 3.2 times the current of bit 6's switch,
+* so its drop is larger and moves only the drain of the l=60 sinks
 xfixed_switch out VDD fixed VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 6, 8 units in parallel

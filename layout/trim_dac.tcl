@@ -87,7 +87,9 @@ foreach {group width} $widths {
 slot slot_dummy 1.40 1
 
 # floorplan, top row first: D diode, F fixed leg, 6 to 0 bits, X dummy.
-# Every group but the single bit 3 and the dummy is point-symmetric about the centre.
+# Bits 6, 5, 4, 2, 1 and 0 are point-symmetric about the centre. The odd groups are not: the
+# centroids of the diode's 9 slots and the fixed leg's 25 lie 0.08 and 0.20 slot from the centre,
+# and the single bit 3 lies half a slot from it in both axes.
 set floorplan {
     {X F 6 F D 0 F D}
     {F 0 F 5 F 1 6 F}
