@@ -1,5 +1,5 @@
 # endpoint-fit inl of the fine ramps that the deck wrote: the macro's from 0.35 to 1.15 V and from
-# 0.31 to 1.19 V, and the change in the first that the comparator makes against the macro without it
+# 0.31 to 1.19 V, and the inl from 0.35 to 1.15 V of its difference from the macro without the comparator
 
 source [file join [file dirname [info script]] trace.tcl]
 
@@ -11,7 +11,9 @@ if {[catch {
     set points [trace::read $path]
     set inl [trace::endpoint_inl $points 0.35 1.15]
     set full [trace::endpoint_inl $points 0.31 1.19]
-    set unloaded [trace::endpoint_inl [trace::read $bare] 0.35 1.15]
+    set bare_points [trace::read $bare]
+    set unloaded [trace::endpoint_inl $bare_points 0.35 1.15]
+    set comparator [trace::difference_inl $points $bare_points 0.35 1.15]
 } message]} {
     puts stderr "inl: $message"
     exit 1
@@ -19,4 +21,4 @@ if {[catch {
 puts [format "inl_mv = %.4f" [expr {$inl * 1e3}]]
 puts [format "full_inl_mv = %.4f" [expr {$full * 1e3}]]
 puts [format "unloaded_inl_mv = %.4f" [expr {$unloaded * 1e3}]]
-puts [format "comparator_inl_mv = %.4f" [expr {abs($inl - $unloaded) * 1e3}]]
+puts [format "comparator_inl_mv = %.4f" [expr {$comparator * 1e3}]]

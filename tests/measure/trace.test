@@ -107,7 +107,7 @@ test inl-8 {a bend above 1.15 V shows in the wider range alone} {
     list [near $inl 0.0 1e-6] [expr {$full > 0.4 && $full < 0.6}]
 } {1 1}
 
-test inl-9 {the comparator's share is the inl difference, in either order} {
+test inl-9 {the comparator's share is the inl of the difference, in either order} {
     set loaded [write_trace [file join $scratch loaded.txt] [bowed_ramp 0.3e-3]]
     set unloaded [write_trace [file join $scratch unloaded.txt] [bowed_ramp 0.1e-3]]
     set figures {}
@@ -118,6 +118,24 @@ test inl-9 {the comparator's share is the inl difference, in either order} {
     }
     set figures
 } {1 1}
+
+test inl-11 {bows of opposite sign add in the comparator's share} {
+    set loaded [write_trace [file join $scratch loaded_up.txt] [bowed_ramp 0.1e-3]]
+    set unloaded [write_trace [file join $scratch unloaded_down.txt] [bowed_ramp -0.1e-3]]
+    set output [exec tclsh [file join $root measure inl.tcl] $loaded $unloaded]
+    regexp -line {^comparator_inl_mv = ([0-9.]+)$} $output -> figure
+    near $figure 0.2 0.003
+} 1
+
+test inl-12 {an offset and a slope change between the two ramps are not inl} {
+    set tilted {}
+    foreach point [bowed_ramp 0.0 0.002] {
+        lassign $point time value
+        lappend tilted [list $time [expr {$value + 400.0 * $time}]]
+    }
+    set points [bowed_ramp 0.15e-3]
+    near [trace::difference_inl $points $tilted 0.35 1.15] 0.15e-3 0.003e-3
+} 1
 
 test inl-10 {a missing ramp of the macro without its comparator fails} -body {
     exec tclsh [file join $root measure inl.tcl] [file join $scratch loaded.txt] [file join $scratch absent.txt]
