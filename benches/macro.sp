@@ -2,8 +2,9 @@ Begonia-Ramp whole macro with its trim logic: search, then one ramp with the tri
 
 vsupply VDD 0 dc {vdd}
 
-* reference current from a source of 100 Mohm
-iiref VDD iref 2u
+* reference current from a source of 100 Mohm, scaled for the tolerance runs
+.param iref_scale=1
+iiref VDD iref {2u*iref_scale}
 riref VDD iref 100meg
 
 vvstart vstart_source 0 0.3
