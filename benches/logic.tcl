@@ -348,10 +348,10 @@ proc imaging_case {name model} {
 # cases
 set builders {
     {search_case search_bottom {c_ramp 12e-12 i0 2.793e-6}}
-    {search_case search_low {c_ramp 11e-12 i0 2.35e-6 threshold 2e-3}}
+    {search_case search_low {c_ramp 11e-12 i0 2.35e-6 threshold 2e-3 b0 0.46 b6 31.2}}
     {search_case search_middle {c_ramp 10e-12 i0 1.797e-6 lambda0 0.01 lambda1 0.02}}
-    {search_case search_high {c_ramp 9e-12 i0 1.451e-6 supply_gain 0.1 vdd_nominal 1.75}}
-    {search_case search_top {c_ramp 8.5e-12 i0 1.248e-6 start_offset 2e-3 knee0 1.5 knee1 0.05 knee_width 0.05}}
+    {search_case search_high {c_ramp 9e-12 i0 1.451e-6 supply_gain0 0.1 vdd_nominal 1.75}}
+    {search_case search_top {c_ramp 8.5e-12 i0 1.248e-6 release_step -2e-3 knee0 1.5 knee1 0.05 knee_width0 0.05}}
     {search_case above_range {c_ramp 6e-12 i0 2.0e-6}}
     {search_case below_range {c_ramp 14e-12 i0 1.2e-6}}
     {held_case held_requests {c_ramp 10e-12 i0 1.903e-6}}

@@ -4,105 +4,211 @@ Model and its long records
 Model
 -----
 
-``model/ramp_source.va`` is the current path as equations, built with OpenVAF by ``make model``.
-The output current is
+``model/ramp_source.va`` is the current path as equations, built with OpenVAF by ``make model``. The current
+into the ramp is
 
-    I = i0 · (a + b·code/128) · (1 + supply_gain·(VDD − vdd_nominal)) · (1 − lambda·(V − v_mid)) / (1 + exp((V − knee)/knee_width))
+    I = i0 · (a + Σ b_k·bit_k / 128) · (1 + g·(VDD − vdd_nominal)) · (1 − λ·(V − v_mid)) / (1 + exp((V − knee)/w) / 99) + C_s · dVDD/dt
 
-with i0 = 1.8 uA, v_mid = 0.75 V, lambda = lambda0 + lambda1·code/128 and knee = knee0 + knee1·code/128.
-The ramp node is one capacitance (``c_ramp``), held at ``vstart`` plus ``start_offset`` while ``rst`` is high.
-The ``decision`` pin goes to VDD when the ramp is above ``vref`` plus ``threshold``, with a soft edge, and a
-testbench latches it at the strobe. The code pins are read with a soft edge of 20 mV. The model is continuous in
-time and uses no ``cross``, ``timer``, ``transition``, ``idtmod`` or ``absdelay``.
+with v_mid = 0.75 V. Each bit of the code has its own weight b_k, so the model carries the DAC's step errors. The
+output conductance λ, the knee, its width w, the static supply gain g and the coupling capacitance C_s are each a
+line in code/128 (for example λ = lambda0 + lambda1·code/128). The knee is the ramp voltage at which the current
+has fallen 1 % below its straight line.
 
-The ``model`` bench (``benches/model.tcl``) fits every parameter at its own corner from three simulations of the
-extracted core, through the netlists that signoff supplies:
+The ramp node holds the charge c_ramp·u + c_slope·u²/2 + c_curve·u³/3 with u = V − v_mid. While ``rst`` is high
+the ramp is tied to ``vstart`` through ``reset_resistance``, so the held level rises with the code's current as on
+the transistors. When ``rst`` falls, the model takes the charge ``release_step``·C off the ramp, 0.3 V below the
+switching level of its gate, where the switch no longer conducts. The ``decision`` pin goes to VDD when the ramp is
+above ``vref`` plus ``threshold``, with a soft edge, and a testbench latches it at the strobe. The code pins are read
+with a soft edge of 20 mV. The model is continuous in time and uses no ``cross``, ``timer``, ``transition``,
+``idtmod`` or ``absdelay``.
 
-#. The current into the ramp held by a source from 0.35 to 1.55 V, at codes 0, 64 and 127, in 20 mV steps at the
-   corner's supply and in 100 mV steps at 50 mV above and below it (``ramp_core`` with the reset switch open).
-   The trim law comes from the current at 0.75 V, lambda from a line through 0.35 to 1.15 V, and the knee from
-   the points that fall more than 0.1 % below that line. The supply gain is the mean over the three codes.
-#. One imaging ramp of the macro without logic at code 64 (sense gate open, no strobe), with the column load.
-   The line through the ramp from 0.35 to 1.15 V gives ``c_ramp`` (the code-64 current of the law over its slope)
-   and the start level (the line's value at the buffered release).
-#. Imaging ramps of the transistors and of the model, in separate runs, at the code that the fitted law trims
-   and 16 codes either side. The bench prints the largest difference in end voltage 5.0 us after release
-   (``end_delta_mv``, row ``model_match``) and the endpoint INL of the model's ramp at the trimmed code from 0.35
-   to 1.15 V (``model_inl_mv``, row ``model_inl``, at most 0.15 mV, the mirror's share of the INL budget).
+Characterisation
+----------------
 
-The fit is in ``model/fit.tcl``, with its tests in ``tests/measure/model_fit.test``.
+The ``model`` bench (``benches/model.tcl``) takes every parameter at its own corner from block simulations
+through the netlists that signoff supplies, and none from the ramps that it is judged on. The fit is in
+``model/fit.tcl``, with its tests in ``tests/measure/model_fit.test``.
 
-The codes 0 and 127 need gmin stepping at every point of a dc sweep under signoff's start-up file
-(``ngbehavior=hsa``), about 0.15 s a point, so the supply's ends are swept in 100 mV steps. A whole model run
-takes about 47 s at ``tt`` on one core.
+.. list-table::
+   :header-rows: 1
 
-Fitted parameters
-~~~~~~~~~~~~~~~~~
+   * - Parameters
+     - Block simulation
+     - Fit
+   * - ``i0``, ``a``, ``b0`` to ``b6``
+     - ``ramp_core`` with the ramp held at 0.75 V and the reset switch open, operating points at codes 0, 2^k
+       and 127
+     - ``a`` and each weight from code 0 and the code of its bit alone. ``i0`` scales the law so that the weights
+       add up to the nominal 0.48·127/128, and code 127 checks that the bits add up (``superposition_pa``)
+   * - ``lambda0``, ``lambda1``, ``knee0``, ``knee1``, ``knee_width0``, ``knee_width1``
+     - The same, swept from 0.35 to 1.15 V in 50 mV steps and on to VDD − 0.1 V in 20 mV steps, at codes 0, 64
+       and 127
+     - λ from the line through 0.35 to 1.15 V. Knee and width from the logit of the points that lie 0.01 % to
+       5 % below that line, then the line again with the knee divided out. The fit stops with an error if no
+       point falls 1 % below the line or the knee lies outside the sweep or above VDD
+   * - ``supply_gain0``, ``supply_gain1``
+     - The same at 0.75 V, codes 0, 64 and 127, at VDD ± 50 mV
+     - Relative change of the current per volt
+   * - ``supply_coupling0``, ``supply_coupling1``
+     - ``.ac`` of the held ramp's current against VDD at 20 MHz, 0.75 V, codes 0, 64 and 127
+     - Imaginary part over 2πf
+   * - ``c_ramp``, ``c_slope``, ``c_curve``
+     - ``.ac`` of the ramp node at 100 kHz, whole macro (reset switch open, sense gate open, no strobe) with the
+       column load, code 64, at 0.35, 0.75 and 1.15 V
+     - Quadratic through the three
+   * - ``reset_resistance``, ``release_step``
+     - ``reset_switch``, ``ramp_cap`` and the column load with the code-64 current of the fitted law, gate from a
+       kit buffer, one release at 0.5 us
+     - Resistance from the level held above ``vstart`` 50 ns before the release. Step from the line through
+       the ramp 50 to 450 ns after it, met at the release
 
-The three ``tt`` columns come from ``make sweep`` on 2026-12-21 (``signoff sim`` of the ``model`` bench on the
-extracted core, typical process at 1.8 V). The ``ss_cold`` and ``ff_hot`` columns come from the ``model`` bench in
-``signoff run signoff/begonia_ramp.toml`` on the same day, which gave the same ``tt`` figures.
+Under signoff's start-up file (``ngbehavior=hsa``) the held ramp at codes 0 and 127 needs gmin stepping at every
+operating point, about 0.5 s each. The current-path deck gives nodesets for ``iref`` (0.85 V) and the DAC output
+(VDD − 0.8 V), which avoids it at every corner. They only guide the solver and change no current.
 
-======================  =========  =========  =========  =========  =========
-Parameter               tt −20 C   tt 27 C    tt 85 C    ss_cold    ff_hot
-======================  =========  =========  =========  =========  =========
-a                       0.76236    0.76286    0.76335    0.75969    0.76577
-b                       0.48043    0.48063    0.48079    0.47829    0.48256
-lambda at trim (ppm/V)  607.6      493.3      420.0      666.1      336.5
-output resistance (GΩ)  0.905      1.118      1.313      0.731      1.870
-knee at trim (V)        1.731      1.727      1.716      1.643      1.809
-knee width (mV)         49.9       55.5       60.8       50.5       60.1
-supply gain (%/V)       1.704      1.557      1.434      1.726      1.430
-c_ramp (pF)             10.117     10.117     10.117     11.447     8.873
-start level (mV)        301.02     301.31     301.71     301.39     301.26
-trimmed code            66         65         65         102        31
-model INL (mV)          0.0489     0.0404     0.0365     0.0548     0.0275
-end_delta_mv            0.190      0.256      0.337      0.148      0.922
-======================  =========  =========  =========  =========  =========
+Comparison
+----------
 
-The kit's MIM model has no temperature coefficient, so ``c_ramp`` is the same at the three temperatures.
+All 128 codes run on the model in one transient, and the trimmed code is the largest code whose model ramp ends
+below ``vref``. The bench then runs separate imaging ramps of the macro without logic (sense and strobe low, column
+load) and of the model at codes 8, 32, 64, 96, 120 and the trimmed code, and reads each end voltage 5.0 us after
+its own release. At the trimmed code it also runs both with the specification's ripple on VDD: a 50 mV p-p, 20 MHz
+square wave with 1 ns edges whose operating point is the supply's mean, with every release in the middle of a low
+level. The deviation is the largest distance of the rippled ramp from the clean one from 0.35 to 1.15 V, read at
+the rippled run's own time points.
+
+The clean transistor ramps use time steps of at most 10 ns, which move the end voltage and the INL by less than
+0.002 mV against 1 ns steps. The rippled ramp needs 2 ns between the edges, because 5 and 10 ns read its deviation
+0.01 mV high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Planted fault that it catches
+   * - ``model_match``
+     - ``end_delta_mv``, the largest difference in end voltage
+     - 2.7 mV (the specification's)
+     - ``fit_takes_dac_current``
+   * - ``model_inl``
+     - ``model_inl_mv``, endpoint INL of the model's ramp from 0.35 to 1.15 V at the trimmed code
+     - 0.15 mV
+     - ``mirror_bias_on_supply``
+   * - ``model_inl_match``
+     - ``inl_delta_mv``, endpoint INL of the difference between the model's and the transistors' ramps from 0.35
+       to 1.15 V at the trimmed code
+     - 0.05 mV
+     -
+   * - ``model_ripple_match``
+     - ``ripple_delta_mv``, the model's ripple deviation less the transistors', in size
+     - 0.1 mV
+     -
+
+A trimmed ramp that does not span 0.35 to 1.15 V leaves the three figures of that range out, and their rows fail,
+while the end voltages are still printed.
+
+Results
+-------
+
+The ``tt``, ``ss_cold`` and ``ff_hot`` columns come from ``signoff sim signoff/begonia_ramp.toml model --corner
+tt,ss_cold,ff_hot --samples 0`` and the −20 and 85 C columns from ``make sweep`` (``tt``, 1.8 V), both on the
+extracted core with the comparator and the top level on schematics. The ``tt`` run of ``make sweep`` gave the same
+figures.
+
+======================================  =========  =========  =========  =========  =========
+Figure                                  tt −20 C   tt 27 C    tt 85 C    ss_cold    ff_hot
+======================================  =========  =========  =========  =========  =========
+``law_i0_ua``                           1.8016     1.8024     1.8030     1.7936     1.8096
+``law_a``                               0.76171    0.76185    0.76206    0.76244    0.76169
+``law_b0``                              0.48503    0.47985    0.47435    0.48682    0.47223
+``law_b3``                              3.8416     3.8433     3.8444     3.8417     3.8432
+``law_b6``                              30.702     30.715     30.728     30.701     30.727
+``superposition_pa``                    −15.7      9.3        65.2       −121.2     280.3
+``lambda_ppm`` (trimmed code)           596.7      477.3      382.8      646.9      326.8
+``output_resistance_gohm``              0.922      1.156      1.441      0.753      1.927
+``knee_v`` (1 % point)                  1.5036     1.4727     1.4360     1.4153     1.5264
+``knee_width_mv``                       49.8       52.9       57.2       48.3       58.3
+``supply_gain_pct`` (per volt)          1.701      1.544      1.418      1.726      1.416
+``supply_coupling_ff``                  0.413      0.630      1.246      −2.117     3.696
+``c_ramp_pf``                           10.116     10.117     10.117     11.446     8.874
+``c_change_ff`` (0.35 to 1.15 V)        2.772      3.236      4.536      3.464      3.138
+``reset_resistance_ohm``                747.9      922.9      1151.9     880.8      1006.6
+``start_mv`` (code 64)                  301.53     301.85     302.26     301.76     302.01
+``release_step_mv``                     0.5728     0.5875     0.6060     0.4270     0.8005
+trimmed code                            66         65         65         102        31
+``ripple_transistor_mv``                0.0742     0.0827     0.0886     0.0671     0.1025
+``ripple_model_mv``                     0.0021     0.0028     0.0046     0.0078     0.0159
+``ripple_delta_mv``                     0.0721     0.0799     0.0839     0.0593     0.0866
+``inl_delta_mv``                        0.0041     0.0063     0.0138     0.0055     0.0057
+``model_inl_mv``                        0.0755     0.0711     0.0785     0.0833     0.0624
+``end_delta_mv``                        0.0535     0.1685     0.4881     0.0433     1.6472
+======================================  =========  =========  =========  =========  =========
+
+Every row is met at every corner. The planted fault ``fit_takes_dac_current`` moves ``end_delta_mv`` to 923, 909
+and 918 mV at ``tt``, ``ss_cold`` and ``ff_hot`` (``signoff sim`` of the ``model`` bench in a patched copy), and
+``mirror_bias_on_supply`` moves ``model_inl_mv`` to 3.10, 2.46 and 3.64 mV in the same way. A ``model`` run takes
+110 s at ``tt`` on one core (122 s for the whole ``signoff sim`` with the extraction): 13 s for the current path,
+37 s for the six clean transistor ramps and 54 s for the rippled one.
+
+The model has two known limits:
+
+- The ramp node's capacitance rises by about 1.5 % between 1.15 and 1.55 V, as the output cascode approaches the
+  edge of saturation, while the model's capacitance is fitted from 0.35 to 1.15 V. At ``ff_hot`` the model's
+  ramp at code 120 (1.534 V) therefore ends 1.7 mV high, which is the worst ``end_delta_mv``. Below 1.3 V every
+  end agrees within 0.2 mV. Above about 1.45 V at ``ff_hot`` the comparator's sense gate, whose well is tied to
+  ``vref``, also starts to conduct into ``vref`` (7 nA at 1.52 V).
+- The current path's admittance to VDD passes through a resonance near 20 MHz, so the coupling taken at 20 MHz is
+  small and changes sign with the code (5.1, 1.8 and −4.6 fF at codes 0, 64 and 127 at ``tt``). The transistors'
+  deviation under the ripple comes mostly from the 1 ns edges, through about 15 fF at 100 MHz. The model's
+  deviation is therefore a few percent of the transistors', and ``model_ripple_match`` holds only because the
+  transistors' own deviation is at most 0.10 mV.
 
 Code sweep over temperature (``make sweep``)
 --------------------------------------------
 
-The ``model`` bench is run at ``tt`` and 1.8 V at −20, 27 and 85 C (``benches/sweep_corners.toml``), and all 128
-codes are then run on the model fitted at each temperature, one imaging ramp each in one transient
-(``model/sweep.tcl``). ``measure/code_sweep.tcl`` reads the end voltages.
+``make sweep`` runs the ``model`` bench at ``tt`` and 1.8 V at −20, 27 and 85 C (``benches/sweep_corners.toml``),
+which fits the bit weights at each temperature, and ``measure/code_sweep.tcl`` reads the end voltages of all 128
+codes on that model (``model_ends.txt`` of each run). Every figure below comes from the model.
 
 ===========  ===============  ==================  ==========  ==============  =============
 Temperature  Mean step (mV)   Worst DNL (steps)   Monotonic   End range (V)   Code at vref
 ===========  ===============  ==================  ==========  ==============  =============
-−20 C        3.3371           −0.0024 (code 126)  yes         0.979 to 1.403  66.13
-27 C         3.3374           −0.0052 (code 127)  yes         0.980 to 1.404  65.87
-85 C         3.3360           −0.0105 (code 127)  yes         0.981 to 1.405  65.60
+−20 C        3.3427           −0.0789 (code 64)   yes         0.979 to 1.403  66.13
+27 C         3.3442           +0.0197 (code 8)    yes         0.980 to 1.404  65.89
+85 C         3.3441           +0.0789 (code 24)   yes         0.980 to 1.405  65.63
 ===========  ===============  ==================  ==========  ==============  =============
 
-The model's law is linear in the code, so its DNL shows only the knee, at the top codes where the ramp ends
-above 1.4 V. The DAC's own DNL at the major transitions is held by the ``dac_dnl`` row and the ``trim_dac``
-configuration on transistors. The trimmed code moves by half a code from −20 to 85 C, which is 0.2 % of slope.
+The DNL is the DAC's, from the fitted bit weights. The three series bits (0 to 2) move with temperature against
+the parallel ones, so at −20 C the codes where bit 3 and above take over step short and at 85 C long. The worst
+is 0.08 step. The trimmed code moves by half a code from −20 to 85 C.
 
 .. image:: code_sweep.png
 
 Code density of one column (``make column``)
 --------------------------------------------
 
-One 10-bit column counts 1024 counts across the 5.0 us window from the release of ``rst`` and stops at the first
-count after the ramp passes the pixel level (``measure/column.tcl``, 256 levels a code). It is fed by the model's
-imaging ramp and by the transistors' imaging ramp at the trimmed code (65) at ``tt``, both from the same ``model``
-run.
+One 10-bit column counts 1024 counts across the 5.0 us window and stops at the first count after the ramp passes
+the pixel level (``measure/column.tcl``, 256 levels a code). The counter starts at the ramp's own release, where its
+reset line falls through half the supply (``rst`` of the model, the buffered ``rst`` of the transistors). Codes 0 and
+1023 hold the levels beyond the ramp's ends, and the first and last codes (1 and 1022) are left out of the mean
+width and the endpoint fit, as in the usual histogram test, and printed alone. The column is fed by the model's
+and the transistors' imaging ramps at the trimmed code (65) from one ``make column`` run at ``tt`` (``signoff sim``
+of the ``model`` bench, extracted core).
 
-==========================  ===========  ==============  ================  ==============  ========
-Ramp                        DNL (LSB)    INL, all codes  INL, 0.35–1.15 V  Worst code      Missing
-==========================  ===========  ==============  ================  ==============  ========
-model                       −0.007       0.057           0.049             560             0
-transistors (extracted)     −0.749       0.749           0.077             1 (DNL), 2      0
-==========================  ===========  ==============  ================  ==============  ========
+==========================  ===========  ===========  ==============  ================  ========
+Ramp                        First code   DNL (LSB)    INL, codes      INL, 0.35 to      Missing
+                            (LSB)                     2 to 1021       1.15 V
+==========================  ===========  ===========  ==============  ================  ========
+model                       0.326        −0.003       0.104           0.082             0
+transistors (extracted)     0.993        +0.032       0.115           0.076             0
+==========================  ===========  ===========  ==============  ================  ========
 
-The transistors' first code is 0.75 LSB short. When the reset switch opens, its channel charge pulls the ramp
-down by about 0.6 mV within 1 ns, so the ramp crosses the first levels late. Every later code lies within
-0.04 LSB of its width, and inside the specification's range (codes 57 to 967) the INL is 0.077 LSB (0.068 mV),
-in line with the ``inl`` row. The endpoint fit over all codes carries the first code's offset across the whole
-column, so the all-codes figure is that offset. The model has no term for the pedestal, which is why its first
-code is whole.
+The model's first code is 0.67 LSB short, which is its release step (0.59 mV), because the model takes that
+charge just after the release. On the transistors the reset switch's channel charge leaves while the buffered
+``rst`` is still above half the supply, so the step lies before the counter's start and the first code is whole.
+The transistors' largest DNL (code 2) is the end of that start transient. The INL of both ramps is the bow of the
+mirror's output conductance.
 
 .. image:: column.png

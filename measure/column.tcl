@@ -1,4 +1,4 @@
-# usage: tclsh measure/column.tcl TRACE RELEASE_S OUTPUT_DATA ?COMPARATOR_DELAY_S?
+# usage: tclsh measure/column.tcl TRACE RESET_TRACE OUTPUT_DATA ?COMPARATOR_DELAY_S?
 
 source [file join [file dirname [file normalize [info script]]] trace.tcl]
 
@@ -128,18 +128,23 @@ proc column::histogram {thresholds} {
     return $hits
 }
 
-# dnl and endpoint-fit inl of the inner codes, in code widths of the histogram's own mean
-# the inl of a code is read at its lower transition, so code 1 and the transition above the last
-# inner code are the fit's endpoints.
+# dnl and endpoint-fit inl in code widths of the histogram's own mean, as in the usual histogram test
+# Codes 0 and 1023 hold every level beyond the ramp's ends. Codes 1 and 1022 are the ramp's first and
+# last codes, whose widths the release step and the range ends set, so they stay out of the mean and
+# out of the fit. Their widths are returned alone. The inl of a code is read at its lower transition,
+# so code 2 and the transition above code 1021 are the fit's endpoints.
 proc column::linearity {hits} {
     variable levels_per_code
-    set inner [lrange $hits 1 end-1]
+    if {[llength $hits] < 6} {
+        error "[llength $hits] codes, too few for a histogram"
+    }
+    set inner [lrange $hits 2 end-2]
     set total 0
     foreach count $inner {
         incr total $count
     }
     if {$total == 0} {
-        error "no level falls in an inner code"
+        error "no level falls between the first and last codes"
     }
     set mean [expr {double($total) / [llength $inner]}]
 
@@ -159,11 +164,16 @@ proc column::linearity {hits} {
 
     set rows {}
     set missing 0
+    foreach count [list [lindex $hits 1] [lindex $hits end-1]] {
+        if {$count == 0} {
+            incr missing
+        }
+    }
     set worst_high {-1e300 0}
     set worst_low {1e300 0}
-    set worst_inl {0.0 1}
+    set worst_inl {0.0 2}
     for {set index 0} {$index < $span} {incr index} {
-        set code [expr {$index + 1}]
+        set code [expr {$index + 2}]
         set step [lindex $dnl $index]
         set offset [lindex $inl $index]
         lappend rows [list $code $step $offset]
@@ -187,6 +197,7 @@ proc column::linearity {hits} {
         dnl_min_lsb [lindex $worst_low 0] dnl_min_code [lindex $worst_low 1] \
         inl_max_lsb [expr {abs([lindex $worst_inl 0])}] inl_worst_lsb [lindex $worst_inl 0] \
         inl_worst_code [lindex $worst_inl 1] missing_codes $missing \
+        first_code_lsb [expr {[lindex $hits 1] / $mean}] last_code_lsb [expr {[lindex $hits end-1] / $mean}] \
         lsb_uv [expr {$mean * $spacing * 1e6}] rows $rows]
 }
 
@@ -220,6 +231,23 @@ proc column::window_codes {} {
     return [list [expr {round((0.35 - 0.3) / $lsb)}] [expr {round((1.15 - 0.3) / $lsb)}]]
 }
 
+# release of the ramp: the first fall of its reset line through half its level at the start
+proc column::release {path} {
+    set points [trace::read $path]
+    set high [lindex $points 0 1]
+    if {$high <= 0.0} {
+        error [format "reset line %s starts at %.3f V, not held high" $path $high]
+    }
+    set mirrored {}
+    foreach point $points {
+        lappend mirrored [list [lindex $point 0] [expr {-[lindex $point 1]}]]
+    }
+    if {[catch {trace::crossing $mirrored [expr {-$high / 2.0}]} time]} {
+        error "reset line $path never falls through [expr {$high / 2.0}] V"
+    }
+    return $time
+}
+
 proc column::measure {path release {delay 0.0}} {
     set thresholds [thresholds [trace::read $path] $release $delay]
     return [linearity [histogram $thresholds]]
@@ -236,23 +264,25 @@ proc column::write_data {path rows} {
 
 proc column::main {arguments} {
     if {[llength $arguments] < 3 || [llength $arguments] > 4} {
-        puts stderr "usage: tclsh column.tcl TRACE RELEASE_S OUTPUT_DATA ?COMPARATOR_DELAY_S?"
+        puts stderr "usage: tclsh column.tcl TRACE RESET_TRACE OUTPUT_DATA ?COMPARATOR_DELAY_S?"
         return 1
     }
-    lassign $arguments path release output delay
+    lassign $arguments path reset output delay
     if {$delay eq ""} {
         set delay 0.0
     }
     if {[catch {
+        set release [release $reset]
         set result [measure $path $release $delay]
         write_data $output [dict get $result rows]
     } message]} {
         puts stderr "column: $message"
         return 1
     }
+    puts [format "release_us = %.5f" [expr {$release * 1e6}]]
     puts [format "levels = %d" [level_count]]
     puts [format "lsb_uv = %.3f" [dict get $result lsb_uv]]
-    foreach name {dnl_max_lsb dnl_min_lsb inl_max_lsb inl_worst_lsb} {
+    foreach name {first_code_lsb last_code_lsb dnl_max_lsb dnl_min_lsb inl_max_lsb inl_worst_lsb} {
         puts [format "%s = %.4f" $name [dict get $result $name]]
     }
     foreach name {dnl_max_code dnl_min_code inl_worst_code missing_codes} {

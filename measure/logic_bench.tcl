@@ -238,8 +238,9 @@ proc logic_bench::model_defaults {path} {
     foreach {-> name value} [regexp -all -inline {parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)} $text] {
         dict set defaults $name [expr {double($value)}]
     }
-    foreach name {i0 a b lambda0 lambda1 v_mid knee0 knee1 knee_width supply_gain vdd_nominal
-                  c_ramp start_offset reset_on reset_off threshold} {
+    foreach name {i0 a b0 b1 b2 b3 b4 b5 b6 lambda0 lambda1 v_mid knee0 knee1 knee_width0 knee_width1
+                  supply_gain0 supply_gain1 vdd_nominal c_ramp c_slope c_curve reset_resistance reset_off
+                  release_step threshold} {
         if {![dict exists $defaults $name]} {
             error "model source $path has no parameter $name"
         }
@@ -254,25 +255,40 @@ proc logic_bench::limexp {x} {
     return [expr {exp(80.0) * (1.0 + $x - 80.0)}]
 }
 
-# charging current of the model at ramp voltage v
+# charging current of the model at ramp voltage v, the knee being where it has fallen 1 %
 proc logic_bench::model_current {parameters code vdd v} {
     dict with parameters {}
-    set lambda [expr {$lambda0 + $lambda1 * $code / 128.0}]
-    set knee [expr {$knee0 + $knee1 * $code / 128.0}]
-    set drive [expr {$i0 * ($a + $b * $code / 128.0) * (1.0 + $supply_gain * ($vdd - $vdd_nominal))}]
-    set shape [expr {1.0 + [limexp [expr {($v - $knee) / $knee_width}]]}]
+    set fraction [expr {$code / 128.0}]
+    set weight $a
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set weight [expr {$weight + [set b$bit] / 128.0}]
+        }
+    }
+    set lambda [expr {$lambda0 + $lambda1 * $fraction}]
+    set knee [expr {$knee0 + $knee1 * $fraction}]
+    set width [expr {$knee_width0 + $knee_width1 * $fraction}]
+    set gain [expr {$supply_gain0 + $supply_gain1 * $fraction}]
+    set drive [expr {$i0 * $weight * (1.0 + $gain * ($vdd - $vdd_nominal))}]
+    set shape [expr {1.0 + [limexp [expr {($v - $knee) / $width}]] / 99.0}]
     return [expr {$drive * (1.0 - $lambda * ($v - $v_mid)) / $shape}]
+}
+
+proc logic_bench::model_capacitance {parameters v} {
+    dict with parameters {}
+    set swing [expr {$v - $v_mid}]
+    return [expr {$c_ramp + $c_slope * $swing + $c_curve * $swing * $swing}]
 }
 
 # level held in reset, with the current flowing out through the switch and the vstart source
 proc logic_bench::model_start {parameters code vdd vstart} {
     variable vstart_resistance
-    set switch [expr {[dict get $parameters reset_on] + [dict get $parameters reset_off]}]
+    set switch [expr {1.0 / [dict get $parameters reset_resistance] + [dict get $parameters reset_off]}]
     set resistance [expr {$vstart_resistance + 1.0 / $switch}]
-    set level [expr {$vstart + [dict get $parameters start_offset]}]
+    set level $vstart
     for {set i 0} {$i < 20} {incr i} {
         set current [model_current $parameters $code $vdd $level]
-        set level [expr {$vstart + [dict get $parameters start_offset] + $current * $resistance}]
+        set level [expr {$vstart + $current * $resistance}]
     }
     return $level
 }
@@ -280,17 +296,16 @@ proc logic_bench::model_start {parameters code vdd vstart} {
 # ramp voltage a time after release, integrated with fixed-step Runge-Kutta
 proc logic_bench::model_end {parameters code vdd vstart {time 5.0e-6}} {
     variable steps
-    set capacitance [dict get $parameters c_ramp]
     set leak [dict get $parameters reset_off]
-    set rest [expr {$vstart + [dict get $parameters start_offset]}]
-    set v [model_start $parameters $code $vdd $vstart]
+    set v [expr {[model_start $parameters $code $vdd $vstart] - [dict get $parameters release_step]}]
     set h [expr {$time / $steps}]
     for {set i 0} {$i < $steps} {incr i} {
         set k {}
         foreach {fraction previous} {0.0 0 0.5 0 0.5 1 1.0 2} {
             set point [expr {$fraction == 0.0 ? $v : $v + $fraction * $h * [lindex $k $previous]}]
             set current [model_current $parameters $code $vdd $point]
-            lappend k [expr {($current - $leak * ($point - $rest)) / $capacitance}]
+            set capacitance [model_capacitance $parameters $point]
+            lappend k [expr {($current - $leak * ($point - $vstart)) / $capacitance}]
         }
         lassign $k k1 k2 k3 k4
         set v [expr {$v + $h * ($k1 + 2.0 * $k2 + 2.0 * $k3 + $k4) / 6.0}]

@@ -138,3 +138,25 @@ proc trace::endpoint_curve {points low high} {
     }
     return $curve
 }
+
+# endpoint inl of the difference of two traces, at the reference's times from its rise through low
+# to its rise through high
+proc trace::difference_inl {reference points low high} {
+    set start [trace::crossing $reference $low]
+    set end [trace::crossing $reference $high]
+    set first [expr {[trace::value_at $points $start] - [trace::value_at $reference $start]}]
+    set last [expr {[trace::value_at $points $end] - [trace::value_at $reference $end]}]
+    set worst 0.0
+    foreach point $reference {
+        lassign $point time value
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        set line [expr {$first + ($last - $first) * ($time - $start) / ($end - $start)}]
+        set error [expr {abs([trace::value_at $points $time] - $value - $line)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}

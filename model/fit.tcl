@@ -1,12 +1,21 @@
-# fit of the ramp model's parameters to transistor characterisation
-# currents in amperes against the ramp voltage, traces as measure/trace.tcl reads them
+# fit of the ramp model's parameters to block simulations of the transistors
+# currents in amperes, voltages in volts, traces as measure/trace.tcl reads them
 
 namespace eval modelfit {
-    variable i0 1.8e-6
     variable v_mid 0.75
     variable window 5.0e-6
-    # a knee point counts once the current has fallen this far below the straight line
-    variable knee_floor 1e-3
+    variable bits 7
+
+    # i0 scales the law so that the bit weights add up to the nominal span, 0.48 x 127 / 128
+    variable span 0.47625
+
+    # the model's knee is where the current has fallen this far below its line (99 in the model)
+    variable knee_drop 0.01
+
+    # points that have fallen this far below the line, and no further, place the knee
+    variable fall_low 1e-4
+    variable fall_high 0.05
+    variable fall_points 4
 }
 
 proc modelfit::linear {xs ys} {
@@ -38,6 +47,31 @@ proc modelfit::linear {xs ys} {
     return [list $slope [expr {$my - $slope * $mx}]]
 }
 
+# "name = number" lines, as ngspice print writes them
+proc modelfit::read_values {path} {
+    set values [dict create]
+    foreach {number line} [trace::lines $path "value file"] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            error "$path line $number: garbled line \"$line\""
+        }
+        if {![trace::finite $value]} {
+            error "$path line $number: not a number in \"$line\""
+        }
+        if {[dict exists $values $name]} {
+            error "$path line $number: $name is given twice"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    return $values
+}
+
+proc modelfit::value {values name} {
+    if {![dict exists $values $name]} {
+        error "no value of $name"
+    }
+    return [dict get $values $name]
+}
+
 # sweep of current against ramp voltage, as ngspice wrdata writes a dc sweep
 proc modelfit::read_sweep {path} {
     set points [trace::read $path]
@@ -47,6 +81,53 @@ proc modelfit::read_sweep {path} {
         }
     }
     return $points
+}
+
+# trim law from the currents of codes 0, 2^k and 127 at one ramp voltage
+proc modelfit::trim_law {currents} {
+    variable bits
+    variable span
+    set codes [list 0 [expr {(1 << $bits) - 1}]]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend codes [expr {1 << $bit}]
+    }
+    foreach code $codes {
+        if {![dict exists $currents $code]} {
+            error "trim law: no current at code $code"
+        }
+        if {[dict get $currents $code] <= 0.0} {
+            error "trim law: current [dict get $currents $code] A at code $code does not flow into the ramp"
+        }
+    }
+
+    set zero [dict get $currents 0]
+    set full [dict get $currents [expr {(1 << $bits) - 1}]]
+    if {$full <= $zero} {
+        error "trim law: code [expr {(1 << $bits) - 1}] carries no more current than code 0"
+    }
+    set i0 [expr {($full - $zero) / $span}]
+    set fit [dict create i0 $i0 a [expr {$zero / $i0}]]
+    set sum $zero
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set step [expr {[dict get $currents [expr {1 << $bit}]] - $zero}]
+        dict set fit b$bit [expr {128.0 * $step / $i0}]
+        set sum [expr {$sum + $step}]
+    }
+
+    # the bits add up to code 127 only as far as the DAC's output level leaves each sink alone
+    dict set fit superposition [expr {$full - $sum}]
+    return $fit
+}
+
+proc modelfit::law_current {fit code} {
+    variable bits
+    set weight [dict get $fit a]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set weight [expr {$weight + [dict get $fit b$bit] / 128.0}]
+        }
+    }
+    return [expr {[dict get $fit i0] * $weight}]
 }
 
 # relative slope of the current from low to high, about v_mid
@@ -66,104 +147,170 @@ proc modelfit::conductance {points {low 0.35} {high 1.15}} {
     return [list $middle [expr {-$slope / $middle}]]
 }
 
-# knee of one code: the current over its straight line is 1 / (1 + exp((V - knee) / width))
-proc modelfit::knee {points middle lambda} {
+# knee of one code, as {knee width}: the current over its line falls as 1 / (1 + exp((V - centre) / width)),
+# and the knee is where that fall reaches knee_drop
+# The knee must lie inside the sweep and below the supply, because a knee placed by extrapolation
+# can land anywhere (2.3 V under one fault).
+proc modelfit::knee {points middle lambda supply} {
     variable v_mid
-    variable knee_floor
+    variable knee_drop
+    variable fall_low
+    variable fall_high
+    variable fall_points
     set xs {}
     set ys {}
+    set deepest 0.0
     foreach point $points {
         lassign $point voltage current
         set ratio [expr {$current / ($middle * (1.0 - $lambda * ($voltage - $v_mid)))}]
-        if {$ratio < 1.0 - $knee_floor && $ratio > 0.02} {
+        set deepest [expr {max($deepest, 1.0 - $ratio)}]
+        if {1.0 - $ratio >= $fall_low && 1.0 - $ratio <= $fall_high} {
             lappend xs $voltage
             lappend ys [expr {log(1.0 / $ratio - 1.0)}]
         }
     }
-    if {[llength $xs] < 2} {
-        return {}
+    set top [lindex $points end 0]
+    if {[llength $xs] < $fall_points} {
+        error [format "knee fit: %d points fall by %g to %g below the line up to %.3f V, at least %d needed" \
+            [llength $xs] $fall_low $fall_high $top $fall_points]
+    }
+    if {$deepest < $knee_drop} {
+        error [format "knee fit: the current falls only %.3g %% below its line up to %.3f V" \
+            [expr {100.0 * $deepest}] $top]
     }
     lassign [linear $xs $ys] slope intercept
     if {$slope <= 0.0} {
         error "knee fit: the current does not fall faster with the ramp voltage"
     }
     set width [expr {1.0 / $slope}]
-    return [list [expr {-$intercept * $width}] $width]
+    set knee [expr {-$intercept * $width + $width * log($knee_drop / (1.0 - $knee_drop))}]
+    if {$knee < [lindex $points 0 0] || $knee > $top || $knee >= $supply} {
+        error [format "knee fit: knee at %.3f V lies outside the sweep from %.3f to %.3f V or above the supply" \
+            $knee [lindex $points 0 0] $top]
+    }
+    return [list $knee $width]
 }
 
-# sweeps, low_supply, high_supply: dicts of code to points at the nominal supply and at its two ends
-proc modelfit::current_path {sweeps low_supply high_supply supply_step} {
-    variable i0
-    variable v_mid
+proc modelfit::knee_factor {voltage knee width} {
+    variable knee_drop
+    return [expr {1.0 / (1.0 + exp(($voltage - $knee) / $width) * $knee_drop / (1.0 - $knee_drop))}]
+}
+
+# conductance and knee of one code, as {lambda knee width}
+# The knee's tail bends the line below 1.15 V by some 1e-5 of the current, about a tenth of lambda's
+# share at ff_hot, so the line is fitted again with the knee divided out.
+proc modelfit::code_path {points supply} {
+    set line $points
+    for {set pass 0} {$pass < 4} {incr pass} {
+        lassign [conductance $line] middle lambda
+        lassign [knee $points $middle $lambda $supply] knee width
+        set line {}
+        foreach point $points {
+            lassign $point voltage current
+            lappend line [list $voltage [expr {$current / [knee_factor $voltage $knee $width]}]]
+        }
+    }
+    return [list $lambda $knee $width]
+}
+
+# output conductance and knee from sweeps at codes 0, 64 and 127, each a line in the code
+proc modelfit::output_path {sweeps supply} {
     if {[dict size $sweeps] < 2} {
-        error "current fit: [dict size $sweeps] codes, at least 2 needed"
+        error "output fit: [dict size $sweeps] codes, at least 2 needed"
     }
-
-    # trim law and output conductance
     set fractions {}
-    set middles {}
     set lambdas {}
-    dict for {code points} $sweeps {
-        lassign [conductance $points] middle lambda
-        lappend fractions [expr {$code / 128.0}]
-        lappend middles [expr {$middle / $i0}]
-        lappend lambdas $lambda
-        dict set fit middle $code $middle
-    }
-    lassign [linear $fractions $middles] b a
-    lassign [linear $fractions $lambdas] lambda1 lambda0
-    dict set fit a $a
-    dict set fit b $b
-    dict set fit lambda0 $lambda0
-    dict set fit lambda1 $lambda1
-
-    # knee, where a code shows one
-    set knee_fractions {}
     set knees {}
     set widths {}
     dict for {code points} $sweeps {
-        set fraction [expr {$code / 128.0}]
-        set found [knee $points [dict get $fit middle $code] [expr {$lambda0 + $lambda1 * $fraction}]]
-        if {[llength $found] == 2} {
-            lappend knee_fractions $fraction
-            lappend knees [lindex $found 0]
-            lappend widths [lindex $found 1]
-        }
+        lassign [code_path $points $supply] lambda knee width
+        lappend fractions [expr {$code / 128.0}]
+        lappend lambdas $lambda
+        lappend knees $knee
+        lappend widths $width
     }
-    if {[llength $knees] == 0} {
-        error "knee fit: no code falls off its line inside the sweep"
-    }
-    if {[llength $knees] == 1} {
-        dict set fit knee0 [lindex $knees 0]
-        dict set fit knee1 0.0
-    } else {
-        lassign [linear $knee_fractions $knees] knee1 knee0
-        dict set fit knee0 $knee0
-        dict set fit knee1 $knee1
-    }
-    set width_sum 0.0
-    foreach width $widths {
-        set width_sum [expr {$width_sum + $width}]
-    }
-    dict set fit knee_width [expr {$width_sum / [llength $widths]}]
-
-    # supply sensitivity, the mean over the codes
-    set gains {}
-    dict for {code points} $sweeps {
-        if {![dict exists $low_supply $code] || ![dict exists $high_supply $code]} {
-            error "supply fit: code $code lacks a sweep at one end of the supply"
-        }
-        set low_current [lindex [conductance [dict get $low_supply $code]] 0]
-        set high_current [lindex [conductance [dict get $high_supply $code]] 0]
-        lappend gains [expr {($high_current - $low_current) / ($supply_step * [dict get $fit middle $code])}]
-    }
-    dict set fit supply_gain [expr {[tcl::mathop::+ {*}$gains] / [llength $gains]}]
-    return $fit
+    lassign [linear $fractions $lambdas] lambda1 lambda0
+    lassign [linear $fractions $knees] knee1 knee0
+    lassign [linear $fractions $widths] width1 width0
+    return [dict create lambda0 $lambda0 lambda1 $lambda1 knee0 $knee0 knee1 $knee1 \
+        knee_width0 $width0 knee_width1 $width1]
 }
 
-proc modelfit::law_current {fit code} {
-    variable i0
-    return [expr {$i0 * ([dict get $fit a] + [dict get $fit b] * $code / 128.0)}]
+# relative static supply sensitivity from currents at the supply's two ends, span volts apart,
+# a line in the code
+proc modelfit::supply_gain {nominal low high span} {
+    if {$span <= 0.0} {
+        error "supply fit: supply span $span V"
+    }
+    set fractions {}
+    set gains {}
+    dict for {code current} $nominal {
+        if {![dict exists $low $code] || ![dict exists $high $code]} {
+            error "supply fit: code $code lacks a current at one end of the supply"
+        }
+        lappend fractions [expr {$code / 128.0}]
+        lappend gains [expr {([dict get $high $code] - [dict get $low $code]) / ($span * $current)}]
+    }
+    lassign [linear $fractions $gains] gain1 gain0
+    return [dict create supply_gain0 $gain0 supply_gain1 $gain1]
+}
+
+# coupling capacitance from VDD into the ramp: the imaginary part of the held ramp's current
+# for 1 V of supply at frequency, a line in the code
+proc modelfit::supply_coupling {imaginary frequency} {
+    if {$frequency <= 0.0} {
+        error "coupling fit: frequency $frequency Hz"
+    }
+    set fractions {}
+    set capacitances {}
+    dict for {code current} $imaginary {
+        lappend fractions [expr {$code / 128.0}]
+        lappend capacitances [expr {$current / (2.0 * acos(-1.0) * $frequency)}]
+    }
+    lassign [linear $fractions $capacitances] coupling1 coupling0
+    return [dict create supply_coupling0 $coupling0 supply_coupling1 $coupling1]
+}
+
+# ramp capacitance against voltage from the imaginary part of the held source's current for 1 V
+# at frequency, as a quadratic about v_mid through three voltages
+# The source delivers the capacitive current, so its own current is the negative of it.
+proc modelfit::capacitance {imaginary frequency} {
+    variable v_mid
+    if {$frequency <= 0.0} {
+        error "capacitance fit: frequency $frequency Hz"
+    }
+    if {[dict size $imaginary] != 3} {
+        error "capacitance fit: [dict size $imaginary] voltages, 3 needed"
+    }
+    set points {}
+    dict for {voltage current} $imaginary {
+        set value [expr {-$current / (2.0 * acos(-1.0) * $frequency)}]
+        if {$value <= 0.0} {
+            error [format "capacitance fit: %.4g F at %.3f V is not a capacitance" $value $voltage]
+        }
+        lappend points [list [expr {$voltage - $v_mid}] $value]
+    }
+    lassign [lsort -real -index 0 $points] first second third
+    lassign $first x0 y0
+    lassign $second x1 y1
+    lassign $third x2 y2
+    if {$x1 - $x0 <= 0.0 || $x2 - $x1 <= 0.0} {
+        error "capacitance fit: two voltages are equal"
+    }
+
+    # divided differences, then the quadratic about v_mid
+    set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curve [expr {($d12 - $d01) / ($x2 - $x0)}]
+    set slope [expr {$d01 - $curve * ($x0 + $x1)}]
+    set constant [expr {$y0 - $slope * $x0 - $curve * $x0 * $x0}]
+    return [dict create c_ramp $constant c_slope $slope c_curve $curve]
+}
+
+proc modelfit::capacitance_at {fit voltage} {
+    variable v_mid
+    set swing [expr {$voltage - $v_mid}]
+    return [expr {[dict get $fit c_ramp] + [dict get $fit c_slope] * $swing + [dict get $fit c_curve] * $swing * $swing}]
 }
 
 # first time a trace falls through level, interpolated
@@ -175,37 +322,61 @@ proc modelfit::falling {points level} {
     return [trace::crossing $mirrored [expr {-$level}]]
 }
 
-# ramp node from an imaging ramp at code: capacitance from the slope, start level where the line meets release
-proc modelfit::ramp_node {fit code ramp release {low 0.35} {high 1.15}} {
+# reset switch from one release with a known current into the ramp: its resistance from the level
+# held against vstart just before release, and the release step from the line through the ramp
+# from settle to settle + span after release, met at the release
+proc modelfit::reset_switch {ramp gate vstart current supply {settle 50e-9} {span 400e-9}} {
+    if {$current <= 0.0} {
+        error "reset fit: current $current A"
+    }
+    set release [falling $gate [expr {$supply / 2.0}]]
+    set held [expr {[trace::value_at $ramp [expr {$release - $settle}]] \
+                    - [trace::value_at $vstart [expr {$release - $settle}]]}]
+    if {$held <= 0.0} {
+        error [format "reset fit: the ramp sits %.3f mV below vstart in reset" [expr {1e3 * $held}]]
+    }
     set times {}
     set values {}
     foreach point $ramp {
         lassign $point time value
-        if {$time > $release && $value >= $low && $value <= $high} {
-            lappend times $time
+        if {$time >= $release + $settle && $time <= $release + $settle + $span} {
+            lappend times [expr {$time - $release}]
             lappend values $value
         }
     }
     if {[llength $times] < 10} {
-        error "ramp fit: [llength $times] points between $low and $high V after release"
+        error "reset fit: [llength $times] points of the ramp after release"
     }
     lassign [linear $times $values] slope intercept
     if {$slope <= 0.0} {
-        error "ramp fit: the ramp does not rise"
+        error "reset fit: the ramp does not rise after release"
     }
-    set current [law_current $fit $code]
-    dict set fit c_ramp [expr {$current / $slope}]
-    dict set fit start [expr {$intercept + $slope * $release}]
-    return $fit
+    set level [trace::value_at $ramp [expr {$release - $settle}]]
+    return [dict create reset_resistance [expr {$held / $current}] release_step [expr {$level - $intercept}] \
+        start $level release $release]
 }
 
-# largest code whose ramp, by the trim law, still ends below target
-proc modelfit::trimmed_code {fit target} {
-    variable i0
-    variable window
-    set charge [expr {($target - [dict get $fit start]) * [dict get $fit c_ramp] / ($i0 * $window)}]
-    set code [expr {int(floor(128.0 * ($charge - [dict get $fit a]) / [dict get $fit b]))}]
-    return [expr {max(0, min(127, $code))}]
+# largest code whose ramp ends below target, as {code in_range}; a search ends at 0 or 127
+# without a change of decision when none or every code does
+proc modelfit::trimmed_code {ends target} {
+    set below -1
+    set count 0
+    foreach code [lsort -integer [dict keys $ends]] {
+        if {$code != $count} {
+            error "trimmed code: no end voltage at code $count"
+        }
+        if {[dict get $ends $code] < $target} {
+            set below $code
+        }
+        incr count
+    }
+    if {$count == 0} {
+        error "trimmed code: no end voltage"
+    }
+    if {$below < 0} {
+        return {0 0}
+    }
+    return [list $below [expr {$below < $count - 1}]]
 }
 
 proc modelfit::end_delta {transistor model} {
@@ -222,30 +393,19 @@ proc modelfit::end_delta {transistor model} {
     return $worst
 }
 
-# parameter file of the model bench, one "name value" a line
-proc modelfit::read_parameters {path} {
-    set fit {}
-    foreach {number line} [trace::lines $path "parameter file"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![trace::finite [lindex $fields 1]]} {
-            error "$path line $number: expected a name and a number, got \"$line\""
-        }
-        dict set fit {*}$fields
+# instance parameters of the Verilog-A model for a fit
+proc modelfit::instance_parameters {fit vdd} {
+    variable bits
+    set keys {i0 a}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend keys b$bit
     }
-    foreach key {a b lambda0 lambda1 knee0 knee1 knee_width supply_gain c_ramp start vdd_nominal} {
-        if {![dict exists $fit $key]} {
-            error "$path: no $key"
-        }
-    }
-    return $fit
-}
-
-# instance parameters of the Verilog-A model for a fit, with the start level over vstart
-proc modelfit::instance_parameters {fit vdd vstart} {
+    lappend keys lambda0 lambda1 knee0 knee1 knee_width0 knee_width1 supply_gain0 supply_gain1 \
+        supply_coupling0 supply_coupling1 c_ramp c_slope c_curve reset_resistance release_step
     set parameters {}
-    foreach key {a b lambda0 lambda1 knee0 knee1 knee_width supply_gain c_ramp} {
-        lappend parameters "$key=[dict get $fit $key]"
+    foreach key $keys {
+        lappend parameters "$key=[format %.10g [dict get $fit $key]]"
     }
-    lappend parameters "vdd_nominal=$vdd" "start_offset=[expr {[dict get $fit start] - $vstart}]"
+    lappend parameters "vdd_nominal=$vdd"
     return [join $parameters " "]
 }

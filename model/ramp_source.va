@@ -6,30 +6,44 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
     electrical VDD, VSS, ramp, rst, vstart, vref, decision;
     electrical code6, code5, code4, code3, code2, code1, code0;
 
-    // trim law, I(code) = i0 (a + b code / 128)
+    // trim law, I(code) = i0 (a + sum of b_k bit_k / 128)
     parameter real i0 = 1.8e-6 from (0:inf);
     parameter real a = 0.76;
-    parameter real b = 0.48;
+    parameter real b0 = 0.48;
+    parameter real b1 = 0.96;
+    parameter real b2 = 1.92;
+    parameter real b3 = 3.84;
+    parameter real b4 = 7.68;
+    parameter real b5 = 15.36;
+    parameter real b6 = 30.72;
 
     // relative output conductance at code 0 and its growth to code 128, about v_mid
     parameter real lambda0 = 0.0;
     parameter real lambda1 = 0.0;
     parameter real v_mid = 0.75;
 
-    // saturation knee at code 0 and its move to code 128, and its width
+    // saturation knee: where the current has fallen 1 % below its line, and the width of the fall
     parameter real knee0 = 2.0;
     parameter real knee1 = 0.0;
-    parameter real knee_width = 0.02 from (0:inf);
+    parameter real knee_width0 = 0.05 from (0:inf);
+    parameter real knee_width1 = 0.0;
 
-    // relative supply sensitivity about vdd_nominal
-    parameter real supply_gain = 0.0;
+    // supply: relative static sensitivity about vdd_nominal, and the coupling capacitance into the ramp
+    parameter real supply_gain0 = 0.0;
+    parameter real supply_gain1 = 0.0;
     parameter real vdd_nominal = 1.8;
+    parameter real supply_coupling0 = 0.0;
+    parameter real supply_coupling1 = 0.0;
 
-    // ramp node and reset
+    // ramp node capacitance about v_mid
     parameter real c_ramp = 10e-12 from (0:inf);
-    parameter real start_offset = 0.0;
-    parameter real reset_on = 1.0 from (0:inf);
+    parameter real c_slope = 0.0;
+    parameter real c_curve = 0.0;
+
+    // reset switch and the step that its release leaves on the ramp, positive downwards
+    parameter real reset_resistance = 1.0 from (0:inf);
     parameter real reset_off = 1e-12 from [0:inf);
+    parameter real release_step = 0.0;
 
     // comparator threshold above vref, and the width of its soft edge
     parameter real threshold = 0.0;
@@ -38,7 +52,8 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
     // logic levels read with a soft edge, so the code can change inside a time step
     parameter real logic_width = 0.02 from (0:inf);
 
-    real supply, half, code, current, lambda, knee, drive, gate, share;
+    real supply, half, fraction, weight, current, lambda, knee, width, gain, coupling;
+    real swing, charge, capacitance, gate, released, share;
 
     analog function real level;
         input v, half, width;
@@ -50,23 +65,41 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
         supply = V(VDD, VSS);
         half = supply / 2.0;
 
-        code = 64.0 * level(V(code6, VSS), half, logic_width) + 32.0 * level(V(code5, VSS), half, logic_width)
-             + 16.0 * level(V(code4, VSS), half, logic_width) + 8.0 * level(V(code3, VSS), half, logic_width)
-             + 4.0 * level(V(code2, VSS), half, logic_width) + 2.0 * level(V(code1, VSS), half, logic_width)
-             + level(V(code0, VSS), half, logic_width);
+        // code bits
+        weight = b6 * level(V(code6, VSS), half, logic_width) + b5 * level(V(code5, VSS), half, logic_width)
+               + b4 * level(V(code4, VSS), half, logic_width) + b3 * level(V(code3, VSS), half, logic_width)
+               + b2 * level(V(code2, VSS), half, logic_width) + b1 * level(V(code1, VSS), half, logic_width)
+               + b0 * level(V(code0, VSS), half, logic_width);
+        fraction = (64.0 * level(V(code6, VSS), half, logic_width) + 32.0 * level(V(code5, VSS), half, logic_width)
+                 + 16.0 * level(V(code4, VSS), half, logic_width) + 8.0 * level(V(code3, VSS), half, logic_width)
+                 + 4.0 * level(V(code2, VSS), half, logic_width) + 2.0 * level(V(code1, VSS), half, logic_width)
+                 + level(V(code0, VSS), half, logic_width)) / 128.0;
 
         // current path
-        lambda = lambda0 + lambda1 * code / 128.0;
-        knee = knee0 + knee1 * code / 128.0;
-        drive = i0 * (a + b * code / 128.0) * (1.0 + supply_gain * (supply - vdd_nominal));
-        current = drive * (1.0 - lambda * (V(ramp, VSS) - v_mid))
-                / (1.0 + limexp((V(ramp, VSS) - knee) / knee_width));
+        lambda = lambda0 + lambda1 * fraction;
+        knee = knee0 + knee1 * fraction;
+        width = knee_width0 + knee_width1 * fraction;
+        gain = supply_gain0 + supply_gain1 * fraction;
+        coupling = supply_coupling0 + supply_coupling1 * fraction;
+        current = i0 * (a + weight / 128.0) * (1.0 + gain * (supply - vdd_nominal))
+                * (1.0 - lambda * (V(ramp, VSS) - v_mid))
+                / (1.0 + limexp((V(ramp, VSS) - knee) / width) / 99.0);
         I(VDD, ramp) <+ current;
+        I(VDD, ramp) <+ coupling * ddt(supply);
 
-        // ramp node, held at the start level while rst is high
+        // ramp node
+        swing = V(ramp, VSS) - v_mid;
+        charge = c_ramp * swing + c_slope * swing * swing / 2.0 + c_curve * swing * swing * swing / 3.0;
+        capacitance = c_ramp + c_slope * swing + c_curve * swing * swing;
+        I(ramp, VSS) <+ ddt(charge);
+
+        // reset switch, held at vstart while rst is high
+        // The release step is injected well below the switching level, where the switch no longer
+        // conducts, or vstart would take the charge back.
         gate = level(V(rst, VSS), half, logic_width);
-        I(ramp, VSS) <+ ddt(c_ramp * V(ramp, VSS));
-        I(ramp, vstart) <+ (reset_off + reset_on * gate) * (V(ramp, vstart) - start_offset);
+        released = level(V(rst, VSS), half - 15.0 * logic_width, logic_width);
+        I(ramp, vstart) <+ (reset_off + gate / reset_resistance) * V(ramp, vstart);
+        I(ramp, VSS) <+ -release_step * capacitance * ddt(released);
 
         // comparator level, latched by the bench at the strobe
         share = level(V(ramp, vref), threshold, decision_width);

@@ -3,7 +3,7 @@ RECORD_CORES ?= 3
 
 .PHONY: sweep column
 
-# model fitted at -20, 27 and 85 C, then all 128 codes on it
+# model fitted at -20, 27 and 85 C with its bit weights, then all 128 codes on it
 sweep: build
 	mkdir -p build/sweep
 	cat $(CONFIG) benches/sweep_corners.toml > build/sweep/begonia_ramp.toml
@@ -11,12 +11,12 @@ sweep: build
 	  --out build/sweep/fit > build/sweep/fit.log 2>&1 || { tail -20 build/sweep/fit.log; exit 1; }
 	status=0; for corner in tt_cold tt tt_hot; do \
 	  echo "$$corner:"; \
-	  tclsh model/sweep.tcl build/sweep/fit/spec/model/$$corner/model_parameters.txt build/sweep/$$corner \
-	    build/sweep/end_$$corner.txt && \
-	  tclsh measure/code_sweep.tcl build/sweep/end_$$corner.txt build/sweep/sweep_$$corner.dat || status=1; \
+	  tclsh measure/code_sweep.tcl build/sweep/fit/spec/model/$$corner/model_ends.txt build/sweep/sweep_$$corner.dat \
+	    || status=1; \
 	done; exit $$status
 
-# code density of one column on the model's and the transistors' imaging ramps at the trimmed code, tt
+# code density of one column on the model's and the transistors' imaging ramps at the trimmed code, tt,
+# each counted from its own release
 column: build
 	mkdir -p build/column
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/column/fit > build/column/fit.log 2>&1 \
@@ -24,7 +24,10 @@ column: build
 	run=build/column/fit/spec/model/tt; \
 	code=$$(awk '$$1 == "trimmed_code" {print $$2}' $$run/model_parameters.txt); \
 	test -n "$$code" || { echo "no trimmed code in $$run/model_parameters.txt"; exit 1; }; \
-	status=0; for source in model transistor; do \
-	  echo "$$source ramp, code $$code:"; \
-	  tclsh measure/column.tcl $$run/$${source}_ramp_$$code.txt 0.5e-6 build/column/$$source.dat || status=1; \
-	done; exit $$status
+	status=0; \
+	echo "model ramp, code $$code:"; \
+	tclsh measure/column.tcl $$run/model_ramp_$$code.txt $$run/model_reset.txt build/column/model.dat || status=1; \
+	echo "transistor ramp, code $$code:"; \
+	tclsh measure/column.tcl $$run/transistor_ramp_$$code.txt $$run/transistor_reset_$$code.txt \
+	  build/column/transistor.dat || status=1; \
+	exit $$status

@@ -60,6 +60,13 @@ proc write_trace {name points} {
     return $path
 }
 
+# reset line of the ramp: high, then falling through half its level at time over 0.1 ns
+proc reset_line {name {time 1.0e-6} {high 1.8}} {
+    set points [list [list 0.0 $high] [list [expr {$time - 0.05e-9}] $high] [list [expr {$time + 0.05e-9}] 0.0] \
+        [list 7.0e-6 0.0]]
+    return [write_trace $name $points]
+}
+
 proc analyse {points {delay 0.0} {start 0}} {
     global release
     return [column::linearity [column::histogram [column::thresholds $points [expr {$release + $start}] $delay]]]
@@ -94,12 +101,36 @@ test column-window-codes {the range's ends fall at codes 57 and 967} -body {
     column::window_codes
 } -result {57 967}
 
-test column-window-start-step {a short first code leaves the inl inside the range untouched} -body {
+test column-window-start-step {a short second code offsets the inl by its shortfall and leaves the range untouched} -body {
     set result [analyse [ramp -steps {2 -0.75}]]
     lassign [column::window_codes] first last
     list [near [dict get $result inl_max_lsb] 0.75 0.05] \
         [near [column::window_inl [dict get $result rows] $first $last] 0.0 0.02]
 } -result {1 1}
+
+# the first and last codes stay out of the mean width
+test column-first-code {a release step of 0.75 LSB shortens the first code alone and tilts nothing} -body {
+    set result [analyse [ramp -steps {1 -0.75}]]
+    list [near [dict get $result first_code_lsb] 0.25 0.01] [near [dict get $result last_code_lsb] 1.0 0.01] \
+        [near [dict get $result inl_max_lsb] 0.0 0.01] [near [dict get $result dnl_min_lsb] 0.0 0.01] \
+        [near [dict get $result lsb_uv] 878.9 0.1]
+} -result {1 1 1 1 1}
+
+test column-last-code {a wide last code is read alone and tilts nothing} -body {
+    set result [analyse [ramp -steps {1022 0.5}]]
+    list [near [dict get $result last_code_lsb] 1.5 0.01] [near [dict get $result first_code_lsb] 1.0 0.01] \
+        [near [dict get $result inl_max_lsb] 0.0 0.01] [near [dict get $result dnl_max_lsb] 0.0 0.01]
+} -result {1 1 1 1}
+
+test column-first-code-in-mean {the same step inside the counted codes tilts the inl by its size} -body {
+    set result [analyse [ramp -steps {3 -0.75}]]
+    list [near [dict get $result inl_max_lsb] 0.75 0.01] [dict get $result dnl_min_code] \
+        [near [dict get $result first_code_lsb] 1.0 0.01]
+} -result {1 3 1}
+
+test column-too-few-codes {a histogram of five codes fails} -body {
+    column::linearity {10 20 30 20 10}
+} -returnCodes error -match glob -result {5 codes, too few*}
 
 test column-window-bow {a bow of -2 LSB reads about -2 LSB inside the range too, with its sign} -body {
     set result [analyse [ramp -bow [expr {-2.0 * $lsb}]]]
@@ -168,8 +199,8 @@ test column-twice-slope {a ramp at twice the slope leaves the upper half of the 
 test column-release-early {a release given 0.5 us early leaves the lowest 102 codes missing} -body {
     set result [analyse [ramp] 0.0 -0.5e-6]
     set missing [dict get $result missing_codes]
-    list [expr {$missing >= 102}] [dict get $result dnl_min_code]
-} -result {1 1}
+    list [expr {$missing >= 102}] [dict get $result dnl_min_code] [dict get $result first_code_lsb]
+} -result {1 2 0.0}
 
 test column-release-late {a release given 0.5 us late runs the window past the trace} -body {
     analyse [ramp] 0.0 0.5e-6
@@ -223,40 +254,78 @@ test column-release-garbled {a release time that is no number fails} -body {
     column::thresholds [ramp] 1.0e-6x
 } -returnCodes error -match glob -result {*not a number*}
 
+# release from the reset line
+test column-release-known {the release is where the reset line falls through half its level} -body {
+    list [near [column::release [reset_line reset_known.txt 1.3e-6]] 1.3e-6 1e-15] \
+        [near [column::release [reset_line reset_low_supply.txt 0.7e-6 1.71]] 0.7e-6 1e-15]
+} -result {1 1}
+
+test column-release-starts-low {a reset line that starts low fails} -body {
+    column::release [write_trace reset_low.txt {{0 0.0} {1e-6 0.0} {2e-6 1.8}}]
+} -returnCodes error -match glob -result {*starts at 0.000 V, not held high}
+
+test column-release-never {a reset line that never falls fails} -body {
+    column::release [write_trace reset_high.txt {{0 1.8} {1e-6 1.8} {2e-6 1.8}}]
+} -returnCodes error -match glob -result {*never falls through 0.9 V}
+
 # command line
-test column-command {the command prints the figures and writes 1022 codes} -body {
+test column-command {the command prints the figures and writes codes 2 to 1021} -body {
     set trace [write_trace step.txt [ramp -steps {501 2.0}]]
     set data [file join $scratch step.dat]
-    set output [exec tclsh $script $trace $release $data]
+    set output [exec tclsh $script $trace [reset_line reset.txt] $data]
     regexp -line {^dnl_max_lsb = ([-0-9.]+)$} $output -> figure
     regexp -line {^missing_codes = (\d+)$} $output -> missing
+    regexp -line {^release_us = ([0-9.]+)$} $output -> start
+    regexp -line {^first_code_lsb = ([0-9.]+)$} $output -> first
     set channel [open $data r]
     set rows [lsearch -all -inline -not -glob [split [string trim [read $channel]] "\n"] #*]
     close $channel
     list [near $figure 2.0 0.05] $missing [llength $rows] [lindex $rows 0 0] [lindex $rows end 0] \
-        [near [lindex $rows 500 1] 2.0 0.05] [lindex $rows 500 0]
-} -result {1 0 1022 1 1022 1 501}
+        [near [lindex $rows 499 1] 2.0 0.05] [lindex $rows 499 0] $start [near $first 1.0 0.01]
+} -result {1 0 1020 2 1021 1 501 1.00000 1}
+
+test column-command-late-reset {a reset line that falls 0.5 us late runs the window past the trace} -body {
+    set trace [write_trace straight.txt [ramp]]
+    set status [catch {exec tclsh $script $trace [reset_line reset_late.txt 1.5e-6] [file join $scratch late.dat]} output]
+    list $status [string match {*trace ends at*} $output] [string match *dnl_max_lsb* $output]
+} -result {1 1 0}
 
 test column-command-delay {the command takes a comparator delay} -body {
     set trace [write_trace straight.txt [ramp]]
-    set output [exec tclsh $script $trace $release [file join $scratch delay.dat] [expr {3 * $count_period}]]
+    set output [exec tclsh $script $trace [reset_line reset.txt] [file join $scratch delay.dat] [expr {3 * $count_period}]]
     regexp -line {^missing_codes = (\d+)$} $output -> missing
     set missing
 } -result 3
 
 test column-command-missing {a missing trace fails with no figures} -body {
-    set status [catch {exec tclsh $script [file join $scratch absent.txt] $release [file join $scratch absent.dat]} output]
+    set status [catch {exec tclsh $script [file join $scratch absent.txt] [reset_line reset.txt] \
+        [file join $scratch absent.dat]} output]
     list $status [string match *missing* $output] [string match *dnl_max_lsb* $output]
 } -result {1 1 0}
 
+test column-command-missing-reset {a missing reset line fails with no figures} -body {
+    set trace [write_trace straight.txt [ramp]]
+    set status [catch {exec tclsh $script $trace [file join $scratch absent_reset.txt] \
+        [file join $scratch absent.dat]} output]
+    list $status [string match {*trace file*absent_reset.txt is missing*} $output] [string match *dnl_max_lsb* $output]
+} -result {1 1 0}
+
 test column-command-garbled {a garbled trace fails with no figures} -body {
-    set status [catch {exec tclsh $script [file join $cases trace_garbled.txt] $release [file join $scratch garbled.dat]} output]
+    set status [catch {exec tclsh $script [file join $cases trace_garbled.txt] [reset_line reset.txt] \
+        [file join $scratch garbled.dat]} output]
+    list $status [string match {*not a number*} $output] [string match *dnl_max_lsb* $output]
+} -result {1 1 0}
+
+test column-command-garbled-reset {a garbled reset line fails with no figures} -body {
+    set trace [write_trace straight.txt [ramp]]
+    set status [catch {exec tclsh $script $trace [file join $cases trace_garbled.txt] \
+        [file join $scratch garbled.dat]} output]
     list $status [string match {*not a number*} $output] [string match *dnl_max_lsb* $output]
 } -result {1 1 0}
 
 test column-command-short {a trace that stops inside the window fails} -body {
     set trace [write_trace short.txt [ramp -until 4.0e-6]]
-    set status [catch {exec tclsh $script $trace $release [file join $scratch short.dat]} output]
+    set status [catch {exec tclsh $script $trace [reset_line reset.txt] [file join $scratch short.dat]} output]
     list $status [string match {*trace ends at*} $output]
 } -result {1 1}
 

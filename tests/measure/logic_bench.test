@@ -154,16 +154,46 @@ test model-2 {a relative output conductance bends the ramp by its closed form} {
 } {1 1}
 
 test model-3 {the supply term raises the current above nominal VDD} {
-    set parameters [dict replace $defaults supply_gain 0.1]
+    set parameters [dict replace $defaults supply_gain0 0.1]
     list [near [logic_bench::model_end $parameters 64 1.9 0.3] [expr {0.3 + 101 * 1.818e-6 + 0.909}] 1e-6] \
         [near [logic_bench::model_end $parameters 64 1.7 0.3] [expr {0.3 + 101 * 1.782e-6 + 0.891}] 1e-6]
 } {1 1}
 
-test model-4 {a knee below the ramp's end holds it back} {
-    set parameters [dict replace $defaults knee0 1.0 knee_width 0.02]
-    set end [logic_bench::model_end $parameters 64 1.8 0.3]
-    expr {$end > 0.95 && $end < 1.05}
+test model-4 {a knee below the ramp's end holds it back, the closer the narrower it is} {
+    set narrow [logic_bench::model_end [dict replace $defaults knee0 1.0 knee_width0 0.02] 64 1.8 0.3]
+    set wide [logic_bench::model_end [dict replace $defaults knee0 1.0 knee_width0 0.05] 64 1.8 0.3]
+    list [expr {$narrow > 1.10 && $narrow < 1.14}] [expr {$wide > $narrow + 0.03 && $wide < 1.2}]
+} {1 1}
+
+test model-5 {a bit weight moves the codes that set its bit and no other} {
+    set parameters [dict replace $defaults b6 31.72]
+    set step [expr {1.8e-6 / 128.0}]
+    list [near [logic_bench::model_end $parameters 64 1.8 0.3] [expr {0.3 + 101 * (1.8e-6 + $step) + 0.9 + 0.9 / 128.0 / 1.0}] 1e-6] \
+        [near [logic_bench::model_end $parameters 63 1.8 0.3] [logic_bench::model_end $defaults 63 1.8 0.3] 1e-12]
+} {1 1}
+
+test model-6 {the release step lowers the whole ramp by its size, and a negative one raises it} {
+    set plain [logic_bench::model_end $defaults 64 1.8 0.3]
+    list [near [logic_bench::model_end [dict replace $defaults release_step 0.6e-3] 64 1.8 0.3] [expr {$plain - 0.6e-3}] 1e-9] \
+        [near [logic_bench::model_end [dict replace $defaults release_step -0.3e-3] 64 1.8 0.3] [expr {$plain + 0.3e-3}] 1e-9]
+} {1 1}
+
+test model-7 {the switch resistance raises the start level by its drop} {
+    near [logic_bench::model_end [dict replace $defaults reset_resistance 1001.0] 64 1.8 0.3] \
+        [expr {[logic_bench::model_end $defaults 64 1.8 0.3] + 1000.0 * 1.8e-6}] 1e-9
 } 1
+
+test model-8 {a capacitance that grows with the voltage ends a half ramp where its charge says} {
+    # charge C0 u + s u^2 / 2 about 0.75 V grows by I t from the start level, 2.5 us after release
+    set slope 1e-12
+    set start [expr {0.3 + 101 * 1.8e-6}]
+    set u0 [expr {$start - 0.75}]
+    set charge [expr {10e-12 * $u0 + $slope * $u0 * $u0 / 2.0 + 1.8e-6 * 2.5e-6}]
+    set u [expr {(-10e-12 + sqrt(100e-24 + 2.0 * $slope * $charge)) / $slope}]
+    set found [logic_bench::model_end [dict replace $defaults c_slope $slope] 64 1.8 0.3 2.5e-6]
+    set flat [logic_bench::model_end $defaults 64 1.8 0.3 2.5e-6]
+    list [near $found [expr {0.75 + $u}] 1e-6] [expr {$found > $flat + 0.003}]
+} {1 1}
 
 test known-1 {the largest code that ends below vref is the known code} {
     lrange [logic_bench::known_code [dict replace $defaults i0 1.797e-6] 1.8 0.3 1.2] 0 1
@@ -189,11 +219,12 @@ test known-5 {the margin is the distance of the nearer end from the threshold} {
 } 1
 
 test defaults-1 {the model's defaults are read from its source} {
-    list [dict size $defaults] [dict get $defaults i0] [dict get $defaults c_ramp] [dict get $defaults b]
-} {16 1.8e-6 1e-11 0.48}
+    list [dict size $defaults] [dict get $defaults i0] [dict get $defaults c_ramp] [dict get $defaults b6] \
+        [dict get $defaults reset_resistance]
+} {30 1.8e-6 1e-11 30.72 1.0}
 
 test defaults-4 {the model itself declares every parameter that the known answers use} {
-    expr {[dict size [logic_bench::model_defaults [file join $root model ramp_source.va]]] >= 16}
+    expr {[dict size [logic_bench::model_defaults [file join $root model ramp_source.va]]] >= 30}
 } 1
 
 test defaults-2 {a source without the model's parameters is an error} -body {

@@ -4,50 +4,50 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root measure trace.tcl]
 source [file join $root model fit.tcl]
+set cases [file join $root tests cases]
 set scratch [makeDirectory model_fit_scratch]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# current of the model's own law, swept from 0.35 to 1.55 V
-proc law_sweep {code {a 0.76} {b 0.48} {lambda 5e-4} {knee 1.6} {width 0.03} {supply 0.0}} {
+proc write_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# current of the model's own law against the ramp voltage, the knee where it has fallen 1 %
+proc law_sweep {code {lambda 5e-4} {knee 1.5} {width 0.05} {top 1.7} {scale 1.0}} {
     set points {}
-    for {set step 0} {$step <= 60} {incr step} {
-        set voltage [expr {0.35 + 0.02 * $step}]
-        set current [expr {1.8e-6 * ($a + $b * $code / 128.0) * (1.0 + $supply)
-                           * (1.0 - $lambda * ($voltage - 0.75)) / (1.0 + exp(($voltage - $knee) / $width))}]
+    for {set voltage 0.35} {$voltage <= $top + 1e-9} {set voltage [expr {$voltage + 0.02}]} {
+        set current [expr {$scale * 1.8e-6 * (0.76 + 0.48 * $code / 128.0) * (1.0 - $lambda * ($voltage - 0.75))
+                           / (1.0 + exp(($voltage - $knee) / $width) / 99.0)}]
         lappend points [list $voltage $current]
     }
     return $points
 }
 
-proc write_points {name points} {
-    global scratch
-    set path [file join $scratch $name]
-    set channel [open $path w]
-    foreach point $points {
-        puts $channel [format " %.10e  %.10e" {*}$point]
+# currents at 0.75 V of codes 0, 2^k and 127, with bit weights in place of the nominal ones
+proc law_currents {{weights {}} {scale 1.0} {extra 0.0}} {
+    set b {0.48 0.96 1.92 3.84 7.68 15.36 30.72}
+    foreach {bit value} $weights {
+        lset b $bit $value
     }
-    close $channel
-    return $path
+    set currents [dict create 0 [expr {$scale * 1.8e-6 * 0.76}]]
+    set sum 0.0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        dict set currents [expr {1 << $bit}] [expr {$scale * 1.8e-6 * (0.76 + [lindex $b $bit] / 128.0)}]
+        set sum [expr {$sum + [lindex $b $bit]}]
+    }
+    dict set currents 127 [expr {$scale * 1.8e-6 * (0.76 + $sum / 128.0) + $extra}]
+    return $currents
 }
 
-proc law_set {{lambda1 0.0} {knee1 0.0} {gain 0.02}} {
-    set nominal {}
-    set low {}
-    set high {}
-    foreach code {0 64 127} {
-        set fraction [expr {$code / 128.0}]
-        set lambda [expr {5e-4 + $lambda1 * $fraction}]
-        set knee [expr {1.6 + $knee1 * $fraction}]
-        dict set nominal $code [law_sweep $code 0.76 0.48 $lambda $knee]
-        dict set low $code [law_sweep $code 0.76 0.48 $lambda $knee 0.03 [expr {-0.05 * $gain}]]
-        dict set high $code [law_sweep $code 0.76 0.48 $lambda $knee 0.03 [expr {0.05 * $gain}]]
-    }
-    return [list $nominal $low $high]
-}
-
+# linear fit
 test linear-known "a line is returned exactly" -body {
     lassign [modelfit::linear {1 2 3 4} {5 7 9 11}] slope intercept
     list [near $slope 2.0 1e-12] [near $intercept 3.0 1e-12]
@@ -66,55 +66,35 @@ test linear-vertical "equal abscissae fail" -body {
     modelfit::linear {1 1 1} {1 2 3}
 } -returnCodes error -match glob -result {*every abscissa*}
 
-test conductance-known "relative slope and mid current of a straight sweep" -body {
-    lassign [modelfit::conductance [law_sweep 64 0.76 0.48 5e-4 3.0]] middle lambda
-    list [near $middle 1.8e-6 1e-12] [near $lambda 5e-4 5e-6]
+# value files
+test values-known "printed values read back under their names" -body {
+    set values [modelfit::read_values [write_file values.txt "current_64 = 1.8056839082e-06\n\nlow_0 = -2.5e-08\n"]]
+    list [near [modelfit::value $values current_64] 1.8056839082e-06 1e-18] [near [modelfit::value $values low_0] -2.5e-08 1e-20]
 } -result {1 1}
 
-test conductance-rising "a current that rises with the ramp gives a negative lambda" -body {
-    lassign [modelfit::conductance [law_sweep 64 0.76 0.48 -5e-4 3.0]] middle lambda
-    near $lambda -5e-4 5e-6
-} -result 1
+test values-twice "a name given twice fails" -body {
+    modelfit::read_values [write_file twice.txt "current_0 = 1e-6\ncurrent_0 = 2e-6\n"]
+} -returnCodes error -match glob -result {*line 2: current_0 is given twice}
 
-test knee-known "knee voltage and width of the logistic fall" -body {
-    lassign [modelfit::knee [law_sweep 127 0.76 0.48 5e-4 1.5 0.04] [expr {1.8e-6 * (0.76 + 0.48 * 127 / 128.0)}] 5e-4] knee width
-    list [near $knee 1.5 0.002] [near $width 0.04 0.002]
-} -result {1 1}
+test values-garbled "a line that is no name and number fails" -body {
+    modelfit::read_values [write_file garbled.txt "current_0 = 1e-6\ni(vhold) = 2e-6\n"]
+} -returnCodes error -match glob -result {*line 2: garbled line*}
 
-test knee-none "a sweep that never falls shows no knee" -body {
-    modelfit::knee [law_sweep 0 0.76 0.48 5e-4 3.0] [expr {1.8e-6 * 0.76}] 5e-4
-} -result {}
+test values-not-a-number "a value that is no number fails" -body {
+    modelfit::read_values [write_file nan.txt "current_0 = nan\n"]
+} -returnCodes error -match glob -result {*line 1: not a number*}
 
-test current-path-law "trim law, conductance, knee and supply gain of the model's own curves" -body {
-    lassign [law_set 4e-4 -0.1 0.02] nominal low high
-    set fit [modelfit::current_path $nominal $low $high 0.1]
-    list [near [dict get $fit a] 0.76 1e-3] [near [dict get $fit b] 0.48 1e-3] \
-        [near [dict get $fit lambda0] 5e-4 2e-5] [near [dict get $fit lambda1] 4e-4 2e-5] \
-        [near [dict get $fit knee0] 1.6 0.005] [near [dict get $fit knee1] -0.1 0.01] \
-        [near [dict get $fit knee_width] 0.03 0.002] [near [dict get $fit supply_gain] 0.02 1e-4]
-} -result {1 1 1 1 1 1 1 1}
+test values-missing-file "a missing value file fails" -body {
+    modelfit::read_values [file join $scratch absent_values.txt]
+} -returnCodes error -match glob -result {value file * is missing}
 
-test current-path-swapped-supply "supply ends swapped give a negative gain" -body {
-    lassign [law_set] nominal low high
-    set fit [modelfit::current_path $nominal $high $low 0.1]
-    near [dict get $fit supply_gain] -0.02 1e-4
-} -result 1
+test values-missing-name "a value that was not printed fails" -body {
+    modelfit::value {current_0 1e-6} current_64
+} -returnCodes error -result {no value of current_64}
 
-test current-path-missing-end "a code without its supply sweeps fails" -body {
-    lassign [law_set] nominal low high
-    modelfit::current_path $nominal [dict remove $low 127] $high 0.1
-} -returnCodes error -match glob -result {*code 127 lacks*}
-
-test current-path-no-knee "no knee inside the sweep fails" -body {
-    set flat {}
-    foreach code {0 64 127} {
-        dict set flat $code [law_sweep $code 0.76 0.48 5e-4 3.0]
-    }
-    modelfit::current_path $flat $flat $flat 0.1
-} -returnCodes error -match glob -result {*no code falls*}
-
+# sweeps
 test read-sweep-negative "a current out of the ramp fails" -body {
-    modelfit::read_sweep [write_points negative.txt {{0.35 1e-6} {0.36 -1e-6} {0.37 1e-6}}]
+    modelfit::read_sweep [write_file negative.txt " 0.35 1e-6\n 0.36 -1e-6\n 0.37 1e-6\n"]
 } -returnCodes error -match glob -result {*does not flow into the ramp*}
 
 test read-sweep-missing "a missing sweep fails" -body {
@@ -122,33 +102,209 @@ test read-sweep-missing "a missing sweep fails" -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test read-sweep-garbled "a garbled sweep fails" -body {
-    modelfit::read_sweep [file join $root tests cases trace_garbled.txt]
+    modelfit::read_sweep [file join $cases trace_garbled.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
-test falling-known "release time of a falling edge" -body {
-    near [modelfit::falling {{0 1.8} {1e-9 1.8} {2e-9 0.0} {3e-9 0.0}} 0.9] 1.5e-9 1e-15
-} -result 1
+# trim law
+test trim-law-known "bit weights, a and i0 of a DAC whose bits 2 and 3 are off by 0.06" -body {
+    set fit [modelfit::trim_law [law_currents {2 1.86 3 3.90}]]
+    list [near [dict get $fit i0] 1.8e-6 1e-15] [near [dict get $fit a] 0.76 1e-9] \
+        [near [dict get $fit b0] 0.48 1e-9] [near [dict get $fit b2] 1.86 1e-9] [near [dict get $fit b3] 3.90 1e-9] \
+        [near [dict get $fit b6] 30.72 1e-9] [near [dict get $fit superposition] 0.0 1e-15]
+} -result {1 1 1 1 1 1 1}
 
-test ramp-node-known "capacitance and start level of a straight ramp" -body {
-    set ramp {}
-    for {set step 0} {$step <= 600} {incr step} {
-        set time [expr {$step * 1e-8}]
-        set value [expr {$time < 0.5e-6 ? 0.3 : 0.3015 + 0.18e6 * ($time - 0.5e-6)}]
-        lappend ramp [list $time $value]
-    }
-    set fit [modelfit::ramp_node {a 0.76 b 0.48} 64 $ramp 0.5e-6]
-    list [near [dict get $fit c_ramp] 10e-12 1e-15] [near [dict get $fit start] 0.3015 1e-6]
+test trim-law-scale "every current doubled doubles i0 and leaves the weights alone" -body {
+    set fit [modelfit::trim_law [law_currents {} 2.0]]
+    list [near [dict get $fit i0] 3.6e-6 1e-15] [near [dict get $fit a] 0.76 1e-9] [near [dict get $fit b5] 15.36 1e-9]
+} -result {1 1 1}
+
+test trim-law-superposition "code 127 above the sum of its bits reads as a positive error" -body {
+    set high [modelfit::trim_law [law_currents {} 1.0 1e-9]]
+    set low [modelfit::trim_law [law_currents {} 1.0 -1e-9]]
+    list [near [dict get $high superposition] 1e-9 1e-15] [near [dict get $low superposition] -1e-9 1e-15]
 } -result {1 1}
 
-test ramp-node-flat "a ramp that never reaches the window fails" -body {
-    modelfit::ramp_node {a 0.76 b 0.48} 64 {{0 0.3} {1e-6 0.3} {2e-6 0.3}} 0.5e-6
-} -returnCodes error -match glob -result {*points between*}
+test trim-law-current "the law's current at a code is the sum of its bits" -body {
+    set fit [modelfit::trim_law [law_currents {0 0.50}]]
+    list [near [modelfit::law_current $fit 65] [expr {1.8e-6 * (0.76 + (30.72 + 0.50) / 128.0)}] 1e-15] \
+        [near [modelfit::law_current $fit 0] [expr {1.8e-6 * 0.76}] 1e-15]
+} -result {1 1}
 
-test trimmed-code-known "code whose ramp still ends below the target" -body {
-    list [modelfit::trimmed_code {a 0.76 b 0.48 c_ramp 10.1e-12 start 0.3} 1.2] \
-        [modelfit::trimmed_code {a 0.76 b 0.48 c_ramp 9.0e-12 start 0.3} 1.2] \
-        [modelfit::trimmed_code {a 0.76 b 0.48 c_ramp 20e-12 start 0.3} 1.2]
-} -result {66 37 127}
+test trim-law-missing "a missing bit code fails" -body {
+    modelfit::trim_law [dict remove [law_currents] 16]
+} -returnCodes error -result {trim law: no current at code 16}
+
+test trim-law-flat "code 127 no larger than code 0 fails" -body {
+    modelfit::trim_law [dict replace [law_currents] 127 [expr {1.8e-6 * 0.76}]]
+} -returnCodes error -match glob -result {*no more current than code 0}
+
+test trim-law-negative "a current out of the ramp fails" -body {
+    modelfit::trim_law [dict replace [law_currents] 4 -1e-6]
+} -returnCodes error -match glob -result {*at code 4 does not flow into the ramp}
+
+# output conductance and knee
+test conductance-known "relative slope and mid current of a straight sweep" -body {
+    lassign [modelfit::conductance [law_sweep 64 5e-4 3.0]] middle lambda
+    list [near $middle 1.8e-6 1e-12] [near $lambda 5e-4 5e-6]
+} -result {1 1}
+
+test conductance-rising "a current that rises with the ramp gives a negative lambda" -body {
+    lassign [modelfit::conductance [law_sweep 64 -5e-4 3.0]] middle lambda
+    near $lambda -5e-4 5e-6
+} -result 1
+
+test knee-known "knee and width of the model's own fall" -body {
+    lassign [modelfit::knee [law_sweep 127 5e-4 1.45 0.04] [expr {1.8e-6 * (0.76 + 0.48 * 127 / 128.0)}] 5e-4 1.8] \
+        knee width
+    list [near $knee 1.45 0.001] [near $width 0.04 0.001]
+} -result {1 1}
+
+test knee-none "a sweep that never falls fails" -body {
+    modelfit::knee [law_sweep 0 5e-4 3.0] [expr {1.8e-6 * 0.76}] 5e-4 1.8
+} -returnCodes error -match glob -result {knee fit: 0 points fall*}
+
+test knee-beyond "a knee past the end of the sweep fails and is not extrapolated" -body {
+    modelfit::knee [law_sweep 0 5e-4 1.6 0.05 1.55] [expr {1.8e-6 * 0.76}] 5e-4 1.8
+} -returnCodes error -match glob -result {knee fit: the current falls only * up to 1.550 V}
+
+test knee-supply "a knee above the supply fails" -body {
+    modelfit::knee [law_sweep 0 5e-4 1.5 0.05 1.7] [expr {1.8e-6 * 0.76}] 5e-4 1.45
+} -returnCodes error -match glob -result {*outside the sweep*or above the supply}
+
+test output-path-known "conductance, knee and width as lines in the code" -body {
+    set sweeps {}
+    foreach code {0 64 127} {
+        set fraction [expr {$code / 128.0}]
+        dict set sweeps $code [law_sweep $code [expr {4e-4 + 3e-4 * $fraction}] [expr {1.50 - 0.04 * $fraction}] \
+            [expr {0.05 + 0.004 * $fraction}]]
+    }
+    set fit [modelfit::output_path $sweeps 1.8]
+    list [near [dict get $fit lambda0] 4e-4 5e-6] [near [dict get $fit lambda1] 3e-4 1e-5] \
+        [near [dict get $fit knee0] 1.50 0.001] [near [dict get $fit knee1] -0.04 0.002] \
+        [near [dict get $fit knee_width0] 0.05 0.001] [near [dict get $fit knee_width1] 0.004 0.002]
+} -result {1 1 1 1 1 1}
+
+test output-path-one-code "one code is too few" -body {
+    modelfit::output_path [dict create 64 [law_sweep 64]] 1.8
+} -returnCodes error -match glob -result {*at least 2 needed}
+
+# supply
+test supply-gain-known "2 % a volt, with a line in the code" -body {
+    set nominal {0 1.368e-6 64 1.8e-6 127 2.232e-6}
+    set low {}
+    set high {}
+    dict for {code current} $nominal {
+        set gain [expr {0.02 + 0.01 * $code / 128.0}]
+        dict set low $code [expr {$current * (1.0 - 0.05 * $gain)}]
+        dict set high $code [expr {$current * (1.0 + 0.05 * $gain)}]
+    }
+    set fit [modelfit::supply_gain $nominal $low $high 0.1]
+    set swapped [modelfit::supply_gain $nominal $high $low 0.1]
+    list [near [dict get $fit supply_gain0] 0.02 1e-9] [near [dict get $fit supply_gain1] 0.01 1e-9] \
+        [near [dict get $swapped supply_gain0] -0.02 1e-9]
+} -result {1 1 1}
+
+test supply-gain-missing "a code without a current at one supply end fails" -body {
+    modelfit::supply_gain {0 1.4e-6 64 1.8e-6} {0 1.39e-6 64 1.79e-6} {0 1.41e-6} 0.1
+} -returnCodes error -match glob -result {*code 64 lacks*}
+
+test coupling-known "5 fF at code 0 falling to 1 fF at code 128, at 20 MHz" -body {
+    set imaginary {}
+    foreach code {0 64 127} {
+        set capacitance [expr {5e-15 - 4e-15 * $code / 128.0}]
+        dict set imaginary $code [expr {2.0 * acos(-1.0) * 20e6 * $capacitance}]
+    }
+    set fit [modelfit::supply_coupling $imaginary 20e6]
+    list [near [dict get $fit supply_coupling0] 5e-15 1e-20] [near [dict get $fit supply_coupling1] -4e-15 1e-20]
+} -result {1 1}
+
+test coupling-sign "a lagging current gives a negative coupling" -body {
+    set fit [modelfit::supply_coupling {0 -6.2832e-7 127 -6.2832e-7} 20e6]
+    near [dict get $fit supply_coupling0] -5e-15 1e-19
+} -result 1
+
+# ramp node
+test capacitance-known "10 pF with 2 fF/V and 3 fF/V^2 about 0.75 V, from 100 kHz" -body {
+    set imaginary {}
+    foreach voltage {1.15 0.35 0.75} {
+        set swing [expr {$voltage - 0.75}]
+        set capacitance [expr {10e-12 + 2e-15 * $swing + 3e-15 * $swing * $swing}]
+        dict set imaginary $voltage [expr {-2.0 * acos(-1.0) * 100e3 * $capacitance}]
+    }
+    set fit [modelfit::capacitance $imaginary 100e3]
+    list [near [dict get $fit c_ramp] 10e-12 1e-19] [near [dict get $fit c_slope] 2e-15 1e-19] \
+        [near [dict get $fit c_curve] 3e-15 1e-19] [near [modelfit::capacitance_at $fit 1.15] 10.00128e-12 1e-19]
+} -result {1 1 1 1}
+
+test capacitance-not "a current of the other sign is no capacitance" -body {
+    modelfit::capacitance {0.35 6.3e-6 0.75 -6.3e-6 1.15 -6.3e-6} 100e3
+} -returnCodes error -match glob -result {*at 0.350 V is not a capacitance}
+
+test capacitance-two "two voltages are too few" -body {
+    modelfit::capacitance {0.35 -6.3e-6 1.15 -6.3e-6} 100e3
+} -returnCodes error -match glob -result {*2 voltages, 3 needed}
+
+# reset switch: 1.8 uA held 1.5 mV over vstart, then a step and 0.18 V/us from the release at 0.5 us,
+# the gate falling through 1 ns
+proc release_traces {step} {
+    set ramp {}
+    set gate {}
+    set vstart {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 0.5e-9}]
+        set elapsed [expr {$time - 0.5e-6}]
+        lappend ramp [list $time [expr {$elapsed < 0 ? 0.3016 : 0.3016 - $step + 0.18e6 * $elapsed}]]
+        lappend gate [list $time [expr {max(0.0, min(1.8, 0.9 - 1.8e9 * $elapsed))}]]
+        lappend vstart [list $time 0.3001]
+    }
+    return [list $ramp $gate $vstart]
+}
+
+test reset-known "switch resistance and a step of 0.6 mV down" -body {
+    set fit [modelfit::reset_switch {*}[release_traces 0.6e-3] 1.8e-6 1.8]
+    list [near [dict get $fit reset_resistance] 833.33 0.1] [near [dict get $fit release_step] 0.6e-3 2e-6] \
+        [near [dict get $fit release] 0.5e-6 1e-12] [near [dict get $fit start] 0.3016 1e-9]
+} -result {1 1 1 1}
+
+test reset-up "a step up reads negative" -body {
+    near [dict get [modelfit::reset_switch {*}[release_traces -0.3e-3] 1.8e-6 1.8] release_step] -0.3e-3 2e-6
+} -result 1
+
+test reset-never-released "a gate that never falls fails" -body {
+    lassign [release_traces 0.6e-3] ramp gate vstart
+    set high {}
+    foreach point $gate {
+        lappend high [list [lindex $point 0] 1.8]
+    }
+    modelfit::reset_switch $ramp $high $vstart 1.8e-6 1.8
+} -returnCodes error -match glob -result {*never rises through*}
+
+test reset-below "a ramp held below vstart fails" -body {
+    lassign [release_traces 0.6e-3] ramp gate vstart
+    set above {}
+    foreach point $vstart {
+        lappend above [list [lindex $point 0] 0.31]
+    }
+    modelfit::reset_switch $ramp $gate $above 1.8e-6 1.8
+} -returnCodes error -match glob -result {*below vstart in reset}
+
+# trimmed code and comparison
+proc law_ends {{offset 0.0}} {
+    set ends {}
+    for {set code 0} {$code < 128} {incr code} {
+        dict set ends $code [expr {0.3 + 0.9 * (0.76 + 0.48 * $code / 128.0) + $offset}]
+    }
+    return $ends
+}
+
+test trimmed-known "the largest code below 1.2 V, and the range ends" -body {
+    list [modelfit::trimmed_code [law_ends -0.001] 1.2] [modelfit::trimmed_code [law_ends 0.5] 1.2] \
+        [modelfit::trimmed_code [law_ends -0.5] 1.2]
+} -result {{64 1} {0 0} {127 0}}
+
+test trimmed-missing "a code without an end voltage fails" -body {
+    modelfit::trimmed_code [dict remove [law_ends] 77] 1.2
+} -returnCodes error -result {trimmed code: no end voltage at code 77}
 
 test end-delta-order "the worst difference wins in either order" -body {
     list [near [modelfit::end_delta {50 1.20 66 1.25} {50 1.201 66 1.247}] 0.003 1e-12] \
@@ -159,39 +315,27 @@ test end-delta-missing "a model ramp missing for a code fails" -body {
     modelfit::end_delta {50 1.2 66 1.25} {50 1.2}
 } -returnCodes error -match glob -result {*no model ramp at code 66*}
 
-proc parameter_file {name lines} {
-    global scratch
-    set path [file join $scratch $name]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return $path
+# instance parameters
+proc full_fit {} {
+    set fit [modelfit::trim_law [law_currents {2 1.86 3 3.90}]]
+    foreach key {lambda0 lambda1 knee0 knee1 knee_width0 knee_width1 supply_gain0 supply_gain1
+                 supply_coupling0 supply_coupling1 c_slope c_curve} {
+        dict set fit $key 0.0
+    }
+    dict set fit c_ramp 1.0e-11
+    dict set fit reset_resistance 900.0
+    dict set fit release_step 5e-4
+    return $fit
 }
 
-set parameter_lines {"a 0.76" "b 0.48" "lambda0 4e-4" "lambda1 3e-4" "knee0 1.7" "knee1 -0.04"
-    "knee_width 0.05" "supply_gain 0.017" "c_ramp 1.0e-11" "" "start 0.3015" "vdd_nominal 1.8" "trimmed_code 65"}
+test instance-known "every fitted key goes to the model" -body {
+    set text [modelfit::instance_parameters [full_fit] 1.71]
+    list [regexp {b3=3.9 } $text] [regexp {reset_resistance=900 } $text] [regexp {release_step=0.0005 } $text] \
+        [regexp {vdd_nominal=1.71$} $text] [regexp {i0=1.8e-06 } $text]
+} -result {1 1 1 1 1}
 
-test parameters-known "a parameter file reads back, blank lines skipped" -body {
-    set fit [modelfit::read_parameters [parameter_file good.txt $parameter_lines]]
-    list [dict get $fit c_ramp] [dict get $fit start] [dict get $fit trimmed_code]
-} -result {1.0e-11 0.3015 65}
-
-test parameters-start-offset "the model's start offset is the start level over vstart, with its sign" -body {
-    set fit [modelfit::read_parameters [parameter_file good.txt $parameter_lines]]
-    list [regexp {start_offset=0.0015\d*} [modelfit::instance_parameters $fit 1.8 0.3]] \
-        [regexp {start_offset=-0.0985\d*} [modelfit::instance_parameters $fit 1.8 0.4]]
-} -result {1 1}
-
-test parameters-missing-key "a file without c_ramp fails" -body {
-    modelfit::read_parameters [parameter_file no_c.txt [lsearch -all -inline -not $parameter_lines "c_ramp *"]]
-} -returnCodes error -match glob -result {*no c_ramp}
-
-test parameters-garbled "a value that is no number fails, with its line number" -body {
-    modelfit::read_parameters [parameter_file garbled.txt [lreplace $parameter_lines 2 2 "lambda0 fast"]]
-} -returnCodes error -match glob -result {*line 3: expected a name and a number*}
-
-test parameters-missing-file "a missing parameter file fails" -body {
-    modelfit::read_parameters [file join $scratch absent_parameters.txt]
-} -returnCodes error -match glob -result {parameter file * is missing}
+test instance-missing "a fit without its release step fails" -body {
+    modelfit::instance_parameters [dict remove [full_fit] release_step] 1.8
+} -returnCodes error -match glob -result {*release_step*}
 
 cleanupTests

@@ -208,4 +208,42 @@ test lines-missing "a missing file is named with its kind" -body {
     trace::lines [file join $scratch absent_lines.txt] "test file"
 } -returnCodes error -match glob -result {test file * is missing}
 
+# inl of the difference of two ramps
+proc stretched {points factor {offset 0.0}} {
+    set result {}
+    foreach point $points {
+        lassign $point time value
+        lappend result [list $time [expr {0.3 + $factor * ($value - 0.3) + $offset}]]
+    }
+    return $result
+}
+
+test difference-inl-known "a model bowed 0.03 mV against a straight ramp reads 0.03 mV" -body {
+    near [trace::difference_inl [bowed_ramp 0.0] [bowed_ramp 0.03e-3] 0.35 1.15] 0.03e-3 0.0005e-3
+} -result 1
+
+test difference-inl-order "either ramp may carry the bow, and its sign does not count" -body {
+    list [near [trace::difference_inl [bowed_ramp 0.03e-3] [bowed_ramp 0.0] 0.35 1.15] 0.03e-3 0.0005e-3] \
+        [near [trace::difference_inl [bowed_ramp 0.0] [bowed_ramp -0.03e-3] 0.35 1.15] 0.03e-3 0.0005e-3]
+} -result {1 1}
+
+test difference-inl-line "an offset and a slope 0.1 % steeper leave no inl" -body {
+    near [trace::difference_inl [bowed_ramp 0.0] [stretched [bowed_ramp 0.0] 1.001 2e-3] 0.35 1.15] 0.0 1e-9
+} -result 1
+
+test difference-inl-opposite "opposite bows of equal size read twice their size, not zero" -body {
+    set reference [bowed_ramp 0.1e-3]
+    set points [bowed_ramp -0.1e-3]
+    list [near [expr {[trace::endpoint_inl $reference 0.35 1.15] - [trace::endpoint_inl $points 0.35 1.15]}] 0.0 1e-6] \
+        [near [trace::difference_inl $reference $points 0.35 1.15] 0.2e-3 0.002e-3]
+} -result {1 1}
+
+test difference-inl-short "a reference that never reaches the top of the range fails" -body {
+    trace::difference_inl [bowed_ramp 0.0] [bowed_ramp 0.0] 0.35 1.3
+} -returnCodes error -match glob -result {*never rises through 1.3*}
+
+test difference-inl-cut "a ramp that stops before the reference's range ends fails" -body {
+    trace::difference_inl [bowed_ramp 0.0] [lrange [bowed_ramp 0.0] 0 1500] 0.35 1.15
+} -returnCodes error -match glob -result {*lies outside the trace*}
+
 cleanupTests
