@@ -107,29 +107,6 @@ proc trace::endpoint_inl {points low high} {
     return $worst
 }
 
-# endpoint inl of the difference of two traces at equal times, over the times where the first
-# crosses low to high
-proc trace::difference_inl {points reference low high} {
-    set start [trace::crossing $points $low]
-    set end [trace::crossing $points $high]
-    set first [expr {[trace::value_at $points $start] - [trace::value_at $reference $start]}]
-    set last [expr {[trace::value_at $points $end] - [trace::value_at $reference $end]}]
-    set slope [expr {($last - $first) / ($end - $start)}]
-    set worst 0.0
-    foreach point $points {
-        lassign $point time value
-        if {$time < $start || $time > $end} {
-            continue
-        }
-        set difference [expr {$value - [trace::value_at $reference $time]}]
-        set error [expr {abs($difference - ($first + $slope * ($time - $start)))}]
-        if {$error > $worst} {
-            set worst $error
-        }
-    }
-    return $worst
-}
-
 # largest distance of a trace from the reference at equal times, where the reference lies within low and high
 proc trace::deviation {reference points low high} {
     set worst 0.0
