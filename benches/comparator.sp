@@ -26,7 +26,11 @@ vrefsource vrefsource 0 1.2
 rref vrefsource vref 1k
 
 * ramp node
-xramp ramp 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
+* the array and the columns behind their 2 kohm, as in the macro. A lumped 10 pF hid the kick,
+* because the columns take almost none of it during the decision
+xarray ramp 0 ramp_cap
+xcolumns ramp 0 column_load
+.include benches/include/column_load.spice
 iramp 0 ramp pwl(0 0 0.1n {iramp})
 * the set-reset latch starts opposite to the expected decision, so that cmp moves and its delay
 * can be read without a measure that may fail
@@ -35,7 +39,8 @@ iramp 0 ramp pwl(0 0 0.1n {iramp})
 xdut ramp vref sense strobe cmp vdd 0 comparator
 xload cmp 0 0 vlogic vlogic cmpload sky130_fd_sc_hd__buf_2
 
-* second copy with sense low for the ramp-pin capacitance
+* second copy with sense low for the ramp-pin capacitance. Its pin is driven by a source, so it
+* needs no ramp load
 vprobe rampprobe 0 dc 0.35 ac 1
 rrefprobe vrefsource vrefprobe 1k
 xquietbuf 0 0 0 vlogic vlogic quiet sky130_fd_sc_hd__buf_2
