@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, and a review of the first landing and of the layout and model plan added six more. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first landing and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the seven at the end of the table. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``linearity`` runs its fine ramp as an imaging ramp and prints ``full_inl_mv`` from 0.31 to 1.19 V, held by the row ``full_inl`` (at most 0.44 mV). With the gate closing as before, the same run at ``tt`` read 0.96 mV. The logic testbench fails if ``sense`` or ``strobe`` rises during an imaging ramp, and ``cosim`` counts their edges during one (row ``cosim_imaging_strobes``).
    * - The model was to be characterised on current alone, so the ramp node's capacitance and the start level at each corner came from no simulation, and a knee fitted up to 1.15 V missed code 127's end near 1.56 V.
      - serious
-     - The ``model`` bench takes the effective capacitance and start level from an imaging ramp of the transistors at the same corner, and the current up to 1.55 V.
-     - ``model`` at every corner: the start level and ``c_ramp`` from the code-64 imaging ramp, the current from 0.35 to 1.55 V, and separate transistor and model imaging ramps at the trimmed code and 16 codes either side (row ``model_match``, at most 2.7 mV).
+     - The ``model`` bench takes the capacitance and the start level at each corner from block simulations (an ``.ac`` of the ramp node and a release of the reset switch), and the current up to VDD − 0.1 V. A first fix took them from an imaging ramp, which the review below found could not fail.
+     - ``model`` at every corner, with separate transistor and model imaging ramps at codes 8, 32, 64, 96, 120 and the trimmed code (row ``model_match``, at most 2.7 mV).
    * - The sense gate shares 0.25 pF held at ``vref`` with the ramp, which moves the end voltage by +6 to -10 mV away from the trimmed code. No model term carried it.
      - serious
      - Solved by the fix above, because imaging ramps leave the gate open. On a search ramp the sharing pulls the ramp toward ``vref`` and never across it.
@@ -75,3 +75,31 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - A p-tap ring to VSS round the mirror's NMOS sink and round the DAC array.
      - ``lvs`` in the ``ramp_mirror`` and ``trim_dac`` configurations.
+   * - The reset switch (w=3, l=0.5) was made long for a leakage that an off device at Vgs = −0.3 V does not have. Its channel charge stepped the ramp down at release by 0.46 mV (``ss_cold``) to 0.84 mV (``ff_hot``), up to one LSB, so the first column code was 0.75 LSB short.
+     - serious
+     - A minimum-length switch, w=1.1 l=0.15. Its bench loads it with the array and the column load.
+     - Row ``release_step`` (at most 0.2 mV) in the ``reset_switch`` configuration at every corner, beside ``reset_level`` and ``reset_level_hot_low``. ``make crossings`` for the switch.
+   * - The comparator bench put one 10 pF MIM on ``ramp``. During the 1 to 2 ns decision the ramp shows only the 8.5 pF array, because the columns sit behind 2 kOhm. With the real load the kick was 0.69 mV (``tt``), 1.06 mV (``ff_hot``) and 0.44 mV (``ss_cold``) against the 0.5 mV row, which read 0.20 mV.
+     - serious
+     - The comparator bench drives ``ramp_cap`` and the column load. The ``vref`` decoupling is 36 units of the array's own MIM unit, so it matches the array over the capacitance corners.
+     - Row ``comparator_kick`` at every corner, and the ``comparator`` bench at the crossing corners, fast and cold at 1.89 V among them (crossing-corner record).
+   * - The comparator's offset row read 3.5 mV at 3 sigma from 10 samples at ``tt``. Over 30 samples at each corner sigma was 1.8, 1.7 and 2.0 mV, so 3 sigma was 6.3 mV at ``ff_hot``, over the 6 mV row.
+     - serious
+     - Latch NMOS doubled (w=8 l=0.5), input pair 18 um², slower tail, longer sense-gate NMOS and precharge devices, and two array units as each reservoir.
+     - Row ``comparator_offset`` over 30 samples at each corner, and a second seed run once (failure log).
+   * - The supply bench started the square wave at its low level, so the rippled runs stepped the mean supply by 25 mV just before release, and the slow ``iref`` line turned the step into most of the 0.28 mV reported. A real supply step at the start of a conversion moves the ramp the same way, and no row covered it.
+     - serious
+     - The square wave starts from its mean, where the operating point is solved, so the clean and rippled runs differ by the ripple alone. A VDD-step row comes with the redrawn DAC, whose VDD-following buses will be shielded from the ``iref`` line.
+     - ``supply`` at every corner (row ``supply_ripple``). A copy whose wave started 10 us before release read the same figure within 0.002 mV at ``tt`` (failure log). The VDD-step row is not built yet and stands in ``signoff/pending``.
+   * - The model took its capacitance and start level from an imaging ramp at code 64 and was judged on ramps within 16 codes of it. With every current scaled by 2 the fitted capacitance doubled, and the compared ends moved by 0.19 mV against 2.7 mV, so ``model_match`` could not fail on a wrong current scale.
+     - serious
+     - Every model parameter comes from a block simulation: the DC current path for the bit weights, the output conductance, the knee and the static supply term, an ``.ac`` against VDD for the supply coupling, an ``.ac`` of the ramp node for the capacitance, and one release of the reset switch for the start level and the release step. The comparison runs at codes 8, 32, 64, 96, 120 and the trimmed code.
+     - ``model_match`` at every corner, and the planted fault ``fit_takes_dac_current`` (the fit takes the DAC's output current, four times the ramp current), which must fail it.
+   * - No comparison tested the output resistance, the knee or the supply term. The knee was fitted beyond the swept data, the supply term was static (0.0016 mV of ripple against 0.28 mV on transistors), and a straight-line law made the 128-code sweep's DNL a property of the equation.
+     - serious
+     - One weight a bit in the law, the current swept to VDD − 0.1 V with the knee bounded inside the sweep, and a supply coupling term. The sweep is fitted with the bit weights at each temperature.
+     - Rows ``model_inl_match`` (INL of the difference of the model's and the transistors' ramps, at most 0.05 mV) and ``model_ripple_match`` (within 0.1 mV) at every corner, and ``make sweep`` in the model record.
+   * - The column's code density averaged the first code's width, set by the release step and the range end, into every other code, which tilted the INL by 0.75 LSB across the column, and its counter started at a fixed 0.5 us rather than at the ramp's release.
+     - moderate
+     - The counter starts at the ramp's own release, and the first and last codes are left out of the average width.
+     - ``make column``, recorded in the model record with the first code's width.

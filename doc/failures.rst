@@ -42,6 +42,18 @@ Input lagged the ramp at ``ss_cold``
 A larger latch slowed the decision
    A w=8 l=1 latch took 3.8 to 7 ns to decide, and ``vref`` recovered through its 1 kOhm meanwhile, so the differential kick rose to 1.2 to 2.2 mV. The latch is back at w=4 l=0.5, and the offset margin comes from a 16 um² input pair.
 
+Kick read on a wrong load
+   The comparator bench put one 10 pF MIM on ``ramp``, while during the 1 to 2 ns decision the ramp shows only the 8.5 pF array, because the columns sit behind 2 kOhm. With the array and the column load the differential kick was 0.69 mV at ``tt``, 0.44 mV at ``ss_cold`` and 1.06 mV at ``ff_hot``, against 0.5 mV. The bench now drives ``ramp_cap`` and the column load, and the ``vref`` decoupling is 36 units of the array's MIM unit in place of 9.9 pF, which gives 0.08 to 0.20 mV at the three corners.
+
+Offset read on 10 samples
+   Ten samples at ``tt`` gave 3.5 mV at 3 sigma, and 30 samples at each corner gave 6.3 mV at ``ff_hot``, over 6 mV. At ``ff_hot`` a 1 sigma shift of each device moved the threshold by 1.19 mV (input pair), 1.04 mV (latch NMOS), 0.41 mV (sense-gate NMOS, which conducts there), 0.35 mV (``dp`` and ``dm`` precharge, at the strobe edge) and 0.22 mV (sense-gate PMOS). The latch NMOS is w=8 l=0.5, the sense-gate NMOS and its copy l=0.6, the inner precharge devices l=0.3, and each reservoir two array units (0.47 pF), which halves the input dip that the gate mismatch turns into offset. The row now reads 3.9 to 4.0 mV over 30 samples at each corner, and 3.4 to 3.5 mV on seed 7 (``signoff sim ... comparator --samples 30``, schematic comparator on the extracted array).
+
+A larger latch brought the kick back
+   A w=16 l=0.5 latch NMOS slowed the decision to 2.0 to 3.4 ns and raised the kick to 0.52 to 0.74 mV, because ``vref`` recovers through its 1 kOhm source faster than the ramp recovers through the columns' 2 kOhm. The latch NMOS stays at w=8, and a faster tail (w=3) raised the latch's share of the offset instead.
+
+A larger input pair ate the strobe rise
+   The input pair's channel charge is drawn off the ramp at the strobe. With 24 um² the rise of the last search ramp during the strobe (``strobe_rise_mv``) fell to 5.85 mV at ``tt``, and 20 um² gave 5.59 mV at ``ff_hot``, against at least 5 mV. The pair is 18 um² with a slower tail (w=1.2), whose longer integration cuts the latch's share of the offset instead.
+
 Layout and extraction
 ---------------------
 
@@ -74,6 +86,12 @@ Mirror bench diode off its overdrive
 
 Reset level near its limit, slow and hot at the low supply
    At the crossing corner of slow devices, 85 C and 1.71 V, the w=2 reset switch left the ramp 4.83 mV above ``vstart`` with the code-127 current flowing, against 5 mV. The switch is w=3, which gives 3.22 mV there, and the row ``reset_level_hot_low`` holds the case at 85 C and 1.71 V at every corner.
+
+Reset switch stepping the ramp at release
+   The w=3 l=0.5 switch was made long for an off leakage that a device at Vgs = −0.3 V does not have, and its channel charge stepped the ramp down at release by 0.46 mV (``ss_cold``) to 0.84 mV (``ff_hot``), up to one LSB, so the first column code was 0.75 LSB short. The switch is now minimum length. At the same W/L (w=0.9 l=0.15) it left the ramp 4.37 mV above ``vstart`` at slow devices, 85 C and 1.71 V, because a short device carries more threshold. It is w=1.1 l=0.15, which gives 3.48 mV there and a release step of 0.08 to 0.13 mV at the three corners (``signoff sim signoff/reset_switch.toml reset_switch`` at ``tt``, ``ss_cold`` and ``ff_hot``). The row ``release_step`` (at most 0.2 mV) holds it at every corner.
+
+Gate contact under the minimum metal area
+   At l=0.15 the generator's gate contacts carry less metal than rule ``m1.6`` allows (0.083 um²), at both ends of the gate. The reset switch is drawn with its top gate contact alone, and its metal is grown upward.
 
 Logic and cosimulation
 ----------------------
@@ -111,6 +129,15 @@ Crossing runs in one folder
 No noise per device
    A ``save`` list stopped ``.noise`` from keeping data, and without its last argument it kept no spectrum per device. The noise deck saves nothing and passes 1 as the last argument of ``.noise``.
 
+Ripple read from a start-up step
+   The square wave on VDD started at its low level, so the operating point sat 25 mV below the mean supply and the rippled runs stepped it up just before release. The ``iref`` gate line (about 20 pF, τ ≈ 1.8 us) turned the step into a drift through the window, and ``supply`` read 0.273 mV at ``tt``, against 0.107 mV for the ripple alone. The wave now starts from its mean, which is where the operating point is solved. A copy of the bench whose wave started 10 us before a release at 10.5 us read 0.1055 mV at the same phase, against 0.1067 mV (both ``signoff sim`` at ``tt``, extracted core).
+
+DAC bench on an ideal output level
+   The ``trim_dac`` bench held the DAC output at 0.8 V, the level that the mirror's input takes only at ``ss_cold``. With the mirror's input as its load the output sits at 1.03 V at ``tt``, 0.81 V at ``ss_cold`` and 1.26 V at ``ff_hot``, and the bench now reads the current through that load.
+
+Comparator share of the INL from two magnitudes
+   ``comparator_inl`` took the difference of two INL magnitudes, the macro's and that of a copy without the comparator, so bows of opposite sign cancelled. It is now the endpoint INL of the difference curve of the two ramps.
+
 Model, logic bench and flow
 ---------------------------
 
@@ -127,16 +154,28 @@ Gmin stepping at every point
    Under signoff's start-up file (``ngbehavior=hsa``), a dc sweep of the held ramp at codes 0 and 127 needed gmin stepping at every point, and in the first ``signoff sim`` of the model bench at ``tt`` the first sweep of nine took 2 min 40 s. A sweep at code 64, or any sweep outside that start-up file, needed none. ``itl2`` and ``rshunt`` did not help. The nominal supply is swept in 20 mV steps and the supply's ends in 100 mV steps, and the model bench takes 47 s at ``tt``.
 
 Column load counted twice
-   The first model deck put the 2 kOhm and 1.5 pF column load beside the model, whose ``c_ramp`` already holds the columns because it comes from the ramp's slope. The model deck has no column load.
+   The first model deck put the 2 kOhm and 1.5 pF column load beside the model, whose ``c_ramp`` already holds the columns. The model deck has no column load, and ``c_ramp`` comes from an ``.ac`` of the ramp node with the column load on it.
 
 Start level raised by the sweep's shared source
-   All 128 model instances of the code sweep reset through one 100 Ohm source, whose drop raised every start level by 25 mV and moved the code at ``vref`` from 102.6 to 94.8 (``model/sweep.tcl`` on the ``ss_cold`` fit of a ``signoff sim`` of the model bench). The sweep's start source has no resistance, since the fitted start level already holds the switch's drop.
+   All 128 model instances of the code sweep reset through one 100 Ohm source, whose drop raised every start level by 25 mV and moved the code at ``vref`` from 102.6 to 94.8 (the first code sweep on the ``ss_cold`` fit of a ``signoff sim`` of the model bench). The sweep's start source has no resistance, since the fitted start level already holds the switch's drop.
 
 Knee inside the conductance fit
    In a tcltest case with the code-127 knee at 1.40 V and 30 mV wide, the fall-off below 1.15 V bent the fitted lambda of that code. The knees of the drawn mirror lie at 1.64 V and above, about 50 mV wide, so at 1.15 V the knee takes less than 0.01 % of the current. The test keeps its knees at 1.5 V and above.
 
 A planted bias fault that stopped the bench
    The mirror's bias input on ``dac_out`` cut the output current at codes 64 and 127 to 40 pA, and the knee fit stopped with an error instead of moving a figure. The planted fault ties the bias input to VDD, which keeps the mirror working but pulls the cascode gates low: the fitted output resistance falls from 0.73 to 1.87 GOhm to 0.17 to 0.23 GOhm and the model's INL rises from 0.03 to 0.05 mV to 0.27 to 0.35 mV, above its 0.15 mV row (the model bench by ``signoff sim`` at the three corners in a patched copy, and the faults check of ``signoff run``).
+
+Supply gain read twice too high
+   The fit divided the current's change across VDD ± 50 mV by 50 mV instead of the 100 mV span, which gave 3.09 %/V instead of 1.54 %/V at ``tt``. The fit takes the span.
+
+Ripple of the model read high by its time step
+   Rippled model ramps written at 5 or 10 ns steps read the deviation 0.01 mV high, and reading it only at the clean run's points missed the spikes at the supply's edges. The rippled runs are written at 2 ns and the deviation is read at their own points. Clean ramps stay at 10 ns, within 0.002 mV of 1 ns.
+
+A planted fit fault that stopped the bench
+   With every fitted current four times too large, the trimmed code fell to 0, whose transistor ramp never reaches 1.15 V, and the INL stopped the bench, so signoff saw no figure. The bench now leaves out only the figures that need that range and still prints ``end_delta_mv``.
+
+Knee tail missed
+   A knee fitted over falls of 0.1 to 50 % of the current left the model 0.17 % high at 1.53 V (``ff_hot``, code 127). The knee is fitted over falls of 0.01 to 5 %, and the straight line is fitted again with the knee divided out, since the knee's tail had bent the output conductance by about a tenth.
 
 Logic bench values printed to six digits
    ngspice ``echo`` prints six significant digits, too few for edge times. The logic bench prints with ``print`` at ``numdgt=12`` into a results file.

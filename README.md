@@ -21,10 +21,10 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `ramp_mirror` | `ip/ramp_mirror.spice` | 4:1 wide-swing cascode mirror of low-Vt PMOS, with its cascode bias leg fed from the reference diode |
 | `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` by the kit's area and edge terms |
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
-| `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, 9.9 pF of MIM on `vref` |
+| `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, and 36 units of the array's MIM unit on `vref` to match the array |
 | `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch and their buffers) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
 | `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer and 7-step search, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
-| `ramp_source` | `model/ramp_source.va` | Verilog-A model of the current path and the ramp node, built with OpenVAF, its parameters fitted to the extracted core at each corner by the `model` bench |
+| `ramp_source` | `model/ramp_source.va` | Verilog-A model of the current path and the ramp node, built with OpenVAF, its parameters taken at each corner from block simulations of the extracted core by the `model` bench |
 
 ## Pins
 
@@ -50,7 +50,7 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `cmp` | input | Comparator decision |
 | `fuse_code[6:0]`, `fuse_valid` | input | When `fuse_valid` is high at reset release the code is `fuse_code`, otherwise 64 |
 | `ramp_rst`, `sense`, `strobe`, `code[6:0]` | output | To the macro, and `code` to the pins for the fuses |
-| `done`, `range_error` | output | Search finished, held until the next accepted request or a reset. `range_error` is high when the search ended at code 0 or 127 |
+| `done`, `range_error` | output | Search finished, held until the next accepted `trim` or a reset (an imaging ramp leaves both as they are). `range_error` is high when the search ended at code 0 or 127 |
 
 A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. On the ramps of a search, `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. Imaging ramps (`ramp_go`) leave `sense` and `strobe` low, because the closing sense gate would bend the top 40 codes of every column by more than 1 mV. The code changes only while the ramp is held in reset, and a search takes 7 ramps.
 
@@ -58,16 +58,16 @@ A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window.
 
 The core is drawn: `trim_dac`, `ramp_mirror`, `reset_switch` and `ramp_cap`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. `make layout` writes their GDS under `build/layout/`. The comparator and the top level stay schematic, and the top level keeps its estimated wire loads for the nets between blocks.
 
-Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and one row on a bench that holds the block alone. The whole-macro configuration simulates the four extracted netlists. The figures below come from `signoff run signoff/BLOCK.toml` on 2026-12-20, on the extracted netlists.
+Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and rows on a bench that holds the block alone, loaded with its real next stage. The whole-macro configuration simulates the four extracted netlists. The block rows and their figures are in the datasheet.
 
-| Block | Floorplan | Size | Extracted devices (dummies) | Row | Limit | Worst | Where |
-|---|---|---|---|---|---|---|---|
-| `trim_dac` | 8 × 8 slots of three series l=20 devices in common centroid, 17 dummy slots on the long sides and one row end, p-tap ring, switch row below | 538.35 × 37.53 um | 269 (51) | DNL at the seven major transitions, 10 samples a corner | at most 0.5 step | 0.304 step | `ff_hot` sample 6 |
-| `ramp_mirror` | D I I O I I D with the cascodes above in the same order, bias device beside, n-tap ring, NMOS bias sink in its own p-tap ring | 115.4 × 34.3 um | 16 (4) | Ramp INL implied by the output conductance at 7.2 uA | at most 0.15 mV | 0.0475 mV | `ss_cold` |
-| `reset_switch` | One device in a p-tap ring | 2.46 × 5.10 um | 1 (0) | Reset level above `vstart`, with the code-127 current flowing | at most 5 mV | 2.47 mV | `ff_hot` |
-| `ramp_cap` | 6 × 6 live units in a ring of 28 dummy units, top plates on `met4` strips, bottom plates on `met3` | 109.04 × 108.56 um | 64 (28) | Wiring share against 36 kit units | at most 1 % | 0.87 % | `ff_hot` |
+| Block | Floorplan | Size | Extracted devices (dummies) |
+|---|---|---|---|
+| `trim_dac` | 8 × 8 slots of three series l=20 devices in common centroid, 17 dummy slots on the long sides and one row end, p-tap ring, switch row below | 538.35 × 37.53 um | 269 (51) |
+| `ramp_mirror` | D I I O I I D with the cascodes above in the same order, bias device beside, n-tap ring, NMOS bias sink in its own p-tap ring | 115.42 × 34.25 um | 16 (4) |
+| `reset_switch` | One minimum-length device in a p-tap ring | 2.11 × 2.89 um | 1 (0) |
+| `ramp_cap` | 6 × 6 live units in a ring of 28 dummy units, top plates on `met4` strips, bottom plates on `met3` | 109.04 × 108.56 um | 64 (28) |
 
-The DAC's worst figures at `tt` and `ss_cold` are 0.257 and 0.275 step. The reset switch has a second row, `reset_level_hot_low`, at 85 C and 1.71 V at each corner (3.22 mV worst, slow devices), because that crossing corner left the least margin. Every drawn width is a whole number of 10 nm and the schematics carry the drawn widths. After the DAC widths were put on that grid, the whole current path (`current`, extracted DAC) shows 0.027 to 0.099 step of DNL at its seven transitions over the corners without mismatch.
+Every drawn width is a whole number of 10 nm and the schematics carry the drawn widths.
 
 Magic's extraction with the kit's technology counts `met4` over a MIM capacitor as coupling to its `met3` bottom plate, which the device model already holds, so part of the array's 0.87 % is that effect. The array drawn with the generator's full contact strips read 6.3 %, so each top plate is contacted in its middle and reached by a short leaf of `met4`.
 
@@ -119,9 +119,9 @@ On schematics in the previous landing, with the reference current removed (`iire
 
 ## Model and production trim
 
-The Verilog-A model (`model/ramp_source.va`) holds the trim law, the output conductance, the saturation knee and the supply sensitivity of the current path, with the ramp capacitance, the start level and the comparator threshold as parameters. The `model` bench fits it at every corner to the extracted core and compares separate imaging ramps of the model and the transistors at the trimmed code and 16 codes either side (`model_match`, 0.92 mV worst against 2.7 mV). It also prints the INL that the fitted model predicts (`model_inl`), which the planted fault `mirror_bias_on_supply` moves above its limit. The fit and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
+The Verilog-A model (`model/ramp_source.va`) is the current path as equations: one weight for each code bit, the output conductance, a saturation knee, a static supply term and a supply coupling term, with the ramp node's capacitance, the start level with its release step and the comparator threshold beside them. The `model` bench takes every parameter at each corner from block simulations of the extracted core (the DC current path, an `.ac` against VDD, an `.ac` of the ramp node, one release of the reset switch), never from the ramps that it is judged on, and then compares separate imaging ramps of the model and the transistors at codes 8, 32, 64, 96, 120 and the trimmed code (`model_match`). It also holds the INL of the difference between the two ramps (`model_inl_match`) and their deviations under the specification's ripple (`model_ripple_match`). The planted fault `fit_takes_dac_current` makes the fit take the DAC's output current for the ramp current and must fail `model_match`, and `mirror_bias_on_supply` must fail `model_inl`. The fit, its known limits and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
 
-The `logic` bench runs the search in d_cosim around the model over eleven cases with known answers: four trim settings from code 3 to 123, both ends out of range, requests held high, a reset in the middle of a search, a fuse load at reset and an imaging ramp after a search. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, and 7 ramps a search. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
+The `logic` bench runs the search in d_cosim around the model over eleven cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search, a fuse load at reset and an imaging ramp after a search. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, and 7 ramps a search. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
 
 ## Use
 
@@ -178,7 +178,7 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 
 ## Pending
 
-`signoff/pending` lists every row not met yet and every part of the specification not built yet. It is empty: every row is met at every corner, every planted fault is caught, and the model, its long records, the logic bench, the flow and the datasheet are built.
+`signoff/pending` lists every row not met yet and every part not built yet. It holds one entry, `vdd_step`: the project's row on a 50 mV VDD step at release is not built, because it comes with the redrawn DAC, whose VDD-following buses are not yet shielded from the `iref` gate line. Every row that is built is met at every corner, and every planted fault is caught.
 
 ## Documents
 
