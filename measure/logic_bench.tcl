@@ -13,14 +13,8 @@ namespace eval logic_bench {
 
 proc logic_bench::read_results {path} {
     set results [dict create]
-    foreach {number line} [trace::lines $path "results file"] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
-            error "$path line $number: garbled line \"$line\""
-        }
-        if {![trace::finite $value]} {
-            error "$path line $number: not a number in \"$line\""
-        }
-        dict lappend results $name [expr {double($value)}]
+    foreach {number name value} [trace::named_values $path "results file"] {
+        dict lappend results $name $value
     }
     if {[dict size $results] == 0} {
         error "results file $path is empty"

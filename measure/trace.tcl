@@ -31,6 +31,21 @@ proc trace::lines {path what} {
     return $lines
 }
 
+# "name = number" lines, as ngspice print writes them, each as its line number, name and value
+proc trace::named_values {path what} {
+    set values {}
+    foreach {number line} [lines $path $what] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            error "$path line $number: garbled line \"$line\""
+        }
+        if {![finite $value]} {
+            error "$path line $number: not a number in \"$line\""
+        }
+        lappend values $number $name [expr {double($value)}]
+    }
+    return $values
+}
+
 proc trace::read {path} {
     set points {}
     foreach {number line} [lines $path "trace file"] {

@@ -50,17 +50,11 @@ proc modelfit::linear {xs ys} {
 # "name = number" lines, as ngspice print writes them
 proc modelfit::read_values {path} {
     set values [dict create]
-    foreach {number line} [trace::lines $path "value file"] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
-            error "$path line $number: garbled line \"$line\""
-        }
-        if {![trace::finite $value]} {
-            error "$path line $number: not a number in \"$line\""
-        }
+    foreach {number name value} [trace::named_values $path "value file"] {
         if {[dict exists $values $name]} {
             error "$path line $number: $name is given twice"
         }
-        dict set values $name [expr {double($value)}]
+        dict set values $name $value
     }
     return $values
 }

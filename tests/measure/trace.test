@@ -264,4 +264,17 @@ test difference-inl-cut "a ramp that stops before the reference's range ends fai
     trace::difference_inl [bowed_ramp 0.0] [lrange [bowed_ramp 0.0] 0 1500] 0.35 1.15
 } -returnCodes error -match glob -result {*lies outside the trace*}
 
+test named-values-1 {name and value lines read with their line numbers} {
+    set path [write_trace_text named.txt "first = 1.5\n\nsecond = -2e-3\n"]
+    trace::named_values $path "value file"
+} {1 first 1.5 3 second -0.002}
+
+test named-values-2 {a line without a name fails} -body {
+    trace::named_values [write_trace_text unnamed.txt "= 1.5\n"] "value file"
+} -returnCodes error -match glob -result {*line 1: garbled line*}
+
+test named-values-3 {a value of nan fails} -body {
+    trace::named_values [write_trace_text nan.txt "first = nan\n"] "value file"
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
