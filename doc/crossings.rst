@@ -36,13 +36,20 @@ CI holds every row at ``tt``, ``ss_cold`` (slow, 1.71 V, -20 C, high R and C) an
      - 1.89 V
      - 85 C
      - high
+   * - ``ff_cold_high``
+     - fast
+     - 1.89 V
+     - -20 C
+     - low
 
 The corners are in ``benches/crossing_corners.toml``. ``make crossings`` appends them to a copy of each configuration under ``build/crossings/`` and runs, for each pair of configuration and bench, one ``signoff sim build/crossings/CONFIG.toml BENCH --corner ss_cold_high,ss_hot_low,ff_hot_low,ss_low_rc,ff_high_rc`` with no mismatch, except the DAC's row, which keeps its 10 samples a corner. The runs recorded here were made on 2026-12-20 with ``make crossings CROSSING_CORES=7``. ``supply`` joined the list after that run and was run once by the same command line. ``drift`` was not run, because it sets its own temperatures.
 
-Results
--------
+Results of the first run
+------------------------
 
-Every row was met at every crossing corner. The reset switch was mended on the way (below).
+Every row was met at every crossing corner. The reset switch was mended on the way (below). This run predates the
+minimum-length reset switch, the comparator resized for its offset and the bench loads of the comparator and the
+DAC, so the rows of those blocks were run again (next section). ``ff_cold_high`` was not part of it.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +156,86 @@ Mended
 ------
 
 The first run, with a reset switch of w=2, left the ramp 4.83 mV above ``vstart`` at ``ss_hot_low`` with the code-127 current flowing, against 5 mV. The switch is now w=3 (3.22 mV there), and the case stays in CI as the row ``reset_level_hot_low`` of the ``reset_switch`` configuration, at 85 C and 1.71 V at each of its corners. The figures above come from the run made after that change. In the first run every other row was met as well.
+
+Runs after the review's repairs
+-------------------------------
+
+The reset switch (now w=1.1 l=0.15), the comparator (latch and input pair resized, ``vref`` decoupling of 36 array
+units, its bench loaded with the array and the column load) and the DAC's bench (its output on the mirror's input)
+changed after the first run, so their benches were run again at every crossing corner, ``ff_cold_high`` included.
+The DAC and reset switch runs are ``make crossings CROSSING_RUNS=...`` for those two configurations at commit
+9d7f30e, the DAC with 10 samples a corner. The comparator runs are ``signoff sim`` of the ``comparator`` bench on a
+copy of the configuration with the crossing corners appended, with the sizes of commit 9d7f30e and no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at the crossings
+     - Where
+     - Range over the six corners
+   * - ``reset_level``
+     - at most 5 mV
+     - 3.48 mV
+     - ``ss_hot_low``
+     - 1.70 to 3.48 mV
+   * - ``release_step``
+     - at most 0.2 mV
+     - 0.129 mV
+     - ``ff_cold_high``
+     - 0.080 to 0.129 mV
+   * - ``major_dnl``, DAC alone on the mirror's input, 10 samples a corner
+     - at most 0.5 step
+     - 0.298 step
+     - ``ff_high_rc`` sample 6
+     - 0.067 to 0.298 step
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``comparator_kick`` (mV)
+     - ``comparator_delay`` (ns)
+     - Threshold (mV)
+     - Ramp capacitance change, 0.35 to 1.15 V (fF)
+   * - ``ss_cold_high``
+     - 0.118
+     - 1.67
+     - 0.23
+     - −1.69
+   * - ``ss_hot_low``
+     - 0.264
+     - 2.30
+     - 0.08
+     - −1.92
+   * - ``ff_hot_low``
+     - 0.408
+     - 1.77
+     - 0.08
+     - −1.69
+   * - ``ss_low_rc``
+     - 0.163
+     - 2.01
+     - 0.23
+     - −1.70
+   * - ``ff_high_rc``
+     - 0.095
+     - 1.33
+     - 0.08
+     - −1.68
+   * - ``ff_cold_high``
+     - 0.107
+     - 1.31
+     - 0.08
+     - −1.49
+
+Every row holds at every crossing. The kick leaves the least margin at ``ff_hot_low``, 0.41 mV against 0.5 mV. The
+threshold is found by a bisection of 7 steps and so reads to 0.16 mV.
+
+The reference current's tolerance was run once at the two corners that press the trim range: ``macro`` at
+``ss_cold`` with ``iref`` 5 % low trimmed to code 118 (9 codes from the top) with an end error of 0.30 mV, and at
+``ff_hot`` with ``iref`` 5 % high to code 21 (21 codes from the bottom) with an end error of 0.89 mV. Both are
+``signoff sim signoff/begonia_ramp.toml macro --samples 0 --at iref_scale=...`` at commit 9d7f30e. The other
+benches of the macro were not run again at the crossings after the repairs.
+

@@ -44,18 +44,21 @@ Pin               Direction  Level                Function
 
 The trim logic (``trim_search``) drives ``rst``, ``sense``, ``strobe`` and ``code`` and reads ``cmp``.
 
-==================================  =========  ===============================================================================================
+==================================  =========  ==============================================================================================================
 Logic port                          Direction  Function
-==================================  =========  ===============================================================================================
+==================================  =========  ==============================================================================================================
 ``clk``                             input      10 MHz
 ``rst_n``                           input      Asynchronous reset, low. The ramp is held in reset
 ``trim``                            input      Rising edge starts a search, accepted only when idle
 ``ramp_go``                         input      Rising edge starts one imaging ramp with the present code, accepted only when idle
+``cmp``                             input      Comparator decision, from the macro's ``cmp``
 ``fuse_code[6:0]``, ``fuse_valid``  input      When ``fuse_valid`` is high at reset release the code is ``fuse_code``, otherwise 64
+``ramp_rst``                        output     To the macro's ``rst``. High for the 5 reset clocks of every ramp cycle and while idle
+``sense``, ``strobe``               output     To the macro. Raised on search ramps only, ``sense`` 2 clocks before the window ends and ``strobe`` at its end
 ``code[6:0]``                       output     Present code, to the macro and to the fuses
-``done``                            output     Search finished, held until the next accepted request or a reset
+``done``                            output     Search finished, held until the next accepted ``trim`` or a reset. An imaging ramp leaves it high
 ``range_error``                     output     The search ended at code 0 or 127, which a search reaches only when every decision was the same
-==================================  =========  ===============================================================================================
+==================================  =========  ==============================================================================================================
 
 Operating conditions
 --------------------
@@ -65,9 +68,9 @@ Parameter       Value                                Note
 ==============  ===================================  ========================================
 Supply ``VDD``  1.71 to 1.89 V                       One supply for analog blocks and buffers
 Temperature     −20 to 85 C
-``iref``        2.0 uA, source of 100 MOhm or more   Drawn from VDD into the pin
+``iref``        2.0 uA ± 5 %, source of 100 MOhm     Drawn from VDD into the pin
 ``vstart``      0.3 V, source of 100 Ohm
-``vref``        1.2 V, source of 1 kOhm              Decoupled by 9.9 pF inside the macro
+``vref``        1.2 V, source of 1 kOhm              Decoupled by 8.5 pF inside the macro
 Ramp load       1.5 pF of MIM behind 2 kOhm of poly  The columns, 10 pF with the array
 ``clk``         10 MHz
 ==============  ===================================  ========================================
@@ -115,78 +118,127 @@ the search ends at 127 when ``iref`` is absent.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/begonia_ramp.toml`` on 2026-12-21 in the work tree of this
-landing (verdict SIGNOFF PASS), at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold`` (slow,
-1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted core" means the extracted
-netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch`` and ``ramp_cap`` with the schematics of the comparator,
-the interface buffers and the top level, whose nets between blocks carry estimated wire loads. Mismatch runs use
-10 fixed-seed samples a corner.
+Every figure below comes from the clean-clone CI run (``.ci/run``) at commit 74e7db7 on 2026-12-21, in which every
+configuration ended SIGNOFF PASS, at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
+(slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted core" means the
+extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch`` and ``ramp_cap`` with the schematics of the
+comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff
+labels these rows "met on the schematic", because part of the circuit is still a schematic. The ``end_error`` and
+``range_margin`` rows hold 10 fixed-seed mismatch samples at each corner, and the comparator's threshold holds
+3 sigma of 30 samples at each corner.
 
-=====================================================  ===============  ==========  ===================  ========================
-Parameter                                              Limit            Worst       Where                Source
-=====================================================  ===============  ==========  ===================  ========================
-End-of-window error after trim, with offset, mismatch  at most 18 mV    4.49 mV     ``ff_hot`` sample 4  extracted core, logic
-End-of-window error after trim, nominal                at most 18 mV    1.39 mV     ``ss_cold``          extracted core, logic
-Ramps until the search settles                         at most 8        7           every corner         extracted core, logic
-Trimmed code from either end of the range              at least 4       25 codes    ``ss_cold``          extracted core, logic
-Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.078 mV    ``ss_cold``          extracted core
-Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.098 mV    ``ss_cold``          extracted core
-Ramp INL added by the comparator                       at most 0.05 mV  0.019 mV    ``ff_hot``           extracted core
-Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.29 mV     ``ss_cold``          extracted core
-Ramp noise at the end of the window (estimate)         at most 300 uV   125 uV      ``ff_hot``           extracted core
-Power while ramping                                    at most 60 uW    25.1 uW     ``tt``               extracted core
-Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.078 %     ``ss_cold``          extracted core (stretch)
-DAC DNL at the seven major transitions                 at most 0.5      0.099 step  ``ss_cold``          extracted core
-Comparator threshold, 3 sigma                          at most 6 mV     3.55 mV     ``tt``               schematic
-Comparator kickback, differential                      at most 0.5 mV   0.20 mV     ``ff_hot``           schematic
-Comparator decision time, 1 mV overdrive               at most 20 ns    1.51 ns     ``ss_cold``          schematic
-Model against transistors, end-of-window voltage       at most 2.7 mV   0.92 mV     ``ff_hot``           model and extracted core
-Model INL at the trimmed code                          at most 0.15 mV  0.055 mV    ``ss_cold``          model
-Logic bench failures around the model                  0                0           eleven cases         logic and model
-Unknown outputs after reset (Icarus)                   0                0                                logic
-Setup slack, slow and fast, 5 % derate                 at least 0 ns    77.57 ns    slow                 routed logic
-Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.206 ns    fast                 routed logic
-Routing and DRC violations                             0                0                                routed logic
-=====================================================  ===============  ==========  ===================  ========================
+=====================================================  ===============  ==========  ====================  ==========================
+Parameter                                              Limit            Worst       Where                 Source
+=====================================================  ===============  ==========  ====================  ==========================
+End-of-window error after trim, with offset, mismatch  at most 18 mV    4.75 mV     ``ff_hot`` sample 10  extracted core, logic
+End-of-window error after trim, nominal                at most 18 mV    1.17 mV     ``tt``                extracted core, logic
+Ramps until the search settles                         at most 8        7           every corner          extracted core, logic
+Trimmed code from either end of the range, mismatch    at least 4       22 codes    ``ss_cold`` sample 4  extracted core, logic
+Rise of the last search ramp during the strobe         at least 5 mV    6.72 mV     ``ff_hot``            extracted core, logic
+Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.081 mV    ``ss_cold``           extracted core
+Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.100 mV    ``ss_cold``           extracted core
+Ramp INL added by the comparator                       at most 0.05 mV  0.019 mV    ``ff_hot``            extracted core
+Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.114 mV    ``ss_cold``           extracted core
+Ramp noise at the end of the window (estimate)         at most 300 uV   125 uV      ``ff_hot``            extracted core
+Power while ramping                                    at most 60 uW    25.1 uW     ``tt``                extracted core
+Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.078 %     ``ss_cold``           extracted core (stretch)
+DAC DNL at the seven major transitions                 at most 0.5      0.099 step  ``ss_cold``           extracted core
+Mirror INL from its output conductance, code 127       at most 0.15 mV  0.063 mV    ``ss_cold``           extracted core
+Comparator threshold, 3 sigma of 30 samples            at most 6 mV     4.04 mV     ``ff_hot``            schematic, extracted array
+Comparator kickback, differential                      at most 0.5 mV   0.196 mV    ``ff_hot``            schematic, extracted array
+Comparator decision time, 1 mV overdrive               at most 20 ns    2.05 ns     ``ss_cold``           schematic, extracted array
+Model against transistors, end-of-window voltage       at most 2.7 mV   1.66 mV     ``ff_hot``            model and extracted core
+Model INL at the trimmed code                          at most 0.15 mV  0.086 mV    ``ss_cold``           model
+INL of the model's ramp less the transistors'          at most 0.05 mV  0.006 mV    ``tt``                model and extracted core
+Model's ripple deviation against the transistors'      at most 0.1 mV   0.079 mV    ``ff_hot``            model and extracted core
+Logic bench failures around the model                  0                0           eleven cases          logic and model
+Unknown outputs after reset (Icarus)                   0                0                                 logic
+Setup slack, slow and fast, 5 % derate                 at least 0 ns    77.57 ns    slow                  routed logic
+Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.206 ns    fast                  routed logic
+Routing and DRC violations                             0                0                                 routed logic
+=====================================================  ===============  ==========  ====================  ==========================
 
 The noise figure is an estimate from ``.noise`` of the current path at code 64 with flicker, weighted by the 5.0 us
-window, plus reset kT/C, because ngspice's devices are silent in a transient. The drift bench holds the reference
-current constant over temperature, so the drift of ``iref`` itself adds to its figure. The comparator is a schematic.
+window, plus reset kT/C, because ngspice's devices are silent in a transient. The ripple runs in steady state: the
+square wave starts from its mean, where the operating point is solved. The drift bench holds the reference current
+constant over temperature, so the drift of ``iref`` itself adds to its figure. The comparator rows drive the
+comparator's schematic from a bench current into the extracted array and the column load, its real load during the
+decision. The model's ripple deviation is a few percent of the transistors' (0.017 mV against 0.096 mV at
+``ff_hot``), so that row holds because the transistors' own deviation is small, and the model record says why.
 
-The drawn blocks hold their own rows on their extracted netlists (``signoff run signoff/BLOCK.toml``): the DAC's DNL
-at its major transitions over 10 samples a corner, 0.304 step against 0.5; the mirror's conductance INL, 0.048 mV
-against 0.15 mV; the reset level with the code-127 current, 2.47 mV above ``vstart`` against 5 mV (3.22 mV at 85 C
-and 1.71 V); and the array's wiring share, 0.87 % against 1 %.
+The drawn blocks hold their own rows on their extracted netlists (``signoff run signoff/BLOCK.toml``, in the same
+CI run):
+
+================  =================================================================  ===============  ==========  ===================
+Block             Row                                                                Limit            Worst       Where
+================  =================================================================  ===============  ==========  ===================
+``trim_dac``      DNL at the seven major transitions, output on the mirror's input   at most 0.5      0.298 step  ``ff_hot`` sample 6
+``ramp_mirror``   Ramp INL implied by the output conductance at the code-64 current  at most 0.15 mV  0.047 mV    ``ss_cold``
+``reset_switch``  Reset level above ``vstart`` with the code-127 current flowing     at most 5 mV     2.63 mV     ``ss_cold``
+``reset_switch``  The same at 85 C and 1.71 V                                        at most 5 mV     3.48 mV     slow devices
+``reset_switch``  Step of the ramp at release, with the array and the column load    at most 0.2 mV   0.132 mV    ``ff_hot``
+``ramp_cap``      Array capacitance above 36 kit units, wiring included              at most 1 %      0.87 %      ``ff_hot``
+================  =================================================================  ===============  ==========  ===================
+
+End-of-window error budget
+--------------------------
+
+The search leaves the largest code whose ramp ends below ``vref``, so the trimmed ramp ends within one step below
+it, and the comparator's offset and the DAC's step error at the decisive transition add to that. The budget below
+uses the figures of the same CI run.
+
+==========================================  ====  ==========================================
+Term                                        mV    From
+==========================================  ====  ==========================================
+Search quantization, at most one step       3.4   trim law (0.375 % of the current)
+DAC DNL at the decisive transition          0.34  ``dac_dnl``, 0.099 step
+Comparator offset, 3 sigma                  4.04  ``comparator_offset``, 30 samples a corner
+Kickback, charge sharing at the sense gate  0.20  ``comparator_kick``
+Sum                                         7.98
+Margin to 18 mV                             10.0
+==========================================  ====  ==========================================
+
+The largest end error measured over the 33 ``macro`` runs is 4.75 mV, inside that sum.
+
+Reference current tolerance
+---------------------------
+
+The search keeps its 4-code margin to the ends of the range with ``iref`` up to 5 % low or 5 % high. One ``macro``
+run at ``iref`` − 5 % at ``ss_cold`` (``signoff sim ... macro --corner ss_cold --at iref_scale=0.95``) trimmed to
+code 118, 9 codes from the top, with an end error of 0.30 mV, and one at ``iref`` + 5 % at ``ff_hot`` trimmed to
+code 21, with an end error of 0.89 mV (extracted core, logic, no mismatch, commit 9d7f30e). Over mismatch at
+``ss_cold`` the codes reach 105, and 5 % less ``iref`` moved the nominal code by 16, which would leave about 6 codes
+(not run over mismatch).
 
 Trim logic
 ----------
 
 The stock OpenROAD flow places and routes ``trim_search`` on ``sky130hd`` at 10 MHz (``flow/config.mk``,
 ``flow/constraint.sdc``), with its timing repaired and judged at the slow (``ss_100C_1v60``) and fast
-(``ff_n40C_1v95``) Liberty corners, a 5 % derate and a 0.1 ns hold margin. In the same run it gave 225 cells
-(38 flip-flops, without taps and fill) in 2327 um² of cell area on an 80 × 80 um die, setup slack 77.57 ns (slow)
-and 79.19 ns (fast), hold slack 0.655 ns (slow) and 0.206 ns (fast), and no routing, DRC, antenna, slew,
-capacitance or fanout violation. These are the flow's own OpenROAD figures.
+(``ff_n40C_1v95``) Liberty corners, a 5 % derate and a 0.1 ns hold margin. In the CI run above it gave 2327 um²
+of cell area, setup slack 77.57 ns (slow) and 79.19 ns (fast), hold slack 0.655 ns (slow) and 0.206 ns (fast),
+and no routing, DRC, antenna, slew, capacitance or fanout violation. An earlier run of the same flow counted 225
+cells (38 flip-flops) without taps and fill on an 80 × 80 um die. These are the flow's own OpenROAD figures.
 
 Slope spread before and after trim
 ----------------------------------
 
 The first ramp of every search runs at code 64, the untrimmed code. The ``macro`` bench reads it before ``sense``
 rises and carries its slope to the end of the window (``untrimmed_end_mv``), then reads the trimmed imaging
-ramp's end error against ``vref`` (``end_error_mv``). Both come from the same 33 ``macro`` runs of the signoff run
+ramp's end error against ``vref`` (``end_error_mv``). Both come from the same 33 ``macro`` runs of the CI run
 above (the nominal run and 10 mismatch samples at each corner), extracted core with the logic in d_cosim.
 
-===========  ==============================  ===============  ===============================
-Corner       Code 64 end against vref (mV)   Slope error (%)  Trimmed end error, largest (mV)
-===========  ==============================  ===============  ===============================
-``tt``       −13.9 to +3.0 (mean −7.2)       −1.5 to +0.3     3.95
-``ss_cold``  −121.5 to −103.3 (mean −114.3)  −13.5 to −11.5   3.62
-``ff_hot``   +115.3 to +131.4 (mean +121.7)  +12.8 to +14.6   4.49
-===========  ==============================  ===============  ===============================
+===========  ==============================  ===============  ===============================  =============
+Corner       Code 64 end against vref (mV)   Slope error (%)  Trimmed end error, largest (mV)  Trimmed codes
+===========  ==============================  ===============  ===============================  =============
+``tt``       −13.1 to +3.7 (mean −6.4)       −1.5 to +0.4     3.77                             63 to 67
+``ss_cold``  −120.6 to −102.4 (mean −113.4)  −13.4 to −11.4   2.09                             98 to 105
+``ff_hot``   +116.0 to +132.1 (mean +122.4)  +12.9 to +14.7   4.75                             30 to 33
+===========  ==============================  ===============  ===============================  =============
 
-Across process, supply, temperature and mismatch, the untrimmed slope spreads over 28 % (253 mV at the end of the
-window). After trim every run ends within 4.5 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
-and the DAC's DNL at the decisive transition. The trimmed codes run from 29 (``ff_hot``) to 106 (``ss_cold``).
+Across process, supply, temperature and mismatch, the untrimmed slope spreads over 28 % (252 mV at the end of the
+window). After trim every run ends within 4.8 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
+and the DAC's DNL at the decisive transition.
 
 Curves
 ------
@@ -202,9 +254,10 @@ core). The bow comes from the mirror's output conductance.
 
 .. image:: column.png
 
-Code-density DNL and INL of one 10-bit column on the model's ramp and the transistors' ramp at ``tt`` (code 65).
-The transistors' first code is 0.75 LSB short, from the reset switch's charge at release, and the rest of the
-column lies within 0.08 LSB of INL from 0.35 to 1.15 V. See the model record for the figures.
+Code-density DNL and INL of one 10-bit column on the model's ramp and the transistors' ramp at ``tt`` (code 65),
+with the counter started at the ramp's own release and the first and last codes left out of the mean width. The
+first code is 1.04 LSB wide on the transistors and 0.98 LSB on the model, and the column lies within 0.09 LSB of
+INL from 0.35 to 1.15 V on both. See the model record for the figures.
 
 .. image:: code_sweep.png
 
@@ -213,8 +266,8 @@ End-of-window voltage and DNL of all 128 codes on the model fitted at −20, 27 
 .. image:: noise.png
 
 Output current noise density at code 64 with the output at 1.2 V, ``ff_hot``, with the shares of the mirror, the DAC
-and the bench's code buffers (extracted core). Of the current noise integrated over the window in the signoff run,
-the mirror carries 53 % (its output device 42 %) and the DAC 47 %.
+and the bench's code buffers (extracted core). Of the current noise integrated over the window in the CI run, the
+mirror carries 53 % (its output device 42 %) and the DAC 47 %.
 
 .. image:: core_layout.png
 

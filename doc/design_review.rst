@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first landing and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the seven at the end of the table. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the seven at the end of the table. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1

@@ -151,7 +151,7 @@ Three corners in one folder
    Three hand runs of the characterisation deck at once wrote the same file names into one folder, so each code read another run's current. Every run has a folder of its own.
 
 Gmin stepping at every point
-   Under signoff's start-up file (``ngbehavior=hsa``), a dc sweep of the held ramp at codes 0 and 127 needed gmin stepping at every point, and in the first ``signoff sim`` of the model bench at ``tt`` the first sweep of nine took 2 min 40 s. A sweep at code 64, or any sweep outside that start-up file, needed none. ``itl2`` and ``rshunt`` did not help. The nominal supply is swept in 20 mV steps and the supply's ends in 100 mV steps, and the model bench takes 47 s at ``tt``.
+   Under signoff's start-up file (``ngbehavior=hsa``), a dc sweep of the held ramp at codes 0 and 127 needed gmin stepping at every point, and in the first ``signoff sim`` of the model bench at ``tt`` the first sweep of nine took 2 min 40 s. A sweep at code 64, or any sweep outside that start-up file, needed none. ``itl2`` and ``rshunt`` did not help. The current-path deck now gives nodesets for ``iref`` and the DAC output, which avoid the gmin stepping at every corner and change no current.
 
 Column load counted twice
    The first model deck put the 2 kOhm and 1.5 pF column load beside the model, whose ``c_ramp`` already holds the columns. The model deck has no column load, and ``c_ramp`` comes from an ``.ac`` of the ramp node with the column load on it.

@@ -112,52 +112,53 @@ while the end voltages are still printed.
 Results
 -------
 
-The ``tt``, ``ss_cold`` and ``ff_hot`` columns come from ``signoff sim signoff/begonia_ramp.toml model --corner
-tt,ss_cold,ff_hot --samples 0`` and the −20 and 85 C columns from ``make sweep`` (``tt``, 1.8 V), both on the
-extracted core with the comparator and the top level on schematics. The ``tt`` run of ``make sweep`` gave the same
-figures.
+The ``tt``, ``ss_cold`` and ``ff_hot`` columns come from the ``model`` runs of the clean-clone CI run at commit
+74e7db7, and the −20 and 85 C columns from ``make sweep`` (``tt``, 1.8 V) at commit 9d7f30e, whose circuits and
+model are the same. All are on the extracted core with the comparator and the top level on schematics. The ``tt``
+run of ``make sweep`` gave the same figures as the CI run.
 
 ======================================  =========  =========  =========  =========  =========
 Figure                                  tt −20 C   tt 27 C    tt 85 C    ss_cold    ff_hot
 ======================================  =========  =========  =========  =========  =========
-``law_i0_ua``                           1.8016     1.8024     1.8030     1.7936     1.8096
+``law_i0_ua``                           1.8017     1.8024     1.8030     1.7936     1.8096
 ``law_a``                               0.76171    0.76185    0.76206    0.76244    0.76169
 ``law_b0``                              0.48503    0.47985    0.47435    0.48682    0.47223
 ``law_b3``                              3.8416     3.8433     3.8444     3.8417     3.8432
 ``law_b6``                              30.702     30.715     30.728     30.701     30.727
 ``superposition_pa``                    −15.7      9.3        65.2       −121.2     280.3
-``lambda_ppm`` (trimmed code)           596.7      477.3      382.8      646.9      326.8
-``output_resistance_gohm``              0.922      1.156      1.441      0.753      1.927
-``knee_v`` (1 % point)                  1.5036     1.4727     1.4360     1.4153     1.5264
+``lambda_ppm`` (trimmed code)           593.5      477.3      382.8      646.9      326.8
+``output_resistance_gohm``              0.930      1.156      1.441      0.753      1.927
+``knee_v`` (1 % point)                  1.5039     1.4727     1.4360     1.4153     1.5264
 ``knee_width_mv``                       49.8       52.9       57.2       48.3       58.3
 ``supply_gain_pct`` (per volt)          1.701      1.544      1.418      1.726      1.416
-``supply_coupling_ff``                  0.413      0.630      1.246      −2.117     3.696
-``c_ramp_pf``                           10.116     10.117     10.117     11.446     8.874
-``c_change_ff`` (0.35 to 1.15 V)        2.772      3.236      4.536      3.464      3.138
-``reset_resistance_ohm``                747.9      922.9      1151.9     880.8      1006.6
-``start_mv`` (code 64)                  301.53     301.85     302.26     301.76     302.01
-``release_step_mv``                     0.5728     0.5875     0.6060     0.4270     0.8005
-trimmed code                            66         65         65         102        31
-``ripple_transistor_mv``                0.0742     0.0827     0.0886     0.0671     0.1025
-``ripple_model_mv``                     0.0021     0.0028     0.0046     0.0078     0.0159
-``ripple_delta_mv``                     0.0721     0.0799     0.0839     0.0593     0.0866
-``inl_delta_mv``                        0.0041     0.0063     0.0138     0.0055     0.0057
-``model_inl_mv``                        0.0755     0.0711     0.0785     0.0833     0.0624
-``end_delta_mv``                        0.0535     0.1685     0.4881     0.0433     1.6472
+``supply_coupling_ff``                  0.487      0.630      1.246      −2.117     3.696
+``c_ramp_pf``                           10.115     10.115     10.115     11.445     8.872
+``c_change_ff`` (0.35 to 1.15 V)        3.011      3.483      4.795      3.738      3.355
+``reset_resistance_ohm``                826.8      961.5      1128.2     1077.1     898.1
+``start_mv`` (code 64)                  301.67     301.92     302.22     302.12     301.81
+``release_step_mv``                     0.0192     0.0185     0.0173     −0.0126    0.0560
+trimmed code                            65         65         65         102        31
+``ripple_transistor_mv``                0.0650     0.0743     0.0821     0.0641     0.0956
+``ripple_model_mv``                     0.0024     0.0027     0.0047     0.0074     0.0165
+``ripple_delta_mv``                     0.0626     0.0715     0.0774     0.0567     0.0791
+``inl_delta_mv``                        0.0040     0.0060     0.0133     0.0054     0.0057
+``model_inl_mv``                        0.0776     0.0735     0.0810     0.0857     0.0648
+``end_delta_mv``                        0.0565     0.1716     0.4959     0.0440     1.6649
 ======================================  =========  =========  =========  =========  =========
 
-Every row is met at every corner. The planted fault ``fit_takes_dac_current`` moves ``end_delta_mv`` to 923, 909
-and 918 mV at ``tt``, ``ss_cold`` and ``ff_hot`` (``signoff sim`` of the ``model`` bench in a patched copy), and
-``mirror_bias_on_supply`` moves ``model_inl_mv`` to 3.10, 2.46 and 3.64 mV in the same way. A ``model`` run takes
-110 s at ``tt`` on one core (122 s for the whole ``signoff sim`` with the extraction): 13 s for the current path,
-37 s for the six clean transistor ramps and 54 s for the rippled one.
+Every row is met at every corner. In the same CI run the planted fault ``fit_takes_dac_current`` moved
+``end_delta_mv`` to 908 to 922 mV at the three corners, and ``mirror_bias_on_supply`` moved ``model_inl_mv`` to
+2.46 to 3.64 mV. One ``model`` run took 159 s at ``tt`` on one core at commit 9d7f30e, run side by side with other
+benches (README). The fitted ``release_step_mv`` is the step of the line through the ramp 50 to 450 ns after the
+release against the held level, so it holds the lead of the ramp pin over the columns behind their 2 kOhm as well
+as the switch's charge. The ``reset_switch`` configuration reads the charge alone, with no current flowing.
 
 The model has two known limits:
 
 - The ramp node's capacitance rises by about 1.5 % between 1.15 and 1.55 V, as the output cascode approaches the
   edge of saturation, while the model's capacitance is fitted from 0.35 to 1.15 V. At ``ff_hot`` the model's
-  ramp at code 120 (1.534 V) therefore ends 1.7 mV high, which is the worst ``end_delta_mv``. Below 1.3 V every
-  end agrees within 0.2 mV. Above about 1.45 V at ``ff_hot`` the comparator's sense gate, whose well is tied to
+  ramp at code 120 (1.534 V) therefore ends 1.66 mV high in the CI run, which is the worst ``end_delta_mv``. In a
+  run before the reset switch and comparator were resized, every end below 1.3 V agreed within 0.2 mV. Above about 1.45 V at ``ff_hot`` the comparator's sense gate, whose well is tied to
   ``vref``, also starts to conduct into ``vref`` (7 nA at 1.52 V).
 - The current path's admittance to VDD passes through a resonance near 20 MHz, so the coupling taken at 20 MHz is
   small and changes sign with the code (5.1, 1.8 and −4.6 fF at codes 0, 64 and 127 at ``tt``). The transistors'
@@ -168,16 +169,16 @@ The model has two known limits:
 Code sweep over temperature (``make sweep``)
 --------------------------------------------
 
-``make sweep`` runs the ``model`` bench at ``tt`` and 1.8 V at −20, 27 and 85 C (``benches/sweep_corners.toml``),
+``make sweep`` (at commit 9d7f30e) runs the ``model`` bench at ``tt`` and 1.8 V at −20, 27 and 85 C (``benches/sweep_corners.toml``),
 which fits the bit weights at each temperature, and ``measure/code_sweep.tcl`` reads the end voltages of all 128
 codes on that model (``model_ends.txt`` of each run). Every figure below comes from the model.
 
 ===========  ===============  ==================  ==========  ==============  =============
 Temperature  Mean step (mV)   Worst DNL (steps)   Monotonic   End range (V)   Code at vref
 ===========  ===============  ==================  ==========  ==============  =============
-−20 C        3.3427           −0.0789 (code 64)   yes         0.979 to 1.403  66.13
-27 C         3.3442           +0.0197 (code 8)    yes         0.980 to 1.404  65.89
-85 C         3.3441           +0.0789 (code 24)   yes         0.980 to 1.405  65.63
+−20 C        3.3437           −0.0786 (code 64)   yes         0.980 to 1.404  65.88
+27 C         3.3450           +0.0197 (code 8)    yes         0.980 to 1.405  65.65
+85 C         3.3444           +0.0788 (code 8)    yes         0.981 to 1.406  65.42
 ===========  ===============  ==================  ==========  ==============  =============
 
 The DNL is the DAC's, from the fitted bit weights. The three series bits (0 to 2) move with temperature against
@@ -194,21 +195,20 @@ the pixel level (``measure/column.tcl``, 256 levels a code). The counter starts 
 reset line falls through half the supply (``rst`` of the model, the buffered ``rst`` of the transistors). Codes 0 and
 1023 hold the levels beyond the ramp's ends, and the first and last codes (1 and 1022) are left out of the mean
 width and the endpoint fit, as in the usual histogram test, and printed alone. The column is fed by the model's
-and the transistors' imaging ramps at the trimmed code (65) from one ``make column`` run at ``tt`` (``signoff sim``
+and the transistors' imaging ramps at the trimmed code (65) from one ``make column`` run at ``tt`` at commit 9d7f30e (``signoff sim``
 of the ``model`` bench, extracted core).
 
 ==========================  ===========  ===========  ==============  ================  ========
 Ramp                        First code   DNL (LSB)    INL, codes      INL, 0.35 to      Missing
                             (LSB)                     2 to 1021       1.15 V
 ==========================  ===========  ===========  ==============  ================  ========
-model                       0.326        −0.003       0.104           0.082             0
-transistors (extracted)     0.993        +0.032       0.115           0.076             0
+model                       0.977        −0.003       0.108           0.086             0
+transistors (extracted)     1.036        +0.016       0.111           0.078             0
 ==========================  ===========  ===========  ==============  ================  ========
 
-The model's first code is 0.67 LSB short, which is its release step (0.59 mV), because the model takes that
-charge just after the release. On the transistors the reset switch's channel charge leaves while the buffered
-``rst`` is still above half the supply, so the step lies before the counter's start and the first code is whole.
-The transistors' largest DNL (code 2) is the end of that start transient. The INL of both ramps is the bow of the
-mirror's output conductance.
+Both first codes are within 0.04 LSB of a whole code, since the minimum-length reset switch steps the ramp by
+about 0.1 mV at release. With the earlier w=3 l=0.5 switch the model's first code was 0.33 LSB, short by its
+0.59 mV release step. The transistors' largest DNL (code 2) is the end of the start transient. The INL of both
+ramps is the bow of the mirror's output conductance.
 
 .. image:: column.png

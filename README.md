@@ -69,7 +69,7 @@ Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml
 
 Every drawn width is a whole number of 10 nm and the schematics carry the drawn widths.
 
-Magic's extraction with the kit's technology counts `met4` over a MIM capacitor as coupling to its `met3` bottom plate, which the device model already holds, so part of the array's 0.87 % is that effect. The array drawn with the generator's full contact strips read 6.3 %, so each top plate is contacted in its middle and reached by a short leaf of `met4`.
+Magic's extraction with the kit's technology counts `met4` over a MIM capacitor as coupling to its `met3` bottom plate, which the device model already holds, so part of the array's wiring share in the datasheet is that effect. The array drawn with the generator's full contact strips read 6.3 %, so each top plate is contacted in its middle and reached by a short leaf of `met4`.
 
 ![The four drawn blocks, side by side](doc/core_layout.png)
 
@@ -77,45 +77,15 @@ The picture places the four blocks side by side for viewing (the DAC below, then
 
 ## Results
 
-From `signoff run signoff/begonia_ramp.toml` on 2026-12-21 in the work tree of this landing (its `spec/table.md`), which ended SIGNOFF PASS. Every transistor figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "on the schematic" because part of the circuit is still a schematic, and the table below says "extracted core" for them. The model rows compare the fitted Verilog-A model with the extracted core at each corner. The `logic` rows run the search around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The `end_error` row holds 10 fixed-seed mismatch samples at each corner, and `comparator_offset` holds 3 sigma of 10 samples at each corner. The noise figure is an estimate from `.noise` with flicker, weighted by the 5.0 us window, plus reset kT/C. The three planted faults of this configuration were caught: `comparator_inputs_crossed` by `function_typical` (341 mV), `search_keeps_bit` by `logic_bench` (9 failures) and `mirror_bias_on_supply` by `model_inl` (0.27 to 0.35 mV against 0.15 mV). The layout fault `ramp_cap_dummy_live` is caught by `lvs` in the `ramp_cap` configuration.
+The clean-clone CI run (`.ci/run`) at commit 74e7db7 on 2026-12-21 ended SIGNOFF PASS on all five configurations. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Trimmed end-of-window error of the whole macro with its logic, typical corner | at most 18 | 0.374 | mV | tt | 0.374 | 0.374 | met, extracted core |
-| Trimmed end-of-window error of the whole macro with its logic | at most 18 | 1.393 | mV | ss_cold | 0.004 | 1.393 | met, extracted core |
-| End-of-window voltage after trim against Vref, comparator offset included, across mismatch | at most 18 | 4.488 | mV | ff_hot sample 4 | 0.08 | 4.488 | met, extracted core |
-| Ramps until the trim search settles | at most 8 | 7 | ramps | tt | 7 | 7 | met, extracted core |
-| Endpoint-fit ramp INL from 0.35 to 1.15 V after trim | at most 0.44 | 0.0781 | mV | ss_cold | 0.0572 | 0.0781 | met, extracted core |
-| Ramp deviation from the clean run, 0.35 to 1.15 V, with a 50 mV p-p 20 MHz square wave on VDD | at most 0.5 | 0.2917 | mV | ss_cold | 0.2815 | 0.2917 | met, extracted core |
-| Ramp noise at the end of the window, estimated from .noise with flicker, plus reset kT/C | at most 300 | 124.83 | uV | ff_hot | 92.848 | 124.83 | met, extracted core |
-| Supply power while ramping | at most 60 | 25.145 | uW | tt | 25.145 | 25.145 | met, extracted core |
-| Behavioural model against transistors on end-of-window voltage | at most 2.7 | 0.922 | mV | ff_hot | 0.1479 | 0.922 | met, model and extracted core |
-| Slope drift from -20 to 85 C with the code trimmed at 27 C | at most 0.5 | 0.077833 | % | ss_cold | 0.051429 | 0.077833 | met, extracted core (stretch) |
-| Self-checking bench of the trim search around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| Outputs left unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 77.574 | ns | tt | 77.574 | 77.574 | met |
-| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.2057 | ns | tt | 0.2057 | 0.2057 | met |
-| Routing and DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Distance of the trimmed code from either end of the trim range | at least 4 | 25 | codes | ss_cold | 25 | 61 | met, extracted core |
-| Rise of the last search ramp from the strobe's rising edge to its falling edge | at least 5 | 8.041 | mV | ff_hot | 8.041 | 11.103 | met, extracted core |
-| Endpoint-fit INL of an imaging ramp from 0.31 to 1.19 V after trim | at most 0.44 | 0.0976 | mV | ss_cold | 0.071 | 0.0976 | met, extracted core |
-| Change in the ramp INL from 0.35 to 1.15 V that the comparator makes, against the macro without it | at most 0.05 | 0.0186 | mV | ff_hot | 0.0145 | 0.0186 | met, extracted core |
-| Worst DNL of the trim current at the seven bit transitions | at most 0.5 | 0.099409 | steps | ss_cold | 0.027258 | 0.099409 | met, extracted core |
-| Ramp INL implied by the current change of code 127 from 0.35 to 1.15 V | at most 0.15 | 0.063135 | mV | ss_cold | 0.050873 | 0.063135 | met, extracted core |
-| Comparator decision threshold at 3 sigma over mismatch | at most 6 | 3.5456 | mV | tt, 3sigma of 10 samples | -3.5144 | 3.5456 | met, extracted core |
-| Differential kickback on the comparator inputs during the decision | at most 0.5 | 0.19684 | mV | ff_hot | 0.084054 | 0.19684 | met, extracted core |
-| Decision time from strobe to cmp at 1 mV overdrive | at most 20 | 1.5115 | ns | ss_cold | 1.0241 | 1.5115 | met, extracted core |
-| Distance of the cosimulated search's code from the known code of the bench ramp | at most 0 | 0 | codes | tt | 0 | 0 | met |
-| Ramp resets of the cosimulated logic that start while the strobe is high | at most 0 | 0 | resets | tt | 0 | 0 | met |
-| Ramps started by one ramp_go request in the cosimulated logic | at least 1, at most 1 | 1 | ramps | tt | 1 | 1 | met |
-| Sense and strobe edges of the cosimulated logic during an imaging ramp | at most 0 | 0 | edges | tt | 0 | 0 | met |
-| Endpoint INL from 0.35 to 1.15 V of the fitted model's ramp at the trimmed code, from the mirror's output resistance and knee | at most 0.15 | 0.0548 | mV | ss_cold | 0.0275 | 0.0548 | met, model and extracted core |
+Every transistor figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because part of the circuit is still a schematic. The model rows compare the Verilog-A model with the extracted core at each corner, the `logic` rows run the search around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
 
-With the core extracted, `supply_ripple` rose from 0.15 mV (schematics, previous landing) to 0.29 mV, still within its 0.5 mV. The cause lies in the DAC. With only the DAC extracted, `supply` gave 0.24 mV at `tt` against 0.12 mV on schematics, and `current` gave a ripple figure of 0.34 mV against 0.11 mV, and 0.18 mV on schematics with 100 fF added on the DAC output (each one `signoff sim` at `tt` with a scratch copy of the configuration). The mirror input and the steered sink nodes follow VDD, so each supply edge moves their charge through the mirror, and the DAC's steering buses across its 538 um array add to that charge.
+In short, at the worst corner: the trimmed end error is 4.75 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.081 mV (0.44 mV), the deviation under the specification's supply ripple is 0.114 mV (0.5 mV), the noise estimate is 125 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.66 mV (2.7 mV). The comparator's threshold is 4.04 mV at 3 sigma over 30 samples a corner (6 mV).
 
-The `drift` bench holds the bench reference current constant over temperature, so its figure is the drift of the mirror, the DAC ratios and the capacitors alone.
+The supply ripple is measured in steady state, with the square wave started from its mean, so the clean and rippled runs differ by the ripple alone. The earlier figure of 0.29 mV came mostly from the bench: its square wave started at its low level, which stepped the mean supply by 25 mV just before release, and the slow settling of the `iref` gate line (about 20 pF charged by 2 uA) turned that step into a drift through the window. A real supply step, such as the column counters starting a conversion, moves the ramp the same way. The project's row on a 50 mV VDD step at release comes with the redrawn DAC and stands in `signoff/pending`.
 
-On schematics in the previous landing, with the reference current removed (`iiref` set to 0 in a copy of the `macro` deck, run once at `tt` by `signoff sim`), the search ended at code 127 with `range_error` high, as it must.
+The `drift` bench holds the bench reference current constant over temperature, so its figure is the drift of the mirror, the DAC ratios and the capacitors alone. With the reference current removed (`iiref` set to 0 in a copy of the `macro` deck, one `signoff sim` at `tt` on schematics in an earlier run) the search ended at code 127 with `range_error` high, as it must.
 
 ## Model and production trim
 
@@ -139,27 +109,27 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make plots` | Runs `sweep`, `column` and the `linearity` and `noise` benches, and remakes the PNG files in `doc/` with gnuplot and KLayout |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on an otherwise idle machine, with the core extracted.
+Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit 9d7f30e on 2026-12-21, with the core extracted. They were run side by side, up to eight at once on 8 cores, except `macro`, which was timed alone. On the same day the commit before the repairs of this table (e704319) took 286 s for one `macro` run alone, against the 91 s recorded for it earlier, so this machine ran about three times slower than when the earlier times were taken.
 
 | Configuration | Bench | Deck | Run time at `tt`, one core |
 |---|---|---|---|
-| `begonia_ramp` | `macro` | `benches/macro.sp` | 91 s |
-| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 72 s |
-| `begonia_ramp` | `supply` | `benches/supply.sp` | 153 s |
-| `begonia_ramp` | `noise` | `benches/noise.sp` | 10 s |
-| `begonia_ramp` | `drift` | `benches/drift.sp` | 29 s |
-| `begonia_ramp` | `current` | `benches/current.sp` | 54 s |
-| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 5 s |
-| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 2 s |
-| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 47 s |
-| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 10 s |
-| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 90 s |
-| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 8 s |
-| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 2 s |
-| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
-| `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 2 s |
+| `begonia_ramp` | `macro` | `benches/macro.sp` | 269 s |
+| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 189 s |
+| `begonia_ramp` | `supply` | `benches/supply.sp` | 651 s |
+| `begonia_ramp` | `noise` | `benches/noise.sp` | 28 s |
+| `begonia_ramp` | `drift` | `benches/drift.sp` | 114 s |
+| `begonia_ramp` | `current` | `benches/current.sp` | 184 s |
+| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 15 s |
+| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 4 s |
+| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 159 s |
+| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 52 s |
+| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 259 s |
+| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 17 s |
+| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 4 s |
+| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 7 s |
+| `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 3 s |
 
-`macro` runs 33 times in a whole run (10 mismatch samples at three corners, and the typical corner alone), so it takes most of the time. Back to back at `tt` on one core, one `macro` run took 46 s on schematics, 71 s with the first extracted DAC and 76 s with the four blocks extracted, so the DAC's 269 extracted devices cost most of the growth. `linearity` runs the macro and a copy without its comparator side by side. The `model` time is its first `signoff sim` at `tt`, and the `logic` and `flow` times are single runs of each on an otherwise idle machine. A whole `signoff run signoff/begonia_ramp.toml` on 2026-12-21 took 547 s for the rows and 59 s for the planted faults on 8 cores (607 s in all). The four block configurations took 25, 5, 5 and 6 s in the previous landing. A clean-clone `.ci/run` of this landing took 651 s in all, and every configuration ended SIGNOFF PASS.
+A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time, then `supply`, whose six rippled runs each last as long as the clean one. `linearity` runs the macro and a copy without its comparator side by side. The `model` bench runs the block simulations, six transistor ramps and a rippled one. In the clean-clone CI run at commit 74e7db7 the rows of `begonia_ramp` took 2137 s on 8 cores and its four planted faults 286 s, the four block configurations took under a minute each, and the whole `.ci/run` took 2557 s, over the 30 minutes that CI aims at.
 
 ## Tools
 
