@@ -167,7 +167,7 @@ xbit3_0c sink3 iref bit3_0_2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=20 ad=0.406 as=
 
 * bits 0 to 2 are 8, 4 and 2 units in series. A long stack carries a few percent less than
 * 1/n of a unit, so its width is raised by 4.3, 3.6 and 2.1 % (set at tt, within 0.09 step at the corners).
-* Widths are whole multiples of 10 nm, because the layout generator centres the diffusion on
+* widths are whole multiples of 10 nm, because the layout generator centres the diffusion on
 * the device and half of an odd number of 5 nm steps falls off the grid
 * bit 2
 xbit2_0a bit2_0_1 iref VSS VSS sky130_fd_pr__nfet_01v8 w=1.43 l=20 ad=0.4147 as=0.4147 pd=3.44 ps=3.44

@@ -62,7 +62,7 @@ set contact_x {-30.435 -10.145 10.145 30.435}
 set row_pitch 2.4
 
 # slot cells: three l=20 devices in series on one diffusion, gate contacts on top joined in metal 1.
-# Dummies get metal on every contact so that straps can tie them to VSS.
+# dummies get metal on every contact so that straps can tie them to VSS.
 proc slot {name width dummy} {
     global device_pitch
     set unit [list w $width l 20 nf 1 guard 0 topc 1 botc 0]
@@ -87,7 +87,7 @@ foreach {group width} $widths {
 slot slot_dummy 1.40 1
 
 # floorplan, top row first: D diode, F fixed leg, 6 to 0 bits, X dummy.
-# Bits 6, 5, 4, 2, 1 and 0 are point-symmetric about the centre. The odd groups are not: the
+# bits 6, 5, 4, 2, 1 and 0 are point-symmetric about the centre. The odd groups are not: the
 # centroids of the diode's 9 slots and the fixed leg's 25 lie 0.08 and 0.20 slot from the centre,
 # and the single bit 3 lies half a slot from it in both axes.
 set floorplan {

@@ -129,7 +129,7 @@ proc column::histogram {thresholds} {
 }
 
 # dnl and endpoint-fit inl in code widths of the histogram's own mean, as in the usual histogram test
-# Codes 0 and 1023 hold every level beyond the ramp's ends. Codes 1 and 1022 are the ramp's first and
+# codes 0 and 1023 hold every level beyond the ramp's ends. Codes 1 and 1022 are the ramp's first and
 # last codes, whose widths the release step and the range ends set, so they stay out of the mean and
 # out of the fit. Their widths are returned alone. The inl of a code is read at its lower transition,
 # so code 2 and the transition above code 1021 are the fit's endpoints.

@@ -143,7 +143,7 @@ proc modelfit::conductance {points {low 0.35} {high 1.15}} {
 
 # knee of one code, as {knee width}: the current over its line falls as 1 / (1 + exp((V - centre) / width)),
 # and the knee is where that fall reaches knee_drop
-# The knee must lie inside the sweep and below the supply, because a knee placed by extrapolation
+# the knee must lie inside the sweep and below the supply, because a knee placed by extrapolation
 # can land anywhere (2.3 V under one fault).
 proc modelfit::knee {points middle lambda supply} {
     variable v_mid
@@ -191,7 +191,7 @@ proc modelfit::knee_factor {voltage knee width} {
 }
 
 # conductance and knee of one code, as {lambda knee width}
-# The knee's tail bends the line below 1.15 V by some 1e-5 of the current, about a tenth of lambda's
+# the knee's tail bends the line below 1.15 V by some 1e-5 of the current, about a tenth of lambda's
 # share at ff_hot, so the line is fitted again with the knee divided out.
 proc modelfit::code_path {points supply} {
     set line $points
@@ -267,7 +267,7 @@ proc modelfit::supply_coupling {imaginary frequency} {
 
 # ramp capacitance against voltage from the imaginary part of the held source's current for 1 V
 # at frequency, as a quadratic about v_mid through three voltages
-# The source delivers the capacitive current, so its own current is the negative of it.
+# the source delivers the capacitive current, so its own current is the negative of it.
 proc modelfit::capacitance {imaginary frequency} {
     variable v_mid
     if {$frequency <= 0.0} {

@@ -94,7 +94,7 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
         I(ramp, VSS) <+ ddt(charge);
 
         // reset switch, held at vstart while rst is high
-        // The release step is injected well below the switching level, where the switch no longer
+        // the release step is injected well below the switching level, where the switch no longer
         // conducts, or vstart would take the charge back.
         gate = level(V(rst, VSS), half, logic_width);
         released = level(V(rst, VSS), half - 15.0 * logic_width, logic_width);
