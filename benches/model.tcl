@@ -329,7 +329,7 @@ $runs.endc
 .end"
 }
 
-# A clean ramp is as accurate with 10 ns steps as with 2 ns (0.001 mV at its end and in its INL), but the
+# a clean ramp is as accurate with 10 ns steps as with 2 ns (0.001 mV at its end and in its INL), but the
 # rippled one needs 2 ns between the edges, or its deviation reads 0.01 mV high.
 transistor_ramps transistor "vsupply VDD 0 dc {vdd}" $codes "tran 2n 5.6u 0 10n"
 transistor_ramps transistor_ripple [ripple_source vsupply VDD] $trimmed "tran 1n 5.6u 0 2n"
@@ -347,7 +347,7 @@ model_deck model "imaging ramps of the model" [join $instances "\n"] $runs
 # end voltages 5.0 us after each release
 proc end_voltage {ramp reset} {
     global vdd
-    set release [modelfit::falling [trace::read $reset] [expr {$vdd / 2.0}]]
+    set release [trace::falling [trace::read $reset] [expr {$vdd / 2.0}]]
     trace::value_at [trace::read $ramp] [expr {$release + $modelfit::window}]
 }
 
@@ -369,7 +369,7 @@ if {[catch {
 
 # figures over 0.35 to 1.15 V at the trimmed code, the ripple's deviation read at the rippled run's own
 # time points, which crowd at the supply's edges
-# A trimmed ramp that misses the range (a fit that trims at a range end) leaves these figures out and
+# a trimmed ramp that misses the range (a fit that trims at a range end) leaves these figures out and
 # their rows fail, while the end voltages are still printed and judged.
 set ranged {}
 set unmeasured {}

@@ -49,10 +49,10 @@ Offset read on 10 samples
    Ten samples at ``tt`` gave 3.5 mV at 3 sigma, and 30 samples at each corner gave 6.3 mV at ``ff_hot``, over 6 mV. At ``ff_hot`` a 1 sigma shift of each device moved the threshold by 1.19 mV (input pair), 1.04 mV (latch NMOS), 0.41 mV (sense-gate NMOS, which conducts there), 0.35 mV (``dp`` and ``dm`` precharge, at the strobe edge) and 0.22 mV (sense-gate PMOS). The latch NMOS is w=8 l=0.5, the sense-gate NMOS and its copy l=0.6, the inner precharge devices l=0.3, and each reservoir two array units (0.47 pF), which halves the input dip that the gate mismatch turns into offset. The row now reads 3.9 to 4.0 mV over 30 samples at each corner, and 3.4 to 3.5 mV on seed 7 (``signoff sim ... comparator --samples 30``, schematic comparator on the extracted array).
 
 A larger latch brought the kick back
-   A w=16 l=0.5 latch NMOS slowed the decision to 2.0 to 3.4 ns and raised the kick to 0.52 to 0.74 mV, because ``vref`` recovers through its 1 kOhm source faster than the ramp recovers through the columns' 2 kOhm. The latch NMOS stays at w=8, and a faster tail (w=3) raised the latch's share of the offset instead.
+   A w=16 l=0.5 latch NMOS slowed the decision to 2.0 to 3.4 ns and raised the kick to 0.52 to 0.74 mV (``comparator`` bench by ``signoff sim`` at the three corners, no mismatch), because ``vref`` recovers through its 1 kOhm source faster than the ramp recovers through the columns' 2 kOhm. The latch NMOS stays at w=8, and a faster tail (w=3) raised the latch's share of the offset instead.
 
 A larger input pair ate the strobe rise
-   The input pair's channel charge is drawn off the ramp at the strobe. With 24 um² the rise of the last search ramp during the strobe (``strobe_rise_mv``) fell to 5.85 mV at ``tt``, and 20 um² gave 5.59 mV at ``ff_hot``, against at least 5 mV. The pair is 18 um² with a slower tail (w=1.2), whose longer integration cuts the latch's share of the offset instead.
+   The input pair's channel charge is drawn off the ramp at the strobe. With 24 um² the rise of the last search ramp during the strobe (``strobe_rise_mv``) fell to 5.85 mV at ``tt``, and 20 um² gave 5.59 mV at ``ff_hot``, against at least 5 mV (``macro`` by ``signoff sim``, no mismatch). The pair is 18 um² with a slower tail (w=1.2), whose longer integration cuts the latch's share of the offset instead.
 
 Layout and extraction
 ---------------------
@@ -133,7 +133,7 @@ Ripple read from a start-up step
    The square wave on VDD started at its low level, so the operating point sat 25 mV below the mean supply and the rippled runs stepped it up just before release. The ``iref`` gate line (about 20 pF, τ ≈ 1.8 us) turned the step into a drift through the window, and ``supply`` read 0.273 mV at ``tt``, against 0.107 mV for the ripple alone. The wave now starts from its mean, which is where the operating point is solved. A copy of the bench whose wave started 10 us before a release at 10.5 us read 0.1055 mV at the same phase, against 0.1067 mV (both ``signoff sim`` at ``tt``, extracted core).
 
 DAC bench on an ideal output level
-   The ``trim_dac`` bench held the DAC output at 0.8 V, the level that the mirror's input takes only at ``ss_cold``. With the mirror's input as its load the output sits at 1.03 V at ``tt``, 0.81 V at ``ss_cold`` and 1.26 V at ``ff_hot``, and the bench now reads the current through that load.
+   The ``trim_dac`` bench held the DAC output at 0.8 V, the level that the mirror's input takes only at ``ss_cold``. With the mirror's input as its load the output sits at 1.03 V at ``tt``, 0.81 V at ``ss_cold`` and 1.26 V at ``ff_hot``, and the bench now reads the current through that load (``signoff sim`` of the ``trim_dac`` bench at the three corners, no mismatch).
 
 Comparator share of the INL from two magnitudes
    ``comparator_inl`` took the difference of two INL magnitudes, the macro's and that of a copy without the comparator, so bows of opposite sign cancelled. It is now the endpoint INL of the difference curve of the two ramps.
@@ -166,16 +166,16 @@ A planted bias fault that stopped the bench
    The mirror's bias input on ``dac_out`` cut the output current at codes 64 and 127 to 40 pA, and the knee fit stopped with an error instead of moving a figure. The planted fault ties the bias input to VDD, which keeps the mirror working but pulls the cascode gates low: the fitted output resistance falls from 0.73 to 1.87 GOhm to 0.17 to 0.23 GOhm and the model's INL rises from 0.03 to 0.05 mV to 0.27 to 0.35 mV, above its 0.15 mV row (the model bench by ``signoff sim`` at the three corners in a patched copy, and the faults check of ``signoff run``).
 
 Supply gain read twice too high
-   The fit divided the current's change across VDD ± 50 mV by 50 mV instead of the 100 mV span, which gave 3.09 %/V instead of 1.54 %/V at ``tt``. The fit takes the span.
+   The fit divided the current's change across VDD ± 50 mV by 50 mV instead of the 100 mV span, which gave 3.09 %/V instead of 1.54 %/V at ``tt`` (``signoff sim`` of the ``model`` bench). The fit takes the span.
 
 Ripple of the model read high by its time step
-   Rippled model ramps written at 5 or 10 ns steps read the deviation 0.01 mV high, and reading it only at the clean run's points missed the spikes at the supply's edges. The rippled runs are written at 2 ns and the deviation is read at their own points. Clean ramps stay at 10 ns, within 0.002 mV of 1 ns.
+   Rippled model ramps written at 5 or 10 ns steps read the deviation 0.01 mV high in the ``model`` bench at ``tt``, and reading it only at the clean run's points missed the spikes at the supply's edges. The rippled runs are written at 2 ns and the deviation is read at their own points. Clean ramps stay at 10 ns, within 0.002 mV of 1 ns.
 
 A planted fit fault that stopped the bench
    With every fitted current four times too large, the trimmed code fell to 0, whose transistor ramp never reaches 1.15 V, and the INL stopped the bench, so signoff saw no figure. The bench now leaves out only the figures that need that range and still prints ``end_delta_mv``.
 
 Knee tail missed
-   A knee fitted over falls of 0.1 to 50 % of the current left the model 0.17 % high at 1.53 V (``ff_hot``, code 127). The knee is fitted over falls of 0.01 to 5 %, and the straight line is fitted again with the knee divided out, since the knee's tail had bent the output conductance by about a tenth.
+   A knee fitted over falls of 0.1 to 50 % of the current left the model 0.17 % high at 1.53 V (``model`` bench by ``signoff sim`` at ``ff_hot``, code 127). The knee is fitted over falls of 0.01 to 5 %, and the straight line is fitted again with the knee divided out, since the knee's tail had bent the output conductance by about a tenth.
 
 Logic bench values printed to six digits
    ngspice ``echo`` prints six significant digits, too few for edge times. The logic bench prints with ``print`` at ``numdgt=12`` into a results file.

@@ -238,11 +238,7 @@ proc column::release {path} {
     if {$high <= 0.0} {
         error [format "reset line %s starts at %.3f V, not held high" $path $high]
     }
-    set mirrored {}
-    foreach point $points {
-        lappend mirrored [list [lindex $point 0] [expr {-[lindex $point 1]}]]
-    }
-    if {[catch {trace::crossing $mirrored [expr {-$high / 2.0}]} time]} {
+    if {[catch {trace::falling $points [expr {$high / 2.0}]} time]} {
         error "reset line $path never falls through [expr {$high / 2.0}] V"
     }
     return $time

@@ -103,6 +103,18 @@ proc trace::value_at {points time} {
     return [expr {$value_low + ($time - $time_low) * ($value_high - $value_low) / ($time_high - $time_low)}]
 }
 
+# first time the trace falls through level, interpolated
+proc trace::falling {points level} {
+    set mirrored {}
+    foreach point $points {
+        lappend mirrored [list [lindex $point 0] [expr {-[lindex $point 1]}]]
+    }
+    if {[catch {trace::crossing $mirrored [expr {-$level}]} time]} {
+        error "trace never falls through $level"
+    }
+    return $time
+}
+
 # largest distance from the straight line through the crossings of low and high
 proc trace::endpoint_inl {points low high} {
     set start [trace::crossing $points $low]

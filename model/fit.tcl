@@ -307,15 +307,6 @@ proc modelfit::capacitance_at {fit voltage} {
     return [expr {[dict get $fit c_ramp] + [dict get $fit c_slope] * $swing + [dict get $fit c_curve] * $swing * $swing}]
 }
 
-# first time a trace falls through level, interpolated
-proc modelfit::falling {points level} {
-    set mirrored {}
-    foreach point $points {
-        lappend mirrored [list [lindex $point 0] [expr {-[lindex $point 1]}]]
-    }
-    return [trace::crossing $mirrored [expr {-$level}]]
-}
-
 # reset switch from one release with a known current into the ramp: its resistance from the level
 # held against vstart just before release, and the release step from the line through the ramp
 # from settle to settle + span after release, met at the release
@@ -323,7 +314,7 @@ proc modelfit::reset_switch {ramp gate vstart current supply {settle 50e-9} {spa
     if {$current <= 0.0} {
         error "reset fit: current $current A"
     }
-    set release [falling $gate [expr {$supply / 2.0}]]
+    set release [trace::falling $gate [expr {$supply / 2.0}]]
     set held [expr {[trace::value_at $ramp [expr {$release - $settle}]] \
                     - [trace::value_at $vstart [expr {$release - $settle}]]}]
     if {$held <= 0.0} {

@@ -277,7 +277,7 @@ test reset-never-released "a gate that never falls fails" -body {
         lappend high [list [lindex $point 0] 1.8]
     }
     modelfit::reset_switch $ramp $high $vstart 1.8e-6 1.8
-} -returnCodes error -match glob -result {*never rises through*}
+} -returnCodes error -match glob -result {*never falls through 0.9*}
 
 test reset-below "a ramp held below vstart fails" -body {
     lassign [release_traces 0.6e-3] ramp gate vstart

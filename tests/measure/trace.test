@@ -277,4 +277,12 @@ test named-values-3 {a value of nan fails} -body {
     trace::named_values [write_trace_text nan.txt "first = nan\n"] "value file"
 } -returnCodes error -match glob -result {*not a number*}
 
+test falling-1 {a line falling from 1.8 to 0 V over 1 us crosses 0.9 V at 0.5 us} {
+    near [trace::falling {{0 1.8} {1e-6 0.0} {2e-6 0.0}} 0.9] 0.5e-6 1e-15
+} 1
+
+test falling-2 {a rising line does not fall} -body {
+    trace::falling {{0 0.0} {1e-6 1.8} {2e-6 1.8}} 0.9
+} -returnCodes error -match glob -result {*never falls through 0.9*}
+
 cleanupTests
