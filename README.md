@@ -77,7 +77,7 @@ The picture places the four blocks side by side for viewing (the DAC below, then
 
 ## Results
 
-The clean-clone CI run (`.ci/run`) at commit 74e7db7 on 2026-12-21 ended SIGNOFF PASS on all five configurations. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
+The clean-clone CI runs (`.ci/run`) at commits 74e7db7 and 88e26ff on 2026-12-21 ended SIGNOFF PASS on all five configurations, with the same worst figure in every row. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
 
 Every transistor figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because part of the circuit is still a schematic. The model rows compare the Verilog-A model with the extracted core at each corner, the `logic` rows run the search around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
 
@@ -129,7 +129,7 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 | `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 7 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 3 s |
 
-A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time, then `supply`, whose six rippled runs each last as long as the clean one. `linearity` runs the macro and a copy without its comparator side by side. The `model` bench runs the block simulations, six transistor ramps and a rippled one. In the clean-clone CI run at commit 74e7db7 the rows of `begonia_ramp` took 2137 s on 8 cores and its four planted faults 286 s, the four block configurations took under a minute each, and the whole `.ci/run` took 2557 s, over the 30 minutes that CI aims at.
+A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time, then `supply`, whose six rippled runs each last as long as the clean one. `linearity` runs the macro and a copy without its comparator side by side. The `model` bench runs the block simulations, six transistor ramps and a rippled one. In the clean-clone CI run at commit 74e7db7 the rows of `begonia_ramp` took 2137 s on 8 cores and its four planted faults 286 s, and the whole `.ci/run` took 2557 s, over the 30 minutes that CI aims at. A second clean-clone run at commit 88e26ff, on a less loaded machine, took 1292 s for the rows, 249 s for the faults and 1646 s in all, and gave the same worst figure in every row. The four block configurations take under a minute each.
 
 ## Tools
 
