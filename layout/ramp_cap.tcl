@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 cellname create ramp_cap
 load ramp_cap
 box 0 0 0 0
@@ -24,13 +26,11 @@ for {set col 0} {$col < $size - 1} {incr col} {
     if {$col > 0 && $col < $size - 2} {
         foreach row $strip_rows {
             set y [expr {($row - $middle) * $pitch_y}]
-            box ${x}um ${bottom}um [expr {$x + $pitch_x - 2 * $unit_half_x}]um [expr {$y + $unit_half_y}]um
-            paint met3
+            draw met3 $x $bottom [expr {$x + $pitch_x - 2 * $unit_half_x}] [expr {$y + $unit_half_y}]
             set bottom [expr {$y + $pitch_y - $unit_half_y}]
         }
     }
-    box ${x}um ${bottom}um [expr {$x + $pitch_x - 2 * $unit_half_x}]um ${edge_y}um
-    paint met3
+    draw met3 $x $bottom [expr {$x + $pitch_x - 2 * $unit_half_x}] $edge_y
 }
 
 # units
@@ -59,12 +59,10 @@ for {set col 0} {$col < $size} {incr col} {
             if {!($row % 2) || $through} {
                 set bottom [expr {$y - $pitch_y / 2 - $wire_half}]
             }
-            box [expr {$x - $wire_half}]um ${bottom}um [expr {$x + $wire_half}]um ${top}um
-            paint met4
+            draw met4 [expr {$x - $wire_half}] $bottom [expr {$x + $wire_half}] $top
         } else {
             # dummy top plate tied to its own bottom plate contact
-            box [expr {$x - $wire_half}]um [expr {$y - $wire_half}]um [expr {$x - $contact_x + $stub_left + 0.05}]um [expr {$y + $wire_half}]um
-            paint met4
+            draw met4 [expr {$x - $wire_half}] [expr {$y - $wire_half}] [expr {$x - $contact_x + $stub_left + 0.05}] [expr {$y + $wire_half}]
         }
     }
 }
@@ -74,19 +72,14 @@ set strip_left [expr {(1 - $middle) * $pitch_x + $contact_x - $wire_half}]
 set strip_right [expr {($size - 2 - $middle) * $pitch_x + $contact_x + $wire_half}]
 foreach row $strip_rows {
     set y [expr {($row + 0.5 - $middle) * $pitch_y}]
-    box ${strip_left}um [expr {$y - $wire_half}]um ${strip_right}um [expr {$y + $wire_half}]um
-    paint met4
+    draw met4 $strip_left [expr {$y - $wire_half}] $strip_right [expr {$y + $wire_half}]
 }
 
 # ports
 set y [expr {(1.5 - $middle) * $pitch_y}]
-box ${strip_left}um [expr {$y - $wire_half}]um [expr {$strip_left + 0.33}]um [expr {$y + $wire_half}]um
-label top c met4
-port make 1
+pin top 1 met4 $strip_left [expr {$y - $wire_half}] [expr {$strip_left + 0.33}] [expr {$y + $wire_half}]
 set x [expr {(0 - $middle) * $pitch_x + $unit_half_x}]
-box ${x}um -${edge_y}um [expr {$x + 1}]um [expr {1 - $edge_y}]um
-label VSS c met3
-port make 2
+pin VSS 2 met3 $x -$edge_y [expr {$x + 1}] [expr {1 - $edge_y}]
 
 # the generator leaves its last device's outline as the abutment box
 select top cell

@@ -1,33 +1,18 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 cellname create ramp_mirror
 load ramp_mirror
 
 # the generators always draw at the origin, so each device is drawn there and moved aside
 # by 500 um, clear of the next one, and the whole set is brought back once all are placed
-proc place {draw size x y} {
+proc place {generator size x y} {
     box 0 0 0 0
-    $draw $size
+    $generator $size
     box -15um -15um 15um 15um
     select area
     box 0 0 0 0
     move to [expr {$x + 500}]um [expr {$y + 500}]um
     select clear
-}
-
-proc metal {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {x y} {
-    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
-    sky130::via1_draw
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-    label $name c $layer
-    port make $index
 }
 
 set pfet [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
@@ -84,8 +69,8 @@ select clear
 
 # bias drain to its gate, sink source to its ring
 # the sink ring is too short for side vias, so its source joins the ring on li
-metal m1 [expr {$bias_x - 3.26}] 23.5 [expr {$bias_x - 2.9}] 24.755
-metal li [expr {$sink_x + 10.06}] [expr {$sink_y - 0.5}] [expr {$sink_x + 10.8}] [expr {$sink_y + 0.5}]
+draw m1 [expr {$bias_x - 3.26}] 23.5 [expr {$bias_x - 2.9}] 24.755
+draw li [expr {$sink_x + 10.06}] [expr {$sink_y - 0.5}] [expr {$sink_x + 10.8}] [expr {$sink_y + 0.5}]
 
 # n-tap guard ring to VDD round the well
 box [expr {($ring_left + $ring_right) / 2}]um [expr {($ring_bottom + $ring_top) / 2}]um \
@@ -100,7 +85,7 @@ box [expr {($ring_left + $ring_right) / 2}]um ${tap_y}um [expr {($ring_left + $r
 sky130::draw_contact [expr {$ring_right - $ring_left}] 0 0 0.08 0.17 nsd nsc li horz
 
 # bias source to the ring
-metal m1 [expr {$bias_x + 3.03}] 23.4 $ring_right 24.2
+draw m1 [expr {$bias_x + 3.03}] 23.4 $ring_right 24.2
 
 # strips: mirror drain on the left at x-5.145, cascode source on the right at x+1.145
 for {set column 0} {$column < 7} {incr column} {
@@ -110,27 +95,27 @@ for {set column 0} {$column < 7} {incr column} {
     set mirror_source [expr {$x + 5.145}]
     set cascode_drain [expr {$x - 1.145}]
     set cascode_source [expr {$x + 1.145}]
-    via $mirror_source $vdd_mirror_y
+    via1 $mirror_source $vdd_mirror_y
     switch $role {
         dummy {
-            via $mirror_drain $vdd_mirror_y
-            via $cascode_drain $vdd_cascode_y
-            via $cascode_source $vdd_cascode_y
+            via1 $mirror_drain $vdd_mirror_y
+            via1 $cascode_drain $vdd_cascode_y
+            via1 $cascode_source $vdd_cascode_y
             # gates out to the ring
-            metal m1 [expr {$x - 0.5}] [expr {$ring_bottom - 0.1}] [expr {$x + 0.5}] $in_gate_y
-            metal m1 [expr {$x - 0.5}] $cascode_gate_y [expr {$x + 0.5}] [expr {$ring_top + 0.1}]
+            draw m1 [expr {$x - 0.5}] [expr {$ring_bottom - 0.1}] [expr {$x + 0.5}] $in_gate_y
+            draw m1 [expr {$x - 0.5}] $cascode_gate_y [expr {$x + 0.5}] [expr {$ring_top + 0.1}]
         }
         default {
             # input and output units differ only in their tracks
             set drain_track [expr {$role eq "input" ? $input_drain_y : $output_drain_y}]
             set cascode_track [expr {$role eq "input" ? $in_y : $out_y}]
-            metal m1 [expr {$mirror_drain - 0.115}] 5.6 [expr {$mirror_drain + 0.115}] $drain_track
-            metal m1 [expr {$cascode_source - 0.115}] $drain_track [expr {$cascode_source + 0.115}] 8.4
-            via $mirror_drain $drain_track
-            via $cascode_source $drain_track
-            via $cascode_drain $cascode_track
-            via $x $in_gate_y
-            via $x $cascode_gate_y
+            draw m1 [expr {$mirror_drain - 0.115}] 5.6 [expr {$mirror_drain + 0.115}] $drain_track
+            draw m1 [expr {$cascode_source - 0.115}] $drain_track [expr {$cascode_source + 0.115}] 8.4
+            via1 $mirror_drain $drain_track
+            via1 $cascode_source $drain_track
+            via1 $cascode_drain $cascode_track
+            via1 $x $in_gate_y
+            via1 $x $cascode_gate_y
         }
     }
 }
@@ -138,29 +123,29 @@ for {set column 0} {$column < 7} {incr column} {
 # horizontal tracks on met2
 set last [expr {5 * $pitch}]
 set output_x [expr {3 * $pitch}]
-metal m2 -6.45 [expr {$in_gate_y - 0.2}] [expr {$last + 0.2}] [expr {$in_gate_y + 0.2}]
-metal m2 $ring_left [expr {$vdd_mirror_y - 0.2}] $ring_right [expr {$vdd_mirror_y + 0.2}]
-metal m2 [expr {$pitch - 5.345}] [expr {$input_drain_y - 0.2}] [expr {$last + 1.345}] [expr {$input_drain_y + 0.2}]
-metal m2 [expr {$output_x - 5.345}] [expr {$output_drain_y - 0.2}] [expr {$output_x + 1.345}] [expr {$output_drain_y + 0.2}]
-metal m2 $ring_left [expr {$vdd_cascode_y - 0.2}] $ring_right [expr {$vdd_cascode_y + 0.2}]
-metal m2 [expr {$output_x - 1.345}] [expr {$out_y - 0.2}] 83.5 [expr {$out_y + 0.2}]
-metal m2 -9.5 [expr {$in_y - 0.2}] [expr {$last - 0.945}] [expr {$in_y + 0.2}]
-metal m2 [expr {$pitch - 0.2}] [expr {$cascode_gate_y - 0.2}] [expr {$sink_x - 9.945}] [expr {$cascode_gate_y + 0.2}]
+draw m2 -6.45 [expr {$in_gate_y - 0.2}] [expr {$last + 0.2}] [expr {$in_gate_y + 0.2}]
+draw m2 $ring_left [expr {$vdd_mirror_y - 0.2}] $ring_right [expr {$vdd_mirror_y + 0.2}]
+draw m2 [expr {$pitch - 5.345}] [expr {$input_drain_y - 0.2}] [expr {$last + 1.345}] [expr {$input_drain_y + 0.2}]
+draw m2 [expr {$output_x - 5.345}] [expr {$output_drain_y - 0.2}] [expr {$output_x + 1.345}] [expr {$output_drain_y + 0.2}]
+draw m2 $ring_left [expr {$vdd_cascode_y - 0.2}] $ring_right [expr {$vdd_cascode_y + 0.2}]
+draw m2 [expr {$output_x - 1.345}] [expr {$out_y - 0.2}] 83.5 [expr {$out_y + 0.2}]
+draw m2 -9.5 [expr {$in_y - 0.2}] [expr {$last - 0.945}] [expr {$in_y + 0.2}]
+draw m2 [expr {$pitch - 0.2}] [expr {$cascode_gate_y - 0.2}] [expr {$sink_x - 9.945}] [expr {$cascode_gate_y + 0.2}]
 foreach y [list $vdd_mirror_y $vdd_cascode_y] {
-    via $ring_left $y
-    via $ring_right $y
+    via1 $ring_left $y
+    via1 $ring_right $y
 }
 
 # mirror gates up to the input track on the left
-metal m1 -6.45 [expr {$in_gate_y - 0.2}] -6.15 [expr {$in_y + 0.2}]
-via -6.3 $in_gate_y
-via -6.3 $in_y
+draw m1 -6.45 [expr {$in_gate_y - 0.2}] -6.15 [expr {$in_y + 0.2}]
+via1 -6.3 $in_gate_y
+via1 -6.3 $in_y
 
 # bias gate, sink drain and sink gate
-via [expr {$bias_x}] $cascode_gate_y
-via [expr {$sink_x - 10.145}] $cascode_gate_y
-via $sink_x [expr {$sink_y - 1.425}]
-metal m2 [expr {$sink_x - 0.2}] [expr {$sink_y - 3.5}] [expr {$sink_x + 0.2}] [expr {$sink_y - 1.425}]
+via1 [expr {$bias_x}] $cascode_gate_y
+via1 [expr {$sink_x - 10.145}] $cascode_gate_y
+via1 $sink_x [expr {$sink_y - 1.425}]
+draw m2 [expr {$sink_x - 0.2}] [expr {$sink_y - 3.5}] [expr {$sink_x + 0.2}] [expr {$sink_y - 1.425}]
 
 # ports in schematic order
 pin in 1 m2 -9.5 [expr {$in_y - 0.2}] -9.0 [expr {$in_y + 0.2}]

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 cellname create reset_switch
 load reset_switch
 box 0 0 0 0
@@ -9,22 +11,13 @@ set switch [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $width
 sky130::sky130_fd_pr__nfet_01v8_draw $switch
 
 # the gate contact's metal of a 0.15 um gate is under the minimum metal area, so it is grown upward
-box -0.115um [expr {$half + 0.175}]um 0.115um [expr {$half + 0.6}]um
-paint met1
+draw met1 -0.115 [expr {$half + 0.175}] 0.115 [expr {$half + 0.6}]
 
 # ports on the generator's metal
-box 0.28um -${half}um 0.51um ${half}um
-label ramp c met1
-port make 1
-box -0.51um -${half}um -0.28um ${half}um
-label vstart c met1
-port make 2
-box -0.23um [expr {$half + 0.16}]um 0.23um [expr {$half + 0.39}]um
-label rst c met1
-port make 3
-box -0.94um [expr {-$half - 0.9}]um 0.94um [expr {-$half - 0.67}]um
-label VSS c met1
-port make 4
+pin ramp 1 met1 0.105 -$half 0.335 [expr {$half - 0.155}]
+pin vstart 2 met1 -0.335 -$half -0.105 [expr {$half - 0.155}]
+pin rst 3 met1 -0.145 [expr {$half + 0.005}] 0.145 [expr {$half + 0.235}]
+pin VSS 4 met1 -0.765 [expr {-$half - 0.745}] 0.765 [expr {-$half - 0.515}]
 
 # the generator's abutment box stops inside the tap ring
 select top cell

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # the generators always draw at the origin, so every device is its own cell, the slots and the
 # array are placed from those cells, and the whole block is flattened into trim_dac at the end
 
@@ -15,19 +17,9 @@ proc pfet {name params} {
     sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] $params]
 }
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
 }
 
 proc lowest {values} {
@@ -36,22 +28,6 @@ proc lowest {values} {
 
 proc highest {values} {
     return [tcl::mathfunc::max {*}$values]
-}
-
-proc via1 {x y} {
-    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    draw $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # slot geometry as the generator draws it with topc only, diffusion from -w/2-0.155 to w/2-0.155
