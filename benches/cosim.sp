@@ -9,12 +9,14 @@ vclk clk_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 320n 0 320.1n {vdd})
 rrst rst_source rst_n 100
-vtrim trim_source 0 pwl(0 0 1.03u 0 1.0301u {vdd} 1.43u {vdd} 1.4301u 0)
+* trim after the power-up wait, which drops every request acted on before 51.65 us
+vtrim trim_source 0 pwl(0 0 52.13u 0 52.1301u {vdd} 52.53u {vdd} 52.5301u 0)
 rtrim trim_source trim 100
 * one imaging ramp once the search is done
-vgo go_source 0 pwl(0 0 42.03u 0 42.0301u {vdd} 42.43u {vdd} 42.4301u 0)
+vgo go_source 0 pwl(0 0 93.13u 0 93.1301u {vdd} 93.53u {vdd} 93.5301u 0)
 rgo go_source ramp_go 100
 vlow low_source 0 0
+rcheck low_source check 100
 rfuse_valid low_source fuse_valid 100
 rfuse0 low_source fuse_code0 100
 rfuse1 low_source fuse_code1 100
@@ -24,9 +26,9 @@ rfuse4 low_source fuse_code4 100
 rfuse5 low_source fuse_code5 100
 rfuse6 low_source fuse_code6 100
 
-xlogic clk rst_n trim ramp_go cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3
+xlogic clk rst_n trim ramp_go check cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3
 + fuse_code4 fuse_code5 fuse_code6 ramp_rst sense strobe code0 code1 code2 code3 code4 code5 code6
-+ done range_error supply 0 trim_logic supply={vdd}
++ done range_error check_pass supply 0 trim_logic supply={vdd}
 
 * bench ramp
 * The current is set so that code 90.5 meets vref exactly 5.0 us after reset falls, so the search must end at 90.
@@ -56,12 +58,12 @@ ccmp cmp 0 5f
 .control
 save v(supply) v(strobe) v(sense) v(ramp_rst) v(done) v(range_error) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6)
-tran 1n 49u 0 10n
+tran 1n 100.1u 0 10n
 
 linearize v(supply) v(strobe) v(sense) v(ramp_rst) v(done) v(range_error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 let last = length(time) - 1
 let half = v(supply)[0] / 2
-let trim_time = 1.03u
+let trim_time = 52.13u
 
 * strobe pulses from trim to done
 let strobe_now = v(strobe)[1,last]
@@ -76,7 +78,7 @@ let strobe_after = v(strobe)[6,last]
 let reset_in_strobe = mean((reset_now ge half) * (reset_before lt half) * (strobe_after gt half)) * (last - 5)
 
 * imaging ramp: one release, and neither sense nor strobe rises
-let go_time = 42.03u
+let go_time = 93.13u
 let after_go = time[1,last] gt go_time
 let releases = v(ramp_rst)[1,last] lt half
 let releases_before = v(ramp_rst)[0,last-1] ge half

@@ -46,12 +46,13 @@ proc us {value} {
 }
 
 # piecewise-linear source from level changes {time level ...}, with edges of 100 ps
+# Times are written to nine digits, because six merge the two points of an edge after 100 us.
 proc pwl {initial changes} {
     global edge_time
     set points [list 0 $initial]
     set level $initial
     foreach {time next} $changes {
-        lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge_time}]] $next
+        lappend points [format %.9g $time] $level [format %.9g [expr {$time + $edge_time}]] $next
         set level $next
     }
     return "pwl([join $points])"
@@ -105,6 +106,8 @@ proc deck {case} {
     append text "rtrim trim_source trim 100\n"
     append text "vgo go_source 0 [pwl 0 [request_changes [dict get $case ramp_go]]]\n"
     append text "rgo go_source ramp_go 100\n"
+    append text "vcheck check_source 0 [pwl 0 [request_changes [dict get $case check]]]\n"
+    append text "rcheck check_source check 100\n"
     lassign [fuse_levels [dict get $case fuse] 7] initial changes
     append text "vfuse_valid fuse_valid_source 0 [pwl $initial $changes]\n"
     append text "rfuse_valid fuse_valid_source fuse_valid 100\n"
@@ -113,9 +116,9 @@ proc deck {case} {
         append text "vfuse$bit fuse${bit}_source 0 [pwl $initial $changes]\n"
         append text "rfuse$bit fuse${bit}_source fuse_code$bit 100\n"
     }
-    append text "\nxlogic clk rst_n trim ramp_go cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3\n"
+    append text "\nxlogic clk rst_n trim ramp_go check cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3\n"
     append text "+ fuse_code4 fuse_code5 fuse_code6 ramp_rst sense strobe code0 code1 code2 code3 code4 code5 code6\n"
-    append text "+ done range_error VDD 0 trim_logic supply=$vdd\n\n"
+    append text "+ done range_error check_pass VDD 0 trim_logic supply=$vdd\n\n"
 
     append text "* model ramp, references through their source resistances\n"
     append text "vvref vref_source 0 $vref\n"
@@ -142,7 +145,7 @@ proc deck {case} {
     append text "rcmp cmp_source cmp 100\n"
     append text "ccmp cmp 0 5f\n\n"
 
-    set logic_nodes {ramp_rst sense strobe done range_error code0 code1 code2 code3 code4 code5 code6}
+    set logic_nodes {ramp_rst sense strobe done range_error check_pass code0 code1 code2 code3 code4 code5 code6}
     append text ".control\n"
     append text "set num_threads=1\n"
     append text "set numdgt=12\n"
@@ -209,8 +212,8 @@ proc deck {case} {
         set time [format %.6g [dict get $sample time]]
         append text "unlet hit\n"
         append text "let hit = (time_now ge $time) * (time_before lt $time)\n"
-        foreach {key vector} {code code_value done v(done) range_error v(range_error) ramp_rst v(ramp_rst)
-                              sense v(sense) strobe v(strobe) undefined undefined} {
+        foreach {key vector} {code code_value done v(done) range_error v(range_error) check_pass v(check_pass)
+                              ramp_rst v(ramp_rst) sense v(sense) strobe v(strobe) undefined undefined} {
             if {$key in {code undefined}} {
                 set level "$vector\[1,last\]"
             } else {
@@ -246,102 +249,226 @@ proc known {case} {
     return [list $code $range_error]
 }
 
+# the check of a code on the model, as {check_pass below above low high}
+proc known_check {case code} {
+    global vdd vstart vref
+    lassign [logic_bench::known_check [model_parameters $case] $code $vdd $vstart $vref] \
+        pass below above low high margin
+    if {$margin < 0.5e-3} {
+        set millivolts [expr {$margin * 1e3}]
+        error [format "a trial of the check of code %d ends %.3f mV from the threshold, too close to decide" \
+            $code $millivolts]
+    }
+    return [list $pass $below $above $low $high]
+}
+
 proc imaging_end {case code} {
     global vdd vstart
     logic_bench::model_end [model_parameters $case] $code $vdd $vstart
 }
 
 proc new_case {name model args} {
-    dict merge [dict create name $name model $model trim {} ramp_go {} resets {} fuse {0 0 0} \
+    dict merge [dict create name $name model $model trim {} ramp_go {} check {} resets {} fuse {0 0 0} \
         counts {} samples {} imaging {}] $args
 }
 
-# one search from a trim pulse at 1.03 us, then nothing more
+# rst_n rises at 0.32 us and the power-up wait drops every request acted on before 51.65 us, so the
+# first request of a case rises at 52.13 us, 20 ns before a clock edge
+
+# one search from a trim pulse at 52.13 us, then nothing more
 proc search_case {name model} {
-    set case [new_case $name $model trim [list [list [us 1.03] [us 1.43]]] stop [us 44]]
+    set case [new_case $name $model trim [list [list [us 52.13] [us 52.53]]] stop [us 95.1]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 1.03] 0] \
-        [list ramp_rst_fall [us 1.03] [us 44] 7] \
-        [list strobe_rise 0 [us 44] 7] \
-        [list sense_rise 0 [us 44] 7] \
-        [list done_rise 0 [us 44] 1] \
-        [list done_fall 0 [us 44] 0]]
+        [list ramp_rst_fall 0 [us 52.13] 0] \
+        [list ramp_rst_fall [us 52.13] [us 95.1] 7] \
+        [list strobe_rise 0 [us 95.1] 7] \
+        [list sense_rise 0 [us 95.1] 7] \
+        [list done_rise 0 [us 95.1] 1] \
+        [list done_fall 0 [us 95.1] 0]]
     dict set case samples [list \
-        [dict create time [us 1.0] code 64 done 0 range_error 0 ramp_rst 1] \
-        [dict create time [us 43.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+        [dict create time [us 52.1] code 64 done 0 range_error 0 check_pass 0 ramp_rst 1] \
+        [dict create time [us 95.0] code $code done 1 range_error $range_error check_pass 0 ramp_rst 1 \
+             sense 0 strobe 0]]
     return $case
 }
 
 # trim and ramp_go raised during idle and during the search, and held to the end
 proc held_case {name model} {
-    set case [new_case $name $model trim [list [list [us 1.03] {}]] ramp_go [list [list [us 1.53] {}]] stop [us 56]]
+    set case [new_case $name $model trim [list [list [us 52.13] {}]] ramp_go [list [list [us 52.63] {}]] \
+        stop [us 107.1]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 56] 7] \
-        [list strobe_rise 0 [us 56] 7] \
-        [list sense_rise 0 [us 56] 7] \
-        [list done_rise 0 [us 56] 1] \
-        [list done_fall 0 [us 56] 0]]
+        [list ramp_rst_fall 0 [us 107.1] 7] \
+        [list strobe_rise 0 [us 107.1] 7] \
+        [list sense_rise 0 [us 107.1] 7] \
+        [list done_rise 0 [us 107.1] 1] \
+        [list done_fall 0 [us 107.1] 0]]
     dict set case samples [list \
-        [dict create time [us 55.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+        [dict create time [us 107.0] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
     return $case
 }
 
-# rst_n low for 4 clocks in the third ramp of a search, then a second trim
+# rst_n low for 4 clocks in the third ramp of a search, a trim inside the power-up wait that follows,
+# then a trim after it
 proc reset_case {name model} {
-    set case [new_case $name $model trim [list [list [us 1.03] [us 1.43]] [list [us 20.03] [us 20.43]]] \
-        resets [list [list [us 15.03] [us 15.43]]] stop [us 61]]
+    set case [new_case $name $model \
+        trim [list [list [us 52.13] [us 52.53]] [list [us 96.73] [us 97.13]] [list [us 118.43] [us 118.83]]] \
+        resets [list [list [us 66.13] [us 66.53]]] stop [us 158.2]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list strobe_rise 0 [us 15.03] 2] \
-        [list ramp_rst_fall [us 15.03] [us 20.03] 0] \
-        [list strobe_rise [us 15.03] [us 20.03] 0] \
-        [list sense_rise [us 15.03] [us 20.03] 0] \
-        [list ramp_rst_fall [us 20.03] [us 61] 7] \
-        [list strobe_rise [us 20.03] [us 61] 7] \
-        [list sense_rise [us 20.03] [us 61] 7] \
-        [list done_rise 0 [us 61] 1]]
+        [list strobe_rise 0 [us 66.13] 2] \
+        [list ramp_rst_fall [us 66.13] [us 118.43] 0] \
+        [list strobe_rise [us 66.13] [us 118.43] 0] \
+        [list sense_rise [us 66.13] [us 118.43] 0] \
+        [list ramp_rst_fall [us 118.43] [us 158.2] 7] \
+        [list strobe_rise [us 118.43] [us 158.2] 7] \
+        [list sense_rise [us 118.43] [us 158.2] 7] \
+        [list done_rise 0 [us 158.2] 1]]
     dict set case samples [list \
-        [dict create time [us 15.5] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
-        [dict create time [us 19.9] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
-        [dict create time [us 60.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+        [dict create time [us 66.6] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
+        [dict create time [us 96.6] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
+        [dict create time [us 118.3] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
+        [dict create time [us 158.1] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
     return $case
 }
 
 # fuse_valid high through reset release, then other fuse inputs and one imaging ramp with the fused code
 proc fuse_case {name model fuse_code} {
     set case [new_case $name $model fuse [list 0 1 $fuse_code [us 0.8] 0 [expr {127 - $fuse_code}]] \
-        ramp_go [list [list [us 1.03] [us 1.43]]] stop [us 8]]
+        ramp_go [list [list [us 52.13] [us 52.53]]] stop [us 59.1]]
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 8] 1] \
-        [list strobe_rise 0 [us 8] 0] \
-        [list sense_rise 0 [us 8] 0] \
-        [list done_rise 0 [us 8] 0]]
+        [list ramp_rst_fall 0 [us 59.1] 1] \
+        [list strobe_rise 0 [us 59.1] 0] \
+        [list sense_rise 0 [us 59.1] 0] \
+        [list done_rise 0 [us 59.1] 0]]
     dict set case samples [list \
         [dict create time [us 0.75] code $fuse_code done 0 range_error 0 ramp_rst 1] \
         [dict create time [us 1.0] code $fuse_code done 0 range_error 0 ramp_rst 1] \
-        [dict create time [us 7.9] code $fuse_code done 0 range_error 0 ramp_rst 1 sense 0 strobe 0]]
-    dict set case imaging [list [dict create after [us 1.03] end [imaging_end $case $fuse_code]]]
+        [dict create time [us 52.1] code $fuse_code done 0 range_error 0 ramp_rst 1] \
+        [dict create time [us 59.0] code $fuse_code done 0 range_error 0 ramp_rst 1 sense 0 strobe 0]]
+    dict set case imaging [list [dict create after [us 52.13] end [imaging_end $case $fuse_code]]]
     return $case
 }
 
-# a search, then one ramp_go at 42.03 us
+# a search, then one ramp_go at 93.13 us
 proc imaging_case {name model} {
-    set case [new_case $name $model trim [list [list [us 1.03] [us 1.43]]] \
-        ramp_go [list [list [us 42.03] [us 42.43]]] stop [us 49]]
+    set case [new_case $name $model trim [list [list [us 52.13] [us 52.53]]] \
+        ramp_go [list [list [us 93.13] [us 93.53]]] stop [us 100.1]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 42.03] 7] \
-        [list ramp_rst_fall [us 42.03] [us 49] 1] \
-        [list strobe_rise 0 [us 49] 7] \
-        [list sense_rise 0 [us 49] 7] \
-        [list done_rise 0 [us 49] 1] \
-        [list done_fall 0 [us 49] 0]]
+        [list ramp_rst_fall 0 [us 93.13] 7] \
+        [list ramp_rst_fall [us 93.13] [us 100.1] 1] \
+        [list strobe_rise 0 [us 100.1] 7] \
+        [list sense_rise 0 [us 100.1] 7] \
+        [list done_rise 0 [us 100.1] 1] \
+        [list done_fall 0 [us 100.1] 0]]
     dict set case samples [list \
-        [dict create time [us 41.9] code $code done 1 range_error $range_error] \
-        [dict create time [us 48.9] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
-    dict set case imaging [list [dict create after [us 42.03] end [imaging_end $case $code]]]
+        [dict create time [us 93.0] code $code done 1 range_error $range_error] \
+        [dict create time [us 100.0] code $code done 1 range_error $range_error ramp_rst 1 sense 0 strobe 0]]
+    dict set case imaging [list [dict create after [us 93.13] end [imaging_end $case $code]]]
+    return $case
+}
+
+# trim, ramp_go and check pulses inside the power-up wait, the last one acted on 0.3 us before it
+# ends, and ramp_go raised in the wait and held to the end, then one trim after the wait
+proc wait_case {name model} {
+    set case [new_case $name $model \
+        trim [list [list [us 5.03] [us 5.43]] [list [us 51.13] [us 51.53]] [list [us 52.13] [us 52.53]]] \
+        ramp_go [list [list [us 24.03] [us 24.43]] [list [us 49.63] {}]] \
+        check [list [list [us 40.03] [us 40.43]]] stop [us 95.1]]
+    lassign [known $case] code range_error
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 52.13] 0] \
+        [list strobe_rise 0 [us 52.13] 0] \
+        [list sense_rise 0 [us 52.13] 0] \
+        [list done_rise 0 [us 52.13] 0] \
+        [list ramp_rst_fall [us 52.13] [us 95.1] 7] \
+        [list strobe_rise [us 52.13] [us 95.1] 7] \
+        [list sense_rise [us 52.13] [us 95.1] 7] \
+        [list done_rise [us 52.13] [us 95.1] 1]]
+    dict set case samples [list \
+        [dict create time [us 52.1] code 64 done 0 range_error 0 check_pass 0 ramp_rst 1 sense 0 strobe 0] \
+        [dict create time [us 95.0] code $code done 1 range_error $range_error check_pass 0 ramp_rst 1 \
+             sense 0 strobe 0]]
+    return $case
+}
+
+# counts and samples of one check accepted at 52.35 us, with its windows from 52.85 and 58.45 us
+proc check_expectations {case present pass below above} {
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 52.13] 0] \
+        [list ramp_rst_fall [us 52.13] [us 64.6] 2] \
+        [list strobe_rise 0 [us 64.6] 2] \
+        [list sense_rise 0 [us 64.6] 2] \
+        [list done_rise 0 [us 64.6] 1] \
+        [list done_fall 0 [us 64.6] 0]]
+    dict set case samples [list \
+        [dict create time [us 52.1] code $present done 0 range_error 0 check_pass 0 ramp_rst 1] \
+        [dict create time [us 55.6] code $below done 0 check_pass 0 ramp_rst 0] \
+        [dict create time [us 60.6] code $above done 0 check_pass 0 ramp_rst 0] \
+        [dict create time [us 64.5] code $present done 1 range_error 0 check_pass $pass ramp_rst 1 \
+             sense 0 strobe 0]]
+    return $case
+}
+
+# a code a number of steps from the model's known code, fused at reset and checked after the wait;
+# the case is built for a given check_pass and pair of decisions, and stops if the model disagrees
+proc check_case {name model offset intended decisions} {
+    set case [new_case $name $model check [list [list [us 52.13] [us 52.53]]] stop [us 64.6]]
+    lassign [known $case] code
+    set present [expr {$code + $offset}]
+    if {$present < 0 || $present > 127} {
+        error "code $present lies outside the trim range"
+    }
+    dict set case fuse [list 0 1 $present]
+    lassign [known_check $case $present] pass below above low high
+    if {$pass != $intended || [list $low $high] ne $decisions} {
+        error "the model's check of code $present gives check_pass $pass on decisions $low $high"
+    }
+    check_expectations $case $present $pass $below $above
+}
+
+# trim and ramp_go raised during the two ramps of a check
+proc check_requests_case {name model} {
+    set case [new_case $name $model check [list [list [us 52.13] [us 52.53]]] \
+        trim [list [list [us 53.63] [us 54.03]]] ramp_go [list [list [us 59.63] [us 60.03]]] stop [us 64.6]]
+    lassign [known $case] code
+    dict set case fuse [list 0 1 $code]
+    lassign [known_check $case $code] pass below above
+    check_expectations $case $code $pass $below $above
+}
+
+# check raised in the first and the fifth ramp of a search
+proc search_check_case {name model} {
+    set case [search_case $name $model]
+    dict set case check [list [list [us 55.63] [us 56.03]] [list [us 75.63] [us 76.03]]]
+    return $case
+}
+
+# tester sequence: trim, fuse_code set to the trimmed code with fuse_valid, reset, check after the wait
+proc tester_case {name model} {
+    set case [new_case $name $model trim [list [list [us 52.13] [us 52.53]]] \
+        resets [list [list [us 92.63] [us 93.03]]] check [list [list [us 144.93] [us 145.33]]] stop [us 157.2]]
+    lassign [known $case] code range_error
+    dict set case fuse [list 0 0 0 [us 92.1] 1 $code]
+    lassign [known_check $case $code] pass below above
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 92.63] 7] \
+        [list strobe_rise 0 [us 92.63] 7] \
+        [list sense_rise 0 [us 92.63] 7] \
+        [list ramp_rst_fall [us 92.63] [us 157.2] 2] \
+        [list strobe_rise [us 92.63] [us 157.2] 2] \
+        [list sense_rise [us 92.63] [us 157.2] 2] \
+        [list done_rise 0 [us 157.2] 2] \
+        [list done_fall 0 [us 157.2] 1]]
+    dict set case samples [list \
+        [dict create time [us 92.5] code $code done 1 range_error $range_error check_pass 0 ramp_rst 1] \
+        [dict create time [us 92.8] code 64 done 0 range_error 0 check_pass 0 ramp_rst 1] \
+        [dict create time [us 144.8] code $code done 0 range_error 0 check_pass 0 ramp_rst 1] \
+        [dict create time [us 148.2] code $below done 0 check_pass 0 ramp_rst 0] \
+        [dict create time [us 153.7] code $above done 0 check_pass 0 ramp_rst 0] \
+        [dict create time [us 157.1] code $code done 1 range_error 0 check_pass $pass ramp_rst 1 sense 0 strobe 0]]
     return $case
 }
 
@@ -358,6 +485,18 @@ set builders {
     {reset_case reset_in_search {c_ramp 10.5e-12 i0 1.72e-6}}
     {fuse_case fuse_load {c_ramp 10e-12 i0 1.8e-6 lambda0 0.02} 37}
     {imaging_case imaging_after_search {c_ramp 10e-12 i0 1.7e-6}}
+    {wait_case power_up_wait {c_ramp 10e-12 i0 1.85e-6}}
+    {check_case check_trimmed {c_ramp 9.5e-12 i0 1.62e-6 lambda0 0.01} 0 1 {0 1}}
+    {check_case check_one_below {c_ramp 11e-12 i0 2.1e-6 b3 3.9} -1 1 {0 1}}
+    {check_case check_one_above {c_ramp 11e-12 i0 2.1e-6 b3 3.9} 1 1 {0 1}}
+    {check_case check_two_below {c_ramp 11e-12 i0 2.1e-6 b3 3.9} -2 0 {0 0}}
+    {check_case check_two_above {c_ramp 11e-12 i0 2.1e-6 b3 3.9} 2 0 {1 1}}
+    {check_case check_code_0 {c_ramp 10e-12 i0 2.35e-6} -1 0 {0 1}}
+    {check_case check_code_126 {c_ramp 10e-12 i0 1.458e-6} 0 0 {0 1}}
+    {check_case check_code_127 {c_ramp 10e-12 i0 1.458e-6} 1 0 {0 1}}
+    {search_check_case check_in_search {c_ramp 10e-12 i0 1.85e-6 threshold -1e-3}}
+    {check_requests_case requests_in_check {c_ramp 9e-12 i0 1.57e-6}}
+    {tester_case tester_sequence {c_ramp 10.5e-12 i0 2.0e-6 threshold 1e-3}}
 }
 
 # ngspice and d_cosim write their errors to stderr and go on, so any line there but a note voids the run

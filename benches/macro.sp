@@ -17,17 +17,18 @@ vclk clk_source 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 rclk clk_source clk 100
 vrst_n rst_n_source 0 pwl(0 0 0.3u 0 0.3001u {vdd})
 rrst_n rst_n_source rst_n 100
-* one trim pulse, then one normal ramp once the search is done
-vtrim trim_source 0 pwl(0 0 0.52u 0 0.5201u {vdd} 0.62u {vdd} 0.6201u 0)
+* one trim pulse once the logic's power-up wait is over, then one normal ramp once the search is done
+vtrim trim_source 0 pwl(0 0 52.52u 0 52.5201u {vdd} 52.62u {vdd} 52.6201u 0)
 rtrim trim_source trim 100
-vramp_go ramp_go_source 0 pwl(0 0 40.32u 0 40.3201u {vdd} 40.42u {vdd} 40.4201u 0)
+vramp_go ramp_go_source 0 pwl(0 0 92.32u 0 92.3201u {vdd} 92.42u {vdd} 92.4201u 0)
 rramp_go ramp_go_source ramp_go 100
 vfuse fuse_source 0 0
 rfuse fuse_source fuse 100
+rcheck fuse_source check 100
 
-xlogic clk rst_n trim ramp_go cmp fuse fuse fuse fuse fuse fuse fuse fuse
+xlogic clk rst_n trim ramp_go check cmp fuse fuse fuse fuse fuse fuse fuse fuse
 + logic_rst logic_sense logic_strobe logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6
-+ done range_error VDD 0 trim_logic
++ done range_error check_pass VDD 0 trim_logic
 
 * logic outputs reach the macro pins through 100 ohm
 rrst logic_rst rst 100
@@ -52,7 +53,7 @@ ccmp cmp 0 5f
 .control
 save v(VDD) v(ramp) v(vref) v(xdut.xcore.rst_int) v(strobe) v(done) v(range_error) i(vsupply)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 5n 46.1u 0 10n
+tran 5n 98.1u 0 10n
 
 let supply = v(VDD)[0]
 let half = supply / 2
@@ -76,7 +77,7 @@ echo "strobe_rise_mv = $&strobe_rise_mv"
 
 * untrimmed slope: the first search ramp runs at code 64, read before sense rises and its gate closes
 * and carried on to the end of the window, signed against vref
-meas tran first_release when v(xdut.xcore.rst_int)=$&half fall=1 td=0.3u
+meas tran first_release when v(xdut.xcore.rst_int)=$&half fall=1 td=52.3u
 let early_time = first_release + 0.5u
 let late_time = first_release + 4.75u
 meas tran early_level find v(ramp) at=$&early_time
@@ -87,7 +88,7 @@ let untrimmed_end_mv = 1000 * (untrimmed_end - first_vref)
 echo "untrimmed_end_mv = $&untrimmed_end_mv"
 
 * verification ramp, read 5.0 us after the buffered reset falls
-meas tran release when v(xdut.xcore.rst_int)=$&half fall=1 td=40.3u
+meas tran release when v(xdut.xcore.rst_int)=$&half fall=1 td=92.3u
 let finish = release + 5u
 meas tran ramp_end find v(ramp) at=$&finish
 meas tran vref_end find v(vref) at=$&finish

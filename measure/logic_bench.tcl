@@ -335,3 +335,22 @@ proc logic_bench::known_code {parameters vdd vstart vref} {
     set margin [expr {min($level - [lindex $ends $below], [lindex $ends $below+1] - $level)}]
     return [list $below 0 $margin]
 }
+
+# the check of a code, as {check_pass below above low high margin}: trial codes c - 1 and c + 2 held
+# inside the range, each decision high when its ramp ends above vref + threshold, a pass for a low
+# then a high decision at a code from 1 to 125, and the distance of the nearer trial end from the threshold
+proc logic_bench::known_check {parameters code vdd vstart vref} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "$code is not a trim code"
+    }
+    set level [expr {$vref + [dict get $parameters threshold]}]
+    set below [expr {max($code - 1, 0)}]
+    set above [expr {min($code + 2, 127)}]
+    set below_end [model_end $parameters $below $vdd $vstart]
+    set above_end [model_end $parameters $above $vdd $vstart]
+    set low [expr {$below_end > $level}]
+    set high [expr {$above_end > $level}]
+    set pass [expr {!$low && $high && $code >= 1 && $code <= 125}]
+    set margin [expr {min(abs($below_end - $level), abs($above_end - $level))}]
+    return [list $pass $below $above $low $high $margin]
+}

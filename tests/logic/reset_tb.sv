@@ -6,14 +6,17 @@ module reset_tb;
     logic       rst_n = 1'b1;
     logic       trim = 1'b0;
     logic       ramp_go = 1'b0;
+    logic       check = 1'b0;
     logic       cmp = 1'b0;
     logic [6:0] fuse_code = 7'd0;
     logic       fuse_valid = 1'b0;
-    logic       ramp_rst, sense, strobe, done, range_error;
+    logic       ramp_rst, sense, strobe, done, range_error, check_pass;
     logic [6:0] code;
 
     integer unknown_outputs = 0;
     integer samples = 0;
+    integer failures = 0;
+    integer releases = 0;
 
     always #50 clk = ~clk;
 
@@ -22,6 +25,7 @@ module reset_tb;
         .rst_n       (rst_n),
         .trim        (trim),
         .ramp_go     (ramp_go),
+        .check       (check),
         .cmp         (cmp),
         .fuse_code   (fuse_code),
         .fuse_valid  (fuse_valid),
@@ -30,17 +34,20 @@ module reset_tb;
         .strobe      (strobe),
         .code        (code),
         .done        (done),
-        .range_error (range_error)
+        .range_error (range_error),
+        .check_pass  (check_pass)
     );
 
     // Icarus misreads $isunknown of a concatenation, so the outputs are packed first
-    logic [11:0] outputs;
-    assign outputs = {ramp_rst, sense, strobe, code, done, range_error};
+    logic [12:0] outputs;
+    assign outputs = {ramp_rst, sense, strobe, code, done, range_error, check_pass};
+
+    always @(negedge ramp_rst) releases = releases + 1;
 
     task automatic sample(input string where);
         integer bits;
         bits = 0;
-        for (integer i = 0; i < 12; i = i + 1) begin
+        for (integer i = 0; i < 13; i = i + 1) begin
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) bits = bits + 1;
         end
         samples = samples + 1;
@@ -72,11 +79,9 @@ module reset_tb;
 
         reset_and_watch("with every input low", 20);
 
-        trim = 1'b1;
-        ramp_go = 1'b1;
-        reset_and_watch("with trim and ramp_go high", 20);
-        trim = 1'b0;
-        ramp_go = 1'b0;
+        {trim, ramp_go, check} = 3'b111;
+        reset_and_watch("with trim, ramp_go and check high", 20);
+        {trim, ramp_go, check} = 3'b000;
 
         fuse_valid = 1'b1;
         fuse_code = 7'b1011010;
@@ -84,20 +89,50 @@ module reset_tb;
         reset_and_watch("with fuse_valid high", 20);
         fuse_valid = 1'b0;
 
-        // a search started right after release, watched over two ramps and the next reset
+        // a reset in the middle of the power-up wait restarts it: a request 409 clocks after the
+        // second release is dropped, and one at 519 clocks starts a search
+        reset_and_watch("in the power-up wait", 386);
         fork
-            reset_and_watch("before a search", 130);
+            reset_and_watch("after a reset in the power-up wait", 656);
             begin
-                repeat (8) @(negedge clk);
-                #21 trim = 1'b1;
+                @(posedge rst_n);
+                repeat (406) @(negedge clk);
+                trim = 1'b1;
                 repeat (3) @(negedge clk);
                 trim = 1'b0;
+                repeat (107) @(negedge clk);
+                if (releases != 0) begin
+                    failures = failures + 1;
+                    $display("a request in the restarted power-up wait started a ramp");
+                end
+                trim = 1'b1;
+                repeat (3) @(negedge clk);
+                trim = 1'b0;
+                repeat (10) @(negedge clk);
+                if (releases != 1) begin
+                    failures = failures + 1;
+                    $display("a request after the power-up wait started %0d ramps", releases);
+                end
             end
         join
         reset_and_watch("in a search", 20);
 
+        // a check after the wait, reset in its second ramp
+        fork
+            reset_and_watch("before a check", 586);
+            begin
+                @(posedge rst_n);
+                repeat (516) @(negedge clk);
+                check = 1'b1;
+                repeat (3) @(negedge clk);
+                check = 1'b0;
+            end
+        join
+        reset_and_watch("in a check", 20);
+
         $display("unknown_outputs = %0d", unknown_outputs);
         if (samples == 0) $fatal(1, "no output was sampled");
+        if (failures != 0) $fatal(1, "%0d failures of the power-up wait", failures);
         if (unknown_outputs != 0) $fatal(1, "%0d unknown output bits over %0d samples", unknown_outputs, samples);
         $finish;
     end

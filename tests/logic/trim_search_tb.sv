@@ -44,10 +44,11 @@ module trim_search_tb;
     logic       rst_n;
     logic       trim = 1'b0;
     logic       ramp_go = 1'b0;
+    logic       check = 1'b0;
     logic [6:0] fuse_code = 7'd0;
     logic       fuse_valid = 1'b0;
     logic       cmp;
-    logic       ramp_rst, sense, strobe, done, range_error;
+    logic       ramp_rst, sense, strobe, done, range_error, check_pass;
     logic [6:0] code;
 
     integer failures = 0;
@@ -60,6 +61,7 @@ module trim_search_tb;
         .rst_n       (rst_n),
         .trim        (trim),
         .ramp_go     (ramp_go),
+        .check       (check),
         .cmp         (cmp),
         .fuse_code   (fuse_code),
         .fuse_valid  (fuse_valid),
@@ -68,7 +70,8 @@ module trim_search_tb;
         .strobe      (strobe),
         .code        (code),
         .done        (done),
-        .range_error (range_error)
+        .range_error (range_error),
+        .check_pass  (check_pass)
     );
 
     ramp_model ramp (
@@ -84,7 +87,7 @@ module trim_search_tb;
     endtask
 
     // Icarus misreads $isunknown of a concatenation, so the outputs are packed first
-    function automatic logic unknown(input logic [11:0] outputs);
+    function automatic logic unknown(input logic [12:0] outputs);
         return $isunknown(outputs);
     endfunction
 
@@ -95,12 +98,13 @@ module trim_search_tb;
     integer     clock_count = 0;
     integer     release_at = -1000, sense_at = -1000, strobe_at = -1000, reset_at = -1000;
     integer     strobes = 0, senses = 0, releases = 0;
+    integer     strobe_code = -1, earlier_strobe_code = -1;
 
     always @(negedge clk) begin
         clock_count = clock_count + 1;
 
         if (checking) begin
-            if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
+            if (unknown({ramp_rst, sense, strobe, code, done, range_error, check_pass})) begin
                 unknown_outputs = unknown_outputs + 1;
                 fail("unknown output");
             end
@@ -128,6 +132,8 @@ module trim_search_tb;
 
             if (strobe && !last_strobe) begin
                 strobes = strobes + 1;
+                earlier_strobe_code = strobe_code;
+                strobe_code = code;
                 if (clock_count - release_at != 50)
                     fail($sformatf("window of %0d clocks", clock_count - release_at));
                 if (clock_count - sense_at != 2)
@@ -153,18 +159,22 @@ module trim_search_tb;
         last_rst_n = rst_n;
     end
 
+    localparam integer LAST_WAIT_EDGE = 513;
+    localparam integer WAIT_CLOCKS = 516;
+
     task automatic clocks(input integer count);
         repeat (count) @(posedge clk);
         #10;
     endtask
 
     task automatic expect_known(input string where);
-        if (unknown({ramp_rst, sense, strobe, code, done, range_error})) begin
+        if (unknown({ramp_rst, sense, strobe, code, done, range_error, check_pass})) begin
             unknown_outputs = unknown_outputs + 1;
             fail({"unknown output ", where});
         end
     endtask
 
+    // rst_n rises between clock edges, and the task returns just after the fourth edge
     task automatic apply_reset(input logic valid, input logic [6:0] fused);
         fuse_valid = valid;
         fuse_code = fused;
@@ -189,6 +199,7 @@ module trim_search_tb;
             fail({"sense or strobe rose during an imaging ramp ", where});
     endtask
 
+    // each pulse is acted on at the third clock edge after it rises
     task automatic pulse_trim;
         #17 trim = 1'b1;
         clocks(3);
@@ -201,6 +212,25 @@ module trim_search_tb;
         #23 ramp_go = 1'b0;
     endtask
 
+    task automatic pulse_check;
+        #17 check = 1'b1;
+        clocks(3);
+        #23 check = 1'b0;
+    endtask
+
+    task automatic pulse(input integer kind);
+        case (kind)
+            0: pulse_trim;
+            1: pulse_go;
+            default: pulse_check;
+        endcase
+    endtask
+
+    task automatic wait_done(input integer limit);
+        for (integer count = 0; count < limit && done !== 1'b1; count = count + 1) clocks(1);
+        clocks(2);
+    endtask
+
     // one search to a known code
     task automatic search(input real target, input integer expected, input logic expected_error);
         integer start, first_strobe, first_sense;
@@ -209,12 +239,13 @@ module trim_search_tb;
         first_sense = senses;
         start = clock_count;
         pulse_trim;
-        for (integer count = 0; count < 8 * 56 && done !== 1'b1; count = count + 1) clocks(1);
-        clocks(2);
+        if (check_pass !== 1'b0) fail("trim did not clear check_pass");
+        wait_done(8 * 56);
         if (done !== 1'b1) fail($sformatf("search for %0d never finished", expected));
         if (code !== expected) fail($sformatf("search ended at %0d, expected %0d", code, expected));
         if (range_error !== expected_error)
             fail($sformatf("range_error %b at code %0d", range_error, expected));
+        if (check_pass !== 1'b0) fail("check_pass high after a search");
         if (strobes - first_strobe != 7 || senses - first_sense != 7)
             fail($sformatf("%0d strobes and %0d senses in a search", strobes - first_strobe, senses - first_sense));
         check_idle("after search");
@@ -222,7 +253,50 @@ module trim_search_tb;
                  target, code, range_error, strobes - first_strobe, clock_count - start);
     endtask
 
+    // one check of the present code, with the trial codes read at each strobe
+    task automatic check_present(input integer present, input logic expected_pass);
+        integer start, first_release, first_strobe, first_sense, below, above;
+        below = (present == 0) ? 0 : present - 1;
+        above = (present >= 125) ? 127 : present + 2;
+        {first_release, first_sense, first_strobe} = {releases, senses, strobes};
+        start = clock_count;
+        pulse_check;
+        if (done !== 1'b0 || check_pass !== 1'b0 || range_error !== 1'b0)
+            fail("check did not clear done, check_pass and range_error");
+        wait_done(3 * 56);
+        if (done !== 1'b1) fail($sformatf("check of %0d never finished", present));
+        if (releases - first_release != 2 || strobes - first_strobe != 2 || senses - first_sense != 2)
+            fail($sformatf("%0d ramps, %0d strobes and %0d senses in a check", releases - first_release,
+                           strobes - first_strobe, senses - first_sense));
+        if (earlier_strobe_code != below || strobe_code != above)
+            fail($sformatf("check of %0d tried %0d and %0d", present, earlier_strobe_code, strobe_code));
+        if (code !== present) fail($sformatf("check of %0d left code %0d", present, code));
+        if (check_pass !== expected_pass)
+            fail($sformatf("check_pass %b at code %0d, target %0.1f", check_pass, present, ramp.target));
+        if (range_error !== 1'b0) fail("range_error high after a check");
+        check_idle("after check");
+        $display("check: target %5.1f, code %3d, trials %3d and %3d, check_pass %b, %0d clocks",
+                 ramp.target, present, earlier_strobe_code, strobe_code, check_pass, clock_count - start);
+    endtask
+
+    // a fused code checked after the power-up wait
+    task automatic check_fused(input integer fused, input real target, input logic expected_pass);
+        apply_reset(1'b1, fused[6:0]);
+        fuse_valid = 1'b0;
+        clocks(WAIT_CLOCKS);
+        ramp.target = target;
+        check_present(fused, expected_pass);
+    endtask
+
+    // reset, then one request acted on at a given clock edge after rst_n rises
+    task automatic request_after_reset(input integer kind, input integer edge_number);
+        apply_reset(1'b0, 7'd0);
+        clocks(edge_number - 7);
+        pulse(kind);
+    endtask
+
     integer strobes_before, senses_before, releases_before;
+    string  request_names[3] = '{"trim", "ramp_go", "check"};
 
     initial begin
         // reset test: rst_n is asserted from x, as at power-up
@@ -231,13 +305,48 @@ module trim_search_tb;
         #1 expect_known("at reset");
         clocks(3);
         checking = 1'b1;
-        if (code !== 7'd64 || done !== 1'b0 || range_error !== 1'b0) fail("reset state");
+        if (code !== 7'd64 || done !== 1'b0 || range_error !== 1'b0 || check_pass !== 1'b0) fail("reset state");
         check_idle("in reset");
         #37 rst_n = 1'b1;
         clocks(6);
         if (code !== 7'd64 || done !== 1'b0) fail("state after reset release");
         check_idle("after reset");
         if (strobes != 0) fail("ramp without request");
+
+        // power-up wait: the reset synchroniser takes 2 clocks and the wait 512 more, so a request
+        // acted on at the 513th clock edge after rst_n rises is dropped and one at the 514th starts
+        ramp.target = 90.0;
+        for (integer kind = 0; kind < 3; kind = kind + 1) begin
+            request_after_reset(kind, LAST_WAIT_EDGE);
+            releases_before = releases;
+            clocks(100);
+            if (releases != releases_before)
+                fail({request_names[kind], " at the end of the power-up wait started a ramp"});
+            if (code !== 7'd64 || done !== 1'b0) fail({request_names[kind], " in the power-up wait moved the state"});
+            check_idle("after a request in the power-up wait");
+
+            request_after_reset(kind, LAST_WAIT_EDGE + 1);
+            releases_before = releases;
+            clocks(10);
+            if (releases != releases_before + 1)
+                fail({request_names[kind], " just after the power-up wait started no ramp"});
+            wait_done(8 * 56);
+            if (kind == 0 && (code !== 7'd90 || done !== 1'b1)) fail("search just after the power-up wait");
+            if (kind == 1 && (code !== 7'd64 || done !== 1'b0)) fail("ramp_go just after the power-up wait");
+            if (kind == 2 && (code !== 7'd64 || done !== 1'b1 || check_pass !== 1'b0))
+                fail("check just after the power-up wait");
+        end
+
+        // requests raised in the wait and held across its end start nothing
+        apply_reset(1'b0, 7'd0);
+        releases_before = releases;
+        clocks(356);
+        {trim, ramp_go, check} = 3'b111;
+        clocks(WAIT_CLOCKS);
+        if (releases != releases_before) fail("requests held across the end of the power-up wait started a ramp");
+        {trim, ramp_go, check} = 3'b000;
+        clocks(60);
+        if (releases != releases_before) fail("requests falling after the power-up wait started a ramp");
 
         // searches to known codes
         search(90.0, 90, 1'b0);
@@ -315,7 +424,7 @@ module trim_search_tb;
         if (code !== 7'd37 || done !== 1'b0) fail($sformatf("fused code %0d after reset", code));
         fuse_valid = 1'b0;
         fuse_code = 7'd99;
-        clocks(10);
+        clocks(WAIT_CLOCKS);
         if (code !== 7'd37) fail("fuse inputs read after reset release");
         {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
         pulse_go;
@@ -328,11 +437,83 @@ module trim_search_tb;
         trim = 1'b1;
         apply_reset(1'b0, 7'd0);
         releases_before = releases;
-        clocks(100);
+        clocks(WAIT_CLOCKS + 100);
         if (releases != releases_before) fail("trim held through reset started a search");
         trim = 1'b0;
         clocks(5);
         search(77.0, 77, 1'b0);
+
+        // check of a searched code, then of fused codes around the crossing
+        search(64.0, 64, 1'b0);
+        check_present(64, 1'b1);
+        check_fused(64, 64.0, 1'b1);
+        check_fused(63, 64.0, 1'b1);
+        check_fused(65, 64.0, 1'b1);
+        check_fused(62, 64.0, 1'b0);
+        check_fused(66, 64.0, 1'b0);
+        check_fused(1, 1.0, 1'b1);
+        check_fused(125, 125.0, 1'b1);
+
+        // at the range ends the decisions alone would pass
+        check_fused(0, 1.0, 1'b0);
+        check_fused(0, 0.0, 1'b0);
+        check_fused(126, 126.0, 1'b0);
+        check_fused(127, 126.0, 1'b0);
+
+        // a check clears range_error and check_pass, a ramp_go leaves check_pass, and a trim or a reset clears it
+        search(150.0, 127, 1'b1);
+        ramp.target = 126.0;
+        check_present(127, 1'b0);
+        ramp.target = 37.0;
+        search(37.0, 37, 1'b0);
+        check_present(37, 1'b1);
+        pulse_go;
+        clocks(70);
+        if (check_pass !== 1'b1 || done !== 1'b1) fail("ramp_go changed check_pass or done");
+        check_present(37, 1'b1);
+        search(37.0, 37, 1'b0);
+        check_present(37, 1'b1);
+        apply_reset(1'b0, 7'd0);
+        if (check_pass !== 1'b0 || done !== 1'b0) fail("reset left check_pass or done");
+        clocks(WAIT_CLOCKS);
+
+        // a check during a search or an imaging ramp is dropped
+        ramp.target = 50.0;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_trim;
+        clocks(100);
+        pulse_check;
+        clocks(250);
+        pulse_check;
+        wait_done(8 * 56);
+        clocks(150);
+        if (releases - releases_before != 7 || strobes - strobes_before != 7)
+            fail($sformatf("%0d ramps with check requests during a search", releases - releases_before));
+        if (code !== 7'd50 || done !== 1'b1 || check_pass !== 1'b0) fail("search disturbed by check requests");
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_go;
+        clocks(20);
+        pulse_check;
+        clocks(100);
+        check_imaging(1, releases_before, senses_before, strobes_before, "with check during a ramp_go ramp");
+        if (code !== 7'd50 || done !== 1'b1) fail("check accepted during a ramp_go ramp");
+
+        // trim and ramp_go during a check are dropped
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_check;
+        clocks(20);
+        pulse_trim;
+        clocks(60);
+        pulse_go;
+        wait_done(3 * 56);
+        clocks(100);
+        if (releases - releases_before != 2 || strobes - strobes_before != 2)
+            fail($sformatf("%0d ramps with trim and ramp_go during a check", releases - releases_before));
+        if (code !== 7'd50 || done !== 1'b1 || check_pass !== 1'b1) fail("check disturbed by trim and ramp_go");
+
+        // tester sequence: trim, fuse the code, reset with fuse_valid, check
+        search(83.0, 83, 1'b0);
+        check_fused(code, 83.0, 1'b1);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);

@@ -218,6 +218,91 @@ test known-5 {the margin is the distance of the nearer end from the threshold} {
     near [lindex [logic_bench::known_code $parameters 1.8 0.3 1.2] 2] [expr {min($low, $high)}] 1e-12
 } 1
 
+# the check_trimmed case: code 78 fused at reset, checked from 26.53 us at codes 77 and 80
+set check_expect {
+    stop 39e-6
+    counts {
+        {ramp_rst_fall 0 26.53e-6 0}
+        {ramp_rst_fall 26.53e-6 39e-6 2}
+        {strobe_rise 0 39e-6 2}
+        {sense_rise 0 39e-6 2}
+        {done_rise 0 39e-6 1}
+        {done_fall 0 39e-6 0}
+    }
+    samples {
+        {time 26.5e-6 code 78 done 0 range_error 0 check_pass 0 ramp_rst 1}
+        {time 30e-6 code 77 done 0 check_pass 0 ramp_rst 0}
+        {time 35e-6 code 80 done 0 check_pass 0 ramp_rst 0}
+        {time 38.9e-6 code 78 done 1 range_error 0 check_pass 1 ramp_rst 1 sense 0 strobe 0}
+    }
+}
+
+test judge-11 {a good check passes} {
+    logic_bench::judge [logic_bench::read_results [file join $cases logic_bench_check.txt]] $check_expect
+} {}
+
+test judge-12 {a check read as a failure, or with a wrong trial code, fails} {
+    set results [logic_bench::read_results [file join $cases logic_bench_check.txt]]
+    set samples [dict get $check_expect samples]
+    lset samples 3 [dict replace [lindex $samples 3] check_pass 0]
+    lset samples 2 [dict replace [lindex $samples 2] code 79]
+    logic_bench::judge $results [dict replace $check_expect samples $samples]
+} {{code 80 at 35.0000 us, expected 79} {check_pass 1 at 38.9000 us, expected 0}}
+
+test judge-13 {a third ramp in a check fails its count} {
+    set results [logic_bench::read_results [file join $cases logic_bench_check.txt]]
+    logic_bench::judge $results [dict replace $check_expect counts {{strobe_rise 0 39e-6 3}}]
+} {{2 strobe_rise edges from 0.0000 to 39.0000 us, expected 3}}
+
+test check-1 {the known code and its neighbours pass the check, codes two away fail} {
+    set parameters [dict replace $defaults i0 1.797e-6]
+    set found {}
+    foreach code {62 63 64 65 66} {
+        lappend found [lrange [logic_bench::known_check $parameters $code 1.8 0.3 1.2] 0 4]
+    }
+    set found
+} {{0 61 64 0 0} {1 62 65 0 1} {1 63 66 0 1} {1 64 67 0 1} {0 65 68 1 1}}
+
+test check-2 {codes 0, 126 and 127 fail even where both decisions read as a pass} {
+    set bottom [dict replace $defaults i0 2.35e-6]
+    set top [dict replace $defaults i0 1.458e-6]
+    set found {}
+    foreach {parameters code} [list $bottom 0 $bottom 1 $top 125 $top 126 $top 127] {
+        lappend found [lrange [logic_bench::known_check $parameters $code 1.8 0.3 1.2] 0 4]
+    }
+    set found
+} {{0 0 2 0 1} {1 0 3 0 1} {1 124 127 0 1} {0 125 127 0 1} {0 126 127 0 1}}
+
+test check-3 {a threshold above vref fails a code that passes without it} {
+    set parameters [dict replace $defaults i0 1.797e-6]
+    list [lindex [logic_bench::known_check $parameters 63 1.8 0.3 1.2] 0] \
+        [lindex [logic_bench::known_check [dict replace $parameters threshold 3.4e-3] 63 1.8 0.3 1.2] 0]
+} {1 0}
+
+test check-4 {the margin is the nearer trial end's distance from the threshold, below or above} {
+    set parameters [dict replace $defaults i0 1.797e-6]
+    foreach code {63 64 65} {
+        set trial_end($code) [expr {[logic_bench::model_end $parameters $code 1.8 0.3] - 1.2}]
+    }
+    # code 63 tries 62 and 65, code 65 tries 64 and 67, and code 64 ends 1.32 mV below vref
+    list [near [lindex [logic_bench::known_check $parameters 63 1.8 0.3 1.2] 5] $trial_end(65) 1e-12] \
+        [near [lindex [logic_bench::known_check $parameters 65 1.8 0.3 1.2] 5] [expr {-$trial_end(64)}] 1e-12] \
+        [near [lindex [logic_bench::known_check $parameters 63 1.8 0.3 1.2] 5] 2.051e-3 1e-6] \
+        [near [lindex [logic_bench::known_check $parameters 65 1.8 0.3 1.2] 5] 1.319e-3 1e-6]
+} {1 1 1 1}
+
+test check-5 {a code outside the trim range is an error} -body {
+    logic_bench::known_check $defaults 128 1.8 0.3 1.2
+} -returnCodes error -result {128 is not a trim code}
+
+test check-6 {a garbled code is an error} -body {
+    logic_bench::known_check $defaults 6x 1.8 0.3 1.2
+} -returnCodes error -result {6x is not a trim code}
+
+test check-7 {parameters without a threshold are an error} -body {
+    logic_bench::known_check [dict remove $defaults threshold] 64 1.8 0.3 1.2
+} -returnCodes error -match glob -result {*threshold*}
+
 test defaults-1 {the model's defaults are read from its source} {
     list [dict size $defaults] [dict get $defaults i0] [dict get $defaults c_ramp] [dict get $defaults b6] \
         [dict get $defaults reset_resistance]
