@@ -30,6 +30,7 @@ rref vrefsource vref 1k
 * because the columns take almost none of it during the decision
 xarray ramp 0 ramp_cap
 xcolumns ramp 0 column_load
+.include ip/ramp_cap.spice
 .include benches/include/column_load.spice
 iramp 0 ramp pwl(0 0 0.1n {iramp})
 * the set-reset latch starts opposite to the expected decision, so that cmp moves and its delay
@@ -52,7 +53,7 @@ xprobe rampprobe vrefprobe quiet quiet cmpprobe vddprobe 0 comparator
 .control
 * measures print to /dev/null, so that only the figures below reach the log
 set numdgt=8
-save v(ramp) v(vref) v(strobe) v(cmp) v(xdut.outp) v(xdut.outm) i(vsupply) i(vprobe)
+save v(ramp) v(vref) v(xdut.vrefi) v(strobe) v(cmp) v(xdut.outp) v(xdut.outm) i(vsupply) i(vprobe)
 let target = 0.18e6
 let tread = 60n
 
@@ -120,10 +121,12 @@ foreach side 1 -1
   meas tran splittime integ split from=$&tstrobe to=$&tend > /dev/null
   let tdecide = tend - splittime
   meas tran rampdecide find v(ramp) at=$&tdecide > /dev/null
-  meas tran vrefdecide find v(vref) at=$&tdecide > /dev/null
+  * the reference side's kick is read on the decoupling behind the series resistor, which the latch sees
+  meas tran vrefdecide find v(xdut.vrefi) at=$&tdecide > /dev/null
+  meas tran vrefinner find v(xdut.vrefi) at=$&tstrobe > /dev/null
   let overdrive = (rampstrobe - vrefstrobe)/1m
   let kickramp = (rampdecide - rampstrobe - slope*(tdecide - tstrobe))/1m
-  let kickvref = (vrefdecide - vrefstrobe)/1m
+  let kickvref = (vrefdecide - vrefinner)/1m
   let kickdiff = kickramp - kickvref
   let bit = decision gt $&half
   let heldbit = held gt $&half

@@ -1,4 +1,4 @@
-# picture of the four drawn blocks, placed side by side for viewing (the top level is not drawn)
+# picture of the five drawn blocks, placed side by side for viewing (the top level is not drawn)
 # usage: $PYTHON_EXE doc/layout_picture.py build/layout doc/core_layout.png
 
 import sys
@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 folder, picture = sys.argv[1], sys.argv[2]
-blocks = ["trim_dac", "ramp_mirror", "reset_switch", "ramp_cap"]
+blocks = ["trim_dac", "ramp_mirror", "reset_switch", "ramp_cap", "comparator"]
 
 core = db.Layout()
 top = core.create_cell("drawn_core")

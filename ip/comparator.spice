@@ -3,23 +3,23 @@
 * sense gate and hold switch
 xsenseinvn senseb sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, drives two gates
 xsenseinvp senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nmos for a balanced edge
-xgatep ramp senseb inp vref sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.28 mV lag at ss_cold against 1.7 fF on the ramp
+xgatep ramp senseb inp vrefi sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.28 mV lag at ss_cold against 1.7 fF on the ramp
 xgaten ramp sense inp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, as a minimum device conducts at ff_hot and its mismatch read 0.4 mV
-xhold inp sense vref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles inp within the reset
-* the gate pmos sits in a well tied to vref. Its body effect at a VDD well left too little
+xhold inp sense vrefi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, settles inp within the reset
+* the gate pmos sits in a well tied to vrefi. Its body effect at a VDD well left too little
 * overdrive at ss_cold, and inp then lagged the ramp by 1.1 mV
 
 * matched path on the reference side
 * a copy of the gate and of the hold switch on the same sense lines gives inm the resistance and
 * capacitance of inp, so the kick at the strobe stays common mode while the latch integrates
-xmatchp vref senseb inm vref sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; copy of xgatep
-xmatchn vref sense inm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of xgaten
-xmatchhold inm sense vref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of xhold
+xmatchp vrefi senseb inm vrefi sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; copy of xgatep
+xmatchn vrefi sense inm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of xgaten
+xmatchhold inm sense vrefi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of xhold
 
 * kickback reservoirs
 * each latch input carries its own mim, so the fast kick at the strobe comes from matched
 * capacitors and not through the gate resistance, whose mismatch turned it into 5 mV of offset.
-* inp starts at vref when the gate closes, so the sharing with the ramp cancels where the ramp
+* inp starts at vrefi when the gate closes, so the sharing with the ramp cancels where the ramp
 * crosses vref
 xcapinp0 inp VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; two array units, 0.47 pF, halve the dip that the gate mismatch turns into offset
 xcapinp1 inp VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapinp0
@@ -27,49 +27,53 @@ xcapinm0 inm VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapinp0
 xcapinm1 inm VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapinp0
 
 * reference decoupling
-* the columns sit behind 2 kohm and barely move during the 1 to 2 ns decision, so vref gets
+* the columns sit behind 2 kohm and barely move during the 1 to 2 ns decision, so vrefi gets
 * the array alone. The units are those of ramp_cap, so the two nodes track over the cap corners
-xcapref0 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; 36 units match the 8.5 pF array on the ramp
-xcapref1 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref2 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref3 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref4 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref5 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref6 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref7 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref8 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref9 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref10 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref11 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref12 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref13 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref14 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref15 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref16 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref17 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref18 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref19 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref20 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref21 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref22 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref23 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref24 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref25 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref26 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref27 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref28 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref29 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref30 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref31 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref32 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref33 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref34 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
-xcapref35 vref VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xvref_series vref vrefi VSS sky130_fd_pr__res_high_po w=0.69 l=1 ; about 1 kohm, so that with the 1 kohm source the array refills through 2 kohm in the decision, as the ramp does into the columns
+xcapref0 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; 36 units match the 8.5 pF array on the ramp
+xcapref1 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref2 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref3 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref4 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref5 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref6 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref7 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref8 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref9 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref10 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref11 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref12 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref13 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref14 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref15 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref16 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref17 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref18 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref19 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref20 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref21 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref22 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref23 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref24 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref25 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref26 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref27 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref28 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref29 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref30 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref31 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref32 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref33 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref34 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
+xcapref35 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0
 
 * strongarm latch
 xtail tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 2 ns decision at ss_cold, and the slow integration cuts the latch share of the offset
-xinp dp inp tail VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 18 um2 gives 1.2 mV sigma, and a larger pair draws more channel charge off the ramp at the strobe
-xinm dm inm tail VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; copy of xinp
+* the pair is drawn as a common-centroid quad of halves, so each half is its own instance
+xinp0 dp inp tail VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; two halves give 18 um2 and 1.2 mV sigma, and a larger pair draws more channel charge off the ramp at the strobe
+xinp1 dp inp tail VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; copy of xinp0
+xinm0 dm inm tail VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; copy of xinp0
+xinm1 dm inm tail VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; copy of xinp0
 xlatchnp outp outm dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 um2, a fifth of its mismatch reaches the input
 xlatchnm outm outp dm VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xlatchnp
 xlatchpp outp outm VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, under 2 % of its mismatch reaches the input

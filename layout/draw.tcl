@@ -33,3 +33,9 @@ proc pin {name index layer x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+# net name on its metal, with no port, so that extraction keeps the name
+proc tag {name layer x1 y1 x2 y2} {
+    draw $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
