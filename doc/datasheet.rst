@@ -44,21 +44,23 @@ Pin               Direction  Level                Function
 
 The trim logic (``trim_search``) drives ``rst``, ``sense``, ``strobe`` and ``code`` and reads ``cmp``.
 
-==================================  =========  ==============================================================================================================
+==================================  =========  =================================================================================================================================
 Logic port                          Direction  Function
-==================================  =========  ==============================================================================================================
+==================================  =========  =================================================================================================================================
 ``clk``                             input      10 MHz
 ``rst_n``                           input      Asynchronous reset, low. The ramp is held in reset
-``trim``                            input      Rising edge starts a search, accepted only when idle
-``ramp_go``                         input      Rising edge starts one imaging ramp with the present code, accepted only when idle
+``trim``                            input      Rising edge starts a search, accepted only when idle and after the power-up wait
+``ramp_go``                         input      Rising edge starts one imaging ramp with the present code, accepted only when idle and after the power-up wait
+``check``                           input      Rising edge starts the two-ramp check of the present code, accepted only when idle and after the power-up wait
 ``cmp``                             input      Comparator decision, from the macro's ``cmp``
 ``fuse_code[6:0]``, ``fuse_valid``  input      When ``fuse_valid`` is high at reset release the code is ``fuse_code``, otherwise 64
 ``ramp_rst``                        output     To the macro's ``rst``. High for the 5 reset clocks of every ramp cycle and while idle
-``sense``, ``strobe``               output     To the macro. Raised on search ramps only, ``sense`` 2 clocks before the window ends and ``strobe`` at its end
+``sense``, ``strobe``               output     To the macro. Raised on search and check ramps only, ``sense`` 2 clocks before the window ends and ``strobe`` at its end
 ``code[6:0]``                       output     Present code, to the macro and to the fuses
-``done``                            output     Search finished, held until the next accepted ``trim`` or a reset. An imaging ramp leaves it high
-``range_error``                     output     The search ended at code 0 or 127, which a search reaches only when every decision was the same
-==================================  =========  ==============================================================================================================
+``done``                            output     Search or check finished, held until the next accepted ``trim`` or ``check`` or a reset. An imaging ramp leaves it high
+``range_error``                     output     The search ended at code 0 or 127, which a search reaches only when every decision was the same. Cleared by an accepted ``check``
+``check_pass``                      output     Rises with ``done`` at the end of a check when the code passed. Cleared by an accepted ``trim`` or ``check``
+==================================  =========  =================================================================================================================================
 
 Operating conditions
 --------------------
@@ -87,15 +89,40 @@ never bends the top of a column's ramp.
 
 A request passes a two-stage synchroniser, so a search starts 3 clocks after the rising edge of ``trim``. The search
 tries code 64 first and settles one bit a ramp, most significant first, so a search is 7 ramps (392 clocks). In the
-Icarus testbench (``make logic-test``) ``done`` is high within 398 clocks (39.8 us) of the request. At reset release the code is 64, or ``fuse_code`` when
-``fuse_valid`` is high, 3 clocks after ``rst_n`` rises.
+Icarus testbench (``make logic-test``) ``done`` is high within 398 clocks (39.8 us) of the request. At reset release the
+code is 64, or ``fuse_code`` when ``fuse_valid`` is high, 3 clocks after ``rst_n`` rises.
+
+Power-up wait
+-------------
+
+After reset release the logic drops every ``trim``, ``ramp_go`` and ``check`` edge for 512 clocks (51.2 us). A dropped
+request is not queued and must be raised again. The wait covers the settling of the ``iref`` gate line after power-up.
+The line carries the gates of the whole DAC and of the mirror's bias sink, and the DAC's bit-0 sink is 24 devices of
+l=20 in series, whose channel charge settles over tens of microseconds and holds the line back. With VDD and ``iref``
+rising together from zero in 1 us, the current at code 64 was still 1.4 to 1.5 % low 30 us later, and within 0.12 %
+only after 50 us (current path with the ramp held at 0.75 V, extracted core, the three corners). The ``powerup`` bench
+starts the whole macro from VDD and ``iref`` at zero, raises ``trim`` inside the wait and at its end, and compares the
+search with a second one 40 us later.
+
+Production check
+----------------
+
+A rising edge on ``check`` runs two search ramps, with ``sense`` and ``strobe``, at codes c − 1 and c + 2 around the
+present code c, and then restores c. The code for each ramp is written while the ramp is held in reset. A search leaves
+the largest code whose ramp ends below ``vref``, so the crossing lies within the step from c to c + 1, and a correct
+code reads ``cmp`` low at c − 1 and high at c + 2. Each decision lies at least one step (3.4 mV) from the crossing,
+against 125 uV rms of ramp noise, while decisions at c and c + 1 would fail about 4 % of good parts on noise alone. ``check_pass`` rises with ``done`` when both decisions are
+right and c is neither 0, 126 nor 127. A fuse error of one code passes, and an error of two codes or more fails. At
+codes 0, 126 and 127 the check fails, and its trial codes stop at 0 and 127, so it still runs two ramps. The check
+takes 113 clocks from its acceptance to ``done``.
 
 Tester procedure
 ----------------
 
 Power-up and reset
    Apply VDD, ``iref``, ``vstart`` and ``vref`` at their levels and run ``clk``. Hold ``rst_n`` low for at least
-   2 clocks with ``fuse_valid`` low, then release it. ``code`` reads 64 and ``done`` is low.
+   2 clocks with ``fuse_valid`` low, then release it. ``code`` reads 64 and ``done`` is low. Wait 520 clocks (52 us)
+   before the first request.
 
 Trim
    Raise ``trim`` for at least one clock. Wait 400 clocks (40 us), then read ``done``, ``range_error`` and
@@ -105,15 +132,16 @@ Burn the fuses
    Burn ``code[6:0]`` into ``fuse_code`` and set ``fuse_valid``.
 
 Check after reset
-   Pulse ``rst_n`` low again, now with ``fuse_valid`` high. Three clocks after release ``code`` must equal the
-   fused code while ``done`` stays low. Raise ``ramp_go`` and read ``ramp`` 5.0 us after the falling edge of
-   ``rst`` (``ramp_rst``) with the tester's voltmeter.
+   Pulse ``rst_n`` low again, now with ``fuse_valid`` high. Three clocks after release ``code`` must equal the fused
+   code while ``done`` stays low. Wait 520 clocks, raise ``check`` for at least one clock, wait 120 clocks and read
+   ``done`` and ``check_pass``.
 
-The part passes when ``done`` is high 400 clocks after the trim request, ``range_error`` is low, the code lies
-between 4 and 123 (4 codes from either end of the range, the margin of the ``range_margin`` row), the code after
-the check's reset equals the fused code, and the imaging ramp ends within 18 mV of ``vref``. Any other result fails
-the part. A code near an end of the range points at ``iref``, ``vref`` or the ramp load outside their conditions:
-the search ends at 127 when ``iref`` is absent.
+The part passes when ``done`` is high 400 clocks after the trim request, ``range_error`` is low, the code lies between
+4 and 123 (4 codes from either end of the range, the margin of the ``range_margin`` row), the code after the second
+reset equals the fused code, and ``done`` and ``check_pass`` are high after the check. Any other result fails the part.
+A code near an end of the range points at ``iref``, ``vref`` or the ramp load outside their conditions: the search ends
+at 127 when ``iref`` is absent. The tester never reads the ramp itself, because an instant of a 10 pF internal node
+cannot be read with a voltmeter without moving it.
 
 Electrical characteristics
 --------------------------

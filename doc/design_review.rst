@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the seven at the end of the table. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,15 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - The counter starts at the ramp's own release, and the first and last codes are left out of the average width.
      - ``make column``, recorded in the model record with the first code's width.
+   * - The tester procedure read the 10 pF internal ramp with a voltmeter 5.0 us after release, which neither samples one instant nor leaves the slope alone.
+     - serious
+     - A two-ramp check of the present code by the macro's own comparator (``check``, ``check_pass``). The tester procedure trims, burns the fuses, resets with ``fuse_valid`` high and checks.
+     - The ``logic`` bench's check cases around the model (row ``logic_bench``), the Icarus testbench (``make logic-test``), and the datasheet's tester procedure.
+   * - A check that repeats the decisions at c and c + 1 fails about 4 % of good parts on noise alone, because the crossing can lie anywhere within the 3.4 mV step and the noise is 125 uV rms.
+     - serious
+     - The check decides at c − 1 and c + 2, one step of guard on each side of the crossing, and restores c. It fails at codes 0, 126 and 127.
+     - ``logic`` cases with known answers from the model: a trimmed code and codes one away pass, codes two away fail, and codes 0, 126 and 127 fail on models whose two decisions alone would pass. A check raised during a search is ignored.
+   * - The gates on the ``iref`` line settle slowly after ``iref`` appears, so a search requested 3 clocks after reset release decides its top bit with the DAC nearly off, and an ``ff_hot`` part that needs code 29 ended at 64.
+     - serious
+     - Requests are dropped for a wait after reset release, which the datasheet states. The plan's 256 clocks proved short, because the DAC's bit-0 sink (24 devices of l=20 in series) holds the line back for tens of microseconds, and the wait is 512 clocks (51.2 us).
+     - Rows ``powerup_code`` and ``powerup_first_ramp`` at every corner: the ``powerup`` bench starts the whole macro from VDD and ``iref`` at zero, raises ``trim`` inside the wait and at its end, and compares the code and the first ramp with a second search. The ``logic`` bench's ``power_up_wait`` case and the Icarus tests of the wait's last dropped and first accepted edge.

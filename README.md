@@ -23,7 +23,7 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
 | `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, and 36 units of the array's MIM unit on `vref` to match the array |
 | `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch and their buffers) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
-| `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer and 7-step search, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
+| `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer, 7-step search, two-ramp check of a fused code and power-up wait, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
 | `ramp_source` | `model/ramp_source.va` | Verilog-A model of the current path and the ramp node, built with OpenVAF, its parameters taken at each corner from block simulations of the extracted core by the `model` bench |
 
 ## Pins
@@ -45,14 +45,18 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 |---|---|---|
 | `clk` | input | 10 MHz |
 | `rst_n` | input | Asynchronous reset, low. The ramp is held in reset |
-| `trim` | input | Rising edge starts a search, accepted only when idle |
-| `ramp_go` | input | Rising edge starts one ramp with the present code, accepted only when idle |
+| `trim` | input | Rising edge starts a search, accepted only when idle and after the power-up wait |
+| `ramp_go` | input | Rising edge starts one ramp with the present code, accepted only when idle and after the power-up wait |
+| `check` | input | Rising edge starts the two-ramp check of the present code, accepted only when idle and after the power-up wait |
 | `cmp` | input | Comparator decision |
 | `fuse_code[6:0]`, `fuse_valid` | input | When `fuse_valid` is high at reset release the code is `fuse_code`, otherwise 64 |
 | `ramp_rst`, `sense`, `strobe`, `code[6:0]` | output | To the macro, and `code` to the pins for the fuses |
-| `done`, `range_error` | output | Search finished, held until the next accepted `trim` or a reset (an imaging ramp leaves both as they are). `range_error` is high when the search ended at code 0 or 127 |
+| `done`, `range_error` | output | Search or check finished, held until the next accepted `trim` or `check` or a reset (an imaging ramp leaves both as they are). `range_error` is high when the search ended at code 0 or 127 |
+| `check_pass` | output | Rises with `done` when the checked code passed |
 
 A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. On the ramps of a search, `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. Imaging ramps (`ramp_go`) leave `sense` and `strobe` low, because the closing sense gate would bend the top 40 codes of every column by more than 1 mV. The code changes only while the ramp is held in reset, and a search takes 7 ramps.
+
+After reset release the logic drops every request for 512 clocks (51.2 us), because the `iref` gate line settles slowly after power-up. The DAC's bit-0 sink is 24 devices of l=20 in series, and its channel charge holds the line back for tens of microseconds. A `check` runs two search ramps at codes c − 1 and c + 2 around the present code c and then restores c. A correct code reads `cmp` low at c − 1 and high at c + 2, so each decision stands one step from the crossing, and `check_pass` rises with `done`. A fuse error of two codes or more fails, and so do codes 0, 126 and 127. The check takes 2 ramps (11.2 us) and is the production test of a fused code, since a tester cannot read one instant of the 10 pF internal ramp. The datasheet gives the tester procedure.
 
 ## Layout
 
