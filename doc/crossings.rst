@@ -239,3 +239,51 @@ The reference current's tolerance was run once at the two corners that press the
 ``signoff sim signoff/begonia_ramp.toml macro --samples 0 --at iref_scale=...`` at commit 9d7f30e. The other
 benches of the macro were not run again at the crossings after the repairs.
 
+
+The drawn comparator
+--------------------
+
+Once the comparator was drawn, its own configuration's ``comparator`` bench was run at every crossing corner on its
+extracted netlist (``signoff sim`` on ``build/crossings/comparator.toml``, the comparator's configuration with the
+crossing corners appended, no mismatch, the array on the ramp from its schematic). The first drawn comparator read a
+differential kick of 0.73 mV at ``ff_hot_low``, over the 0.5 mV row (0.47 mV on its schematic in the same bench).
+Its ``vref`` decoupling refilled straight from the 1 kOhm source during the decision, while the ramp only shares into
+the columns behind their 2 kOhm. A resistor of about 1 kOhm (``res_high_po`` w=0.69 l=1) now sits between the
+``vref`` pin and the decoupling, and the bench reads the reference side's kick on the decoupling behind it. The runs
+below are of that comparator, as committed at 98d0452.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``comparator_kick`` (mV)
+     - ``comparator_delay`` (ns)
+     - Threshold (mV)
+   * - ``ss_cold_high``
+     - 0.200
+     - 1.73
+     - −0.08
+   * - ``ss_hot_low``
+     - 0.078
+     - 2.66
+     - −0.23
+   * - ``ff_hot_low``
+     - 0.186
+     - 2.13
+     - −0.23
+   * - ``ss_low_rc``
+     - 0.146
+     - 2.21
+     - −0.23
+   * - ``ff_high_rc``
+     - 0.190
+     - 1.65
+     - −0.23
+   * - ``ff_cold_high``
+     - 0.251
+     - 1.52
+     - −0.23
+
+Every comparator row holds at every crossing. At the cold crossings the kick now comes out with the opposite sign,
+so the resistor slightly overcompensates there. The power-up bench and the other benches of the macro were not run
+at the crossings with the drawn comparator.

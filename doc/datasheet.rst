@@ -72,7 +72,7 @@ Supply ``VDD``  1.71 to 1.89 V                       One supply for analog block
 Temperature     −20 to 85 C
 ``iref``        2.0 uA ± 5 %, source of 100 MOhm     Drawn from VDD into the pin
 ``vstart``      0.3 V, source of 100 Ohm
-``vref``        1.2 V, source of 1 kOhm              Decoupled by 8.5 pF inside the macro
+``vref``        1.2 V, source of 1 kOhm              8.5 pF behind 1 kOhm inside the macro
 Ramp load       1.5 pF of MIM behind 2 kOhm of poly  The columns, 10 pF with the array
 ``clk``         10 MHz
 ==============  ===================================  ========================================
@@ -100,9 +100,11 @@ request is not queued and must be raised again. The wait covers the settling of 
 The line carries the gates of the whole DAC and of the mirror's bias sink, and the DAC's bit-0 sink is 24 devices of
 l=20 in series, whose channel charge settles over tens of microseconds and holds the line back. With VDD and ``iref``
 rising together from zero in 1 us, the current at code 64 was still 1.4 to 1.5 % low 30 us later, and within 0.12 %
-only after 50 us (current path with the ramp held at 0.75 V, extracted core, the three corners). The ``powerup`` bench
-starts the whole macro from VDD and ``iref`` at zero, raises ``trim`` inside the wait and at its end, and compares the
-search with a second one 40 us later.
+only after 50 us (one transient of the current path alone with the ramp held at 0.75 V, extracted blocks, at the
+three corners, run once outside CI). The ``powerup`` bench starts the whole macro from VDD and ``iref`` at zero,
+raises ``trim`` inside the wait and once it is over, and compares that search with a second one 40 us later. In the
+CI run both reached the same code at every corner, and the first ramp of the early search ended within 0.375 mV of
+the settled one. With a wait of 256 clocks it ended 10.4 mV low at ``ss_cold``, three steps.
 
 Production check
 ----------------
@@ -146,52 +148,56 @@ cannot be read with a voltmeter without moving it.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run (``.ci/run``) at commit 74e7db7 on 2026-12-21, in which every
+Every figure below comes from the clean-clone CI run (``.ci/run``) at commit a32f17b on 2026-12-21, in which every
 configuration ended SIGNOFF PASS, at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
-(slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted core" means the
-extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch`` and ``ramp_cap`` with the schematics of the
-comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff
-labels these rows "met on the schematic", because part of the circuit is still a schematic. The ``end_error`` and
-``range_margin`` rows hold 10 fixed-seed mismatch samples at each corner, and the comparator's threshold holds
-3 sigma of 30 samples at each corner.
+(slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted blocks" means the
+extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch``, ``ramp_cap`` and ``comparator`` with the
+schematics of the interface buffers and the top level, whose nets of the current path and the ramp node carry
+estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are
+still schematics. The ``end_error`` and ``range_margin`` rows hold 10 fixed-seed mismatch samples at each corner, and
+the comparator's threshold holds its mean plus and minus 3 sigma of 30 samples at each corner. signoff's table lists
+the larger of the upper bounds (4.91 mV at ``ss_cold``), and the worst distance from zero is the lower bound at
+``ff_hot``.
 
-=====================================================  ===============  ==========  ====================  ==========================
+=====================================================  ===============  ==========  ====================  ==============================
 Parameter                                              Limit            Worst       Where                 Source
-=====================================================  ===============  ==========  ====================  ==========================
-End-of-window error after trim, with offset, mismatch  at most 18 mV    4.75 mV     ``ff_hot`` sample 10  extracted core, logic
-End-of-window error after trim, nominal                at most 18 mV    1.17 mV     ``tt``                extracted core, logic
-Ramps until the search settles                         at most 8        7           every corner          extracted core, logic
-Trimmed code from either end of the range, mismatch    at least 4       22 codes    ``ss_cold`` sample 4  extracted core, logic
-Rise of the last search ramp during the strobe         at least 5 mV    6.72 mV     ``ff_hot``            extracted core, logic
-Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.081 mV    ``ss_cold``           extracted core
-Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.100 mV    ``ss_cold``           extracted core
-Ramp INL added by the comparator                       at most 0.05 mV  0.019 mV    ``ff_hot``            extracted core
-Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.114 mV    ``ss_cold``           extracted core
-Ramp noise at the end of the window (estimate)         at most 300 uV   125 uV      ``ff_hot``            extracted core
-Power while ramping                                    at most 60 uW    25.1 uW     ``tt``                extracted core
-Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.078 %     ``ss_cold``           extracted core (stretch)
-DAC DNL at the seven major transitions                 at most 0.5      0.099 step  ``ss_cold``           extracted core
-Mirror INL from its output conductance, code 127       at most 0.15 mV  0.063 mV    ``ss_cold``           extracted core
-Comparator threshold, 3 sigma of 30 samples            at most 6 mV     4.04 mV     ``ff_hot``            schematic, extracted array
-Comparator kickback, differential                      at most 0.5 mV   0.196 mV    ``ff_hot``            schematic, extracted array
-Comparator decision time, 1 mV overdrive               at most 20 ns    2.05 ns     ``ss_cold``           schematic, extracted array
-Model against transistors, end-of-window voltage       at most 2.7 mV   1.66 mV     ``ff_hot``            model and extracted core
+=====================================================  ===============  ==========  ====================  ==============================
+End-of-window error after trim, with offset, mismatch  at most 18 mV    3.31 mV     ``ff_hot`` sample 6   extracted blocks, logic
+End-of-window error after trim, nominal                at most 18 mV    0.82 mV     ``ss_cold``           extracted blocks, logic
+Ramps until the search settles                         at most 8        7           every corner          extracted blocks, logic
+Trimmed code from either end of the range, mismatch    at least 4       22 codes    ``ss_cold`` sample 2  extracted blocks, logic
+Rise of the last search ramp during the strobe         at least 5 mV    6.34 mV     ``ff_hot``            extracted blocks, logic
+Code after a power-up search against a settled one     0                0           every corner          extracted blocks, logic
+First power-up search ramp against a settled one       at most 1.7 mV   0.375 mV    ``ff_hot``            extracted blocks, logic
+Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.080 mV    ``ss_cold``           extracted blocks
+Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.100 mV    ``ss_cold``           extracted blocks
+Ramp INL added by the comparator                       at most 0.05 mV  0.018 mV    ``ff_hot``            extracted blocks
+Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.118 mV    ``ss_cold``           extracted blocks
+Ramp noise at the end of the window (estimate)         at most 300 uV   125 uV      ``ff_hot``            extracted blocks
+Power while ramping                                    at most 60 uW    25.1 uW     ``tt``                extracted blocks
+Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.078 %     ``ss_cold``           extracted blocks (stretch)
+DAC DNL at the seven major transitions                 at most 0.5      0.099 step  ``ss_cold``           extracted blocks
+Mirror INL from its output conductance, code 127       at most 0.15 mV  0.063 mV    ``ss_cold``           extracted blocks
+Comparator threshold, mean ± 3 sigma of 30 samples     at most 6 mV     5.27 mV     ``ff_hot``            extracted comparator and array
+Comparator kickback, differential                      at most 0.5 mV   0.283 mV    ``ff_hot``            extracted comparator and array
+Comparator decision time, 1 mV overdrive               at most 20 ns    2.22 ns     ``ss_cold``           extracted comparator and array
+Model against transistors, end-of-window voltage       at most 2.7 mV   1.65 mV     ``ff_hot``            model and extracted blocks
 Model INL at the trimmed code                          at most 0.15 mV  0.086 mV    ``ss_cold``           model
-INL of the model's ramp less the transistors'          at most 0.05 mV  0.006 mV    ``tt``                model and extracted core
-Model's ripple deviation against the transistors'      at most 0.1 mV   0.079 mV    ``ff_hot``            model and extracted core
-Logic bench failures around the model                  0                0           eleven cases          logic and model
+INL of the model's ramp less the transistors'          at most 0.05 mV  0.006 mV    ``tt``                model and extracted blocks
+Model's ripple deviation against the transistors'      at most 0.1 mV   0.082 mV    ``ff_hot``            model and extracted blocks
+Logic bench failures around the model                  0                0           23 cases              logic and model
 Unknown outputs after reset (Icarus)                   0                0                                 logic
-Setup slack, slow and fast, 5 % derate                 at least 0 ns    77.57 ns    slow                  routed logic
-Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.206 ns    fast                  routed logic
+Setup slack, slow and fast, 5 % derate                 at least 0 ns    76.92 ns    slow                  routed logic
+Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.212 ns    fast                  routed logic
 Routing and DRC violations                             0                0                                 routed logic
-=====================================================  ===============  ==========  ====================  ==========================
+=====================================================  ===============  ==========  ====================  ==============================
 
 The noise figure is an estimate from ``.noise`` of the current path at code 64 with flicker, weighted by the 5.0 us
 window, plus reset kT/C, because ngspice's devices are silent in a transient. The ripple runs in steady state: the
 square wave starts from its mean, where the operating point is solved. The drift bench holds the reference current
 constant over temperature, so the drift of ``iref`` itself adds to its figure. The comparator rows drive the
-comparator's schematic from a bench current into the extracted array and the column load, its real load during the
-decision. The model's ripple deviation is a few percent of the transistors' (0.017 mV against 0.096 mV at
+extracted comparator from a bench current into the extracted array and the column load, its real load during the
+decision. The model's ripple deviation is a few percent of the transistors' (0.017 mV against 0.099 mV at
 ``ff_hot``), so that row holds because the transistors' own deviation is small, and the model record says why.
 
 The drawn blocks hold their own rows on their extracted netlists (``signoff run signoff/BLOCK.toml``, in the same
@@ -206,7 +212,21 @@ Block             Row                                                           
 ``reset_switch``  The same at 85 C and 1.71 V                                        at most 5 mV     3.48 mV     slow devices
 ``reset_switch``  Step of the ramp at release, with the array and the column load    at most 0.2 mV   0.132 mV    ``ff_hot``
 ``ramp_cap``      Array capacitance above 36 kit units, wiring included              at most 1 %      0.87 %      ``ff_hot``
+``comparator``    Decision threshold, mean ± 3 sigma of 30 samples                   at most 6 mV     4.71 mV     ``ff_hot``
+``comparator``    Differential kickback, with the array and the column load          at most 0.5 mV   0.227 mV    ``ff_hot``
+``comparator``    Decision time at 1 mV overdrive                                    at most 20 ns    2.23 ns     ``ss_cold``
 ================  =================================================================  ===============  ==========  ===================
+
+The comparator is drawn in a block of 109.04 × 87.40 um. Its 40 MIM units of the array's own size fill an 8 × 5
+array, 36 of them on ``vref`` behind the series resistor and the four kickback reservoirs in the middle of the top
+row, two on each input. The devices sit in one strip above it, mirrored about the centre: the input pair as a 2 × 2
+common-centroid quad of halves with dummies on VSS, the latch, precharge and sense-gate pairs side by side, and the
+lines of ``dp``, ``dm``, ``outp`` and ``outm`` swapping tracks in the middle so that each side sees the same wiring.
+The sense gates sit in an n-well tied to the inner ``vref``, and p-tap and n-tap rings surround the devices.
+Drawing raised the threshold's spread: 3 sigma over 30 samples reads 4.91 to 4.94 mV over the three corners in the CI
+run, against 3.93 to 4.04 mV with the comparator's schematic in the CI run at 74e7db7, and 4.05 to 4.29 mV on a
+second seed (``--seed 7``, the comparator's own configuration, one ``signoff sim`` after the CI run) against 3.37 to
+3.49 mV on the schematic. Which part of the wiring causes it was not separated.
 
 End-of-window error budget
 --------------------------
@@ -215,18 +235,19 @@ The search leaves the largest code whose ramp ends below ``vref``, so the trimme
 it, and the comparator's offset and the DAC's step error at the decisive transition add to that. The budget below
 uses the figures of the same CI run.
 
-==========================================  ====  ==========================================
+==========================================  ====  ===============================================
 Term                                        mV    From
-==========================================  ====  ==========================================
+==========================================  ====  ===============================================
 Search quantization, at most one step       3.4   trim law (0.375 % of the current)
 DAC DNL at the decisive transition          0.34  ``dac_dnl``, 0.099 step
-Comparator offset, 3 sigma                  4.04  ``comparator_offset``, 30 samples a corner
-Kickback, charge sharing at the sense gate  0.20  ``comparator_kick``
-Sum                                         7.98
-Margin to 18 mV                             10.0
-==========================================  ====  ==========================================
+Comparator offset, mean and 3 sigma         5.27  ``comparator_offset``, 30 samples, ``ff_hot``
+Kickback, charge sharing at the sense gate  0.28  ``comparator_kick``
+Sum                                         9.29
+Margin to 18 mV                             8.7
+==========================================  ====  ===============================================
 
-The largest end error measured over the 33 ``macro`` runs is 4.75 mV, inside that sum.
+The offset term is the threshold's largest distance from zero over the three corners, its mean included (−0.33 mV
+at ``ff_hot``, where 3 sigma is 4.94 mV). The largest end error measured over the 33 ``macro`` runs is 3.31 mV, inside that sum.
 
 Reference current tolerance
 ---------------------------
@@ -243,10 +264,11 @@ Trim logic
 
 The stock OpenROAD flow places and routes ``trim_search`` on ``sky130hd`` at 10 MHz (``flow/config.mk``,
 ``flow/constraint.sdc``), with its timing repaired and judged at the slow (``ss_100C_1v60``) and fast
-(``ff_n40C_1v95``) Liberty corners, a 5 % derate and a 0.1 ns hold margin. In the CI run above it gave 2327 um²
-of cell area, setup slack 77.57 ns (slow) and 79.19 ns (fast), hold slack 0.655 ns (slow) and 0.206 ns (fast),
-and no routing, DRC, antenna, slew, capacitance or fanout violation. An earlier run of the same flow counted 225
-cells (38 flip-flops) without taps and fill on an 80 × 80 um die. These are the flow's own OpenROAD figures.
+(``ff_n40C_1v95``) Liberty corners, a 5 % derate and a 0.1 ns hold margin. In the CI run above it placed 381 cells
+(61 flip-flops) without taps and fill, 3825 um² of cells (3909 um² with taps, 82 % of the 80 × 80 um die's core),
+with setup slack 76.92 ns (slow) and 79.09 ns (fast), hold slack 0.658 ns (slow) and 0.212 ns (fast), and no
+routing, DRC, antenna, slew, capacitance or fanout violation. The check and the 9-bit power-up counter took the block
+from 225 cells and 2327 um² to these figures. These are the flow's own OpenROAD figures.
 
 Slope spread before and after trim
 ----------------------------------
@@ -254,18 +276,18 @@ Slope spread before and after trim
 The first ramp of every search runs at code 64, the untrimmed code. The ``macro`` bench reads it before ``sense``
 rises and carries its slope to the end of the window (``untrimmed_end_mv``), then reads the trimmed imaging
 ramp's end error against ``vref`` (``end_error_mv``). Both come from the same 33 ``macro`` runs of the CI run
-above (the nominal run and 10 mismatch samples at each corner), extracted core with the logic in d_cosim.
+above (the nominal run and 10 mismatch samples at each corner), extracted blocks with the logic in d_cosim.
 
 ===========  ==============================  ===============  ===============================  =============
 Corner       Code 64 end against vref (mV)   Slope error (%)  Trimmed end error, largest (mV)  Trimmed codes
 ===========  ==============================  ===============  ===============================  =============
-``tt``       −13.1 to +3.7 (mean −6.4)       −1.5 to +0.4     3.77                             63 to 67
-``ss_cold``  −120.6 to −102.4 (mean −113.4)  −13.4 to −11.4   2.09                             98 to 105
-``ff_hot``   +116.0 to +132.1 (mean +122.4)  +12.9 to +14.7   4.75                             30 to 33
+``tt``       −13.6 to +3.3 (mean −6.8)       −1.5 to +0.4     3.04                             62 to 68
+``ss_cold``  −121.0 to −102.8 (mean −113.7)  −13.4 to −11.4   2.43                             98 to 105
+``ff_hot``   +115.4 to +131.5 (mean +121.9)  +12.8 to +14.6   3.31                             29 to 34
 ===========  ==============================  ===============  ===============================  =============
 
-Across process, supply, temperature and mismatch, the untrimmed slope spreads over 28 % (252 mV at the end of the
-window). After trim every run ends within 4.8 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
+Across process, supply, temperature and mismatch, the untrimmed slope spreads over 28 % (253 mV at the end of the
+window). After trim every run ends within 3.4 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
 and the DAC's DNL at the decisive transition.
 
 Curves
@@ -299,4 +321,4 @@ mirror carries 53 % (its output device 42 %) and the DAC 47 %.
 
 .. image:: core_layout.png
 
-The four drawn blocks side by side (DAC below, then the mirror, the reset switch and the array).
+The five drawn blocks side by side (DAC below, then the mirror, the reset switch, the array and the comparator).

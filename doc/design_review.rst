@@ -82,11 +82,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The comparator bench put one 10 pF MIM on ``ramp``. During the 1 to 2 ns decision the ramp shows only the 8.5 pF array, because the columns sit behind 2 kOhm. With the real load the kick was 0.69 mV (``tt``), 1.06 mV (``ff_hot``) and 0.44 mV (``ss_cold``) against the 0.5 mV row, which read 0.20 mV.
      - serious
      - The comparator bench drives ``ramp_cap`` and the column load. The ``vref`` decoupling is 36 units of the array's own MIM unit, so it matches the array over the capacitance corners.
-     - Row ``comparator_kick`` at every corner, and the ``comparator`` bench at the crossing corners, fast and cold at 1.89 V among them (crossing-corner record).
+     - Row ``comparator_kick`` at every corner, in the whole-macro configuration and in the comparator's own on its extracted netlist, and the ``comparator`` bench at the crossing corners, fast and cold at 1.89 V among them, before and after drawing (crossing-corner record). The drawn comparator's ``vref`` decoupling sits behind 1 kOhm, which held the kick at the fast, hot, low-supply crossing to 0.19 mV.
    * - The comparator's offset row read 3.5 mV at 3 sigma from 10 samples at ``tt``. Over 30 samples at each corner sigma was 1.8, 1.7 and 2.0 mV, so 3 sigma was 6.3 mV at ``ff_hot``, over the 6 mV row.
      - serious
      - Latch NMOS doubled (w=8 l=0.5), input pair 18 um², slower tail, longer sense-gate NMOS and precharge devices, and two array units as each reservoir.
-     - Row ``comparator_offset`` over 30 samples at each corner, and a second seed run once (failure log).
+     - Row ``comparator_offset`` over 30 samples at each corner, in the whole-macro configuration and, since the comparator is drawn, in its own configuration on its extracted netlist, and a second seed run once before and once after drawing (failure log, datasheet).
    * - The supply bench started the square wave at its low level, so the rippled runs stepped the mean supply by 25 mV just before release, and the slow ``iref`` line turned the step into most of the 0.28 mV reported. A real supply step at the start of a conversion moves the ramp the same way, and no row covered it.
      - serious
      - The square wave starts from its mean, where the operating point is solved, so the clean and rippled runs differ by the ripple alone. A VDD-step row comes with the redrawn DAC, whose VDD-following buses will be shielded from the ``iref`` line.

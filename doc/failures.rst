@@ -93,6 +93,18 @@ Reset switch stepping the ramp at release
 Gate contact under the minimum metal area
    At l=0.15 the generator's gate contacts carry less metal than rule ``m1.6`` allows (0.083 um²), at both ends of the gate. The reset switch is drawn with its top gate contact alone, and its metal is grown upward.
 
+Extracted comparator deciding 3 mV off
+   The first extracted comparator decided at −3.05 mV with no mismatch, so the −1 mV decision read high and the delay row read 60 ns (``signoff sim signoff/comparator.toml comparator`` at ``tt``). Symmetrising the extracted capacitors one pair at a time found two causes of about 2 mV each: the tail's strobe riser ran beside ``outm``'s gate column alone, and the ``dp`` and ``dm`` bars lay at two heights. An open copy of the riser on the other side and bars that swap tracks in the middle over a ``met4`` bridge left −1.95 mV.
+
+Latch outputs at two heights
+   The remaining −1.95 mV came from the crossing lines of ``outp`` and ``outm``, where one ran 1 um nearer the precharge gates and took 0.09 fF more of ``strobe``, about 10 mV a femtofarad on those nodes. The two lines now swap tracks as ``dp`` and ``dm`` do, with the strobe risers clear of both bridges, and the threshold is −0.23 mV at ``tt`` with a 2.0 ns decision.
+
+Comparator rules met on the way
+   Magic's DRC found the ``met3`` buses 1.24 um from the reservoir top plates (rule ``capm.11``), two ``via1`` pads of the hold switch 0.08 um apart, and the output driver's PMOS too near its n-tap. The buses moved out to 1.45 and 2.25 um, the hold switch and its riser moved, and the driver went 0.25 um higher. The first LVS failed on the output driver, drawn at the inverter's default widths rather than 0.65 and 1.3 um.
+
+Comparator kick at the fast, hot, low-supply crossing
+   The drawn comparator's differential kick read 0.73 mV at ``ff_hot_low`` against 0.5 mV (``comparator`` bench at the crossing corners). Its ``vref`` decoupling refilled straight from the 1 kOhm source during the decision, while the ramp only shares into the columns behind their 2 kOhm, and with ``vref`` isolated the kick changed sign (+0.59 mV on the schematic). A ``res_high_po`` of w=0.69 l=1, about 0.9 to 1 kOhm, now sits between the ``vref`` pin and the decoupling, and the worst kick over the three corners and six crossings is 0.25 mV, with threshold and delay unchanged.
+
 Logic and cosimulation
 ----------------------
 
@@ -113,6 +125,10 @@ Testbench request shorter than a clock
 
 Benches
 -------
+
+Event-domain clock stopped by Icarus
+   The logic's clock as an analog pulse source cuts ngspice's time step at each of its four corners a period, and with the 51.2 us power-up wait one ``macro`` run took 37,726 time points. A clock made in the event domain (XSPICE ``d_osc``) fed to the logic directly took 11,235 and a third of the time at ``tt``, with the same figures within 0.002 mV, but a ``powerup`` run at ``ss_cold`` stopped with "time reversal in Icarus Shim VPI", because ngspice took back a step after Icarus had passed a clock edge. The benches keep the analog clock, whose breakpoints hold the steps short at every edge.
+
 
 Comparisons read as redirection
    The ngspice control language takes ``>`` and ``<`` in an expression as redirection of the output, and a test deck left files named after the right-hand side in the work tree. The decks use ``gt``, ``lt``, ``ge`` and ``le``.

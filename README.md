@@ -21,7 +21,7 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `ramp_mirror` | `ip/ramp_mirror.spice` | 4:1 wide-swing cascode mirror of low-Vt PMOS, with its cascode bias leg fed from the reference diode |
 | `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` by the kit's area and edge terms |
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
-| `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, and 36 units of the array's MIM unit on `vref` to match the array |
+| `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, and 36 units of the array's MIM unit behind a 1 kOhm series resistor on `vref`, to match the array and the columns during the decision |
 | `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch and their buffers) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
 | `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer, 7-step search, two-ramp check of a fused code and power-up wait, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
 | `ramp_source` | `model/ramp_source.va` | Verilog-A model of the current path and the ramp node, built with OpenVAF, its parameters taken at each corner from block simulations of the extracted core by the `model` bench |
@@ -60,9 +60,9 @@ After reset release the logic drops every request for 512 clocks (51.2 us), beca
 
 ## Layout
 
-The core is drawn: `trim_dac`, `ramp_mirror`, `reset_switch` and `ramp_cap`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. `make layout` writes their GDS under `build/layout/`. The comparator and the top level stay schematic, and the top level keeps its estimated wire loads for the nets between blocks.
+The current path, the array and the comparator are drawn: `trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap` and `comparator`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. The scripts share one small file of drawing helpers (`layout/draw.tcl`: a box on a layer, a via, a pin, a net label). `make layout` writes their GDS under `build/layout/`. The top level stays schematic and keeps its estimated wire loads for the nets of the current path and the ramp node. The comparator's extraction carries its own lines of `vref`, `sense`, `strobe` and `cmp` (103, 7.4, 8.7 and 3.6 fF against the 15, 5, 5 and 3 fF estimated before), so those estimates are gone, and the short hops from the interface buffers to its pins are not counted until the top level is drawn.
 
-Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and rows on a bench that holds the block alone, loaded with its real next stage. The whole-macro configuration simulates the four extracted netlists. The block rows and their figures are in the datasheet.
+Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and rows on a bench that holds the block alone, loaded with its real next stage. The whole-macro configuration simulates the five extracted netlists. The block rows and their figures are in the datasheet.
 
 | Block | Floorplan | Size | Extracted devices (dummies) |
 |---|---|---|---|
@@ -70,22 +70,23 @@ Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml
 | `ramp_mirror` | D I I O I I D with the cascodes above in the same order, bias device beside, n-tap ring, NMOS bias sink in its own p-tap ring | 115.42 × 34.25 um | 16 (4) |
 | `reset_switch` | One minimum-length device in a p-tap ring | 2.11 × 2.89 um | 1 (0) |
 | `ramp_cap` | 6 × 6 live units in a ring of 28 dummy units, top plates on `met4` strips, bottom plates on `met3` | 109.04 × 108.56 um | 64 (28) |
+| `comparator` | 8 × 5 MIM units (36 on `vref`, the four reservoirs in the middle of the top row) under one strip of devices: the input pair as a 2 × 2 common-centroid quad of halves with dummies, latch, precharge and sense-gate pairs mirrored about the centre with crossing lines that swap tracks, sense gates in an n-well on the inner `vref`, the series resistor at the left edge, p-tap and n-tap rings | 109.04 × 87.40 um | 84 (4) |
 
 Every drawn width is a whole number of 10 nm and the schematics carry the drawn widths.
 
 Magic's extraction with the kit's technology counts `met4` over a MIM capacitor as coupling to its `met3` bottom plate, which the device model already holds, so part of the array's wiring share in the datasheet is that effect. The array drawn with the generator's full contact strips read 6.3 %, so each top plate is contacted in its middle and reached by a short leaf of `met4`.
 
-![The four drawn blocks, side by side](doc/core_layout.png)
+![The five drawn blocks, side by side](doc/core_layout.png)
 
-The picture places the four blocks side by side for viewing (the DAC below, then the mirror, the reset switch and the array). It is made by `make plots` with `doc/layout_picture.py`.
+The picture places the five blocks side by side for viewing (the DAC below, then the mirror, the reset switch, the array and the comparator). It is made by `make plots` with `doc/layout_picture.py`.
 
 ## Results
 
-The clean-clone CI runs (`.ci/run`) at commits 74e7db7 and 88e26ff on 2026-12-21 ended SIGNOFF PASS on all five configurations, with the same worst figure in every row. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
+The clean-clone CI run (`.ci/run`) at commit a32f17b on 2026-12-21 ended SIGNOFF PASS on all six configurations. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
 
-Every transistor figure comes from the extracted netlists of the drawn core (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`) with the schematics of the comparator, the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because part of the circuit is still a schematic. The model rows compare the Verilog-A model with the extracted core at each corner, the `logic` rows run the search around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
+Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers and the top level, whose nets of the current path and the ramp node carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search and the check around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
 
-In short, at the worst corner: the trimmed end error is 4.75 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.081 mV (0.44 mV), the deviation under the specification's supply ripple is 0.114 mV (0.5 mV), the noise estimate is 125 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.66 mV (2.7 mV). The comparator's threshold is 4.04 mV at 3 sigma over 30 samples a corner (6 mV).
+In short, at the worst corner: the trimmed end error is 3.31 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.080 mV (0.44 mV), the deviation under the specification's supply ripple is 0.118 mV (0.5 mV), the noise estimate is 125 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.65 mV (2.7 mV). The drawn comparator's threshold stays within 5.27 mV of zero at its mean plus and minus 3 sigma over 30 samples a corner (6 mV), its kick is 0.283 mV (0.5 mV) and its decision 2.22 ns (20 ns). A search started as soon as the power-up wait ends, after VDD and `iref` rise from zero, reaches the code of a settled search at every corner, and its first ramp ends within 0.375 mV of a settled one (1.7 mV).
 
 The supply ripple is measured in steady state, with the square wave started from its mean, so the clean and rippled runs differ by the ripple alone. The earlier figure of 0.29 mV came mostly from the bench: its square wave started at its low level, which stepped the mean supply by 25 mV just before release, and the slow settling of the `iref` gate line (about 20 pF charged by 2 uA) turned that step into a drift through the window. A real supply step, such as the column counters starting a conversion, moves the ramp the same way. The project's row on a 50 mV VDD step at release comes with the redrawn DAC and stands in `signoff/pending`.
 
@@ -95,11 +96,11 @@ The `drift` bench holds the bench reference current constant over temperature, s
 
 The Verilog-A model (`model/ramp_source.va`) is the current path as equations: one weight for each code bit, the output conductance, a saturation knee, a static supply term and a supply coupling term, with the ramp node's capacitance, the start level with its release step and the comparator threshold beside them. The `model` bench takes every parameter at each corner from block simulations of the extracted core (the DC current path, an `.ac` against VDD, an `.ac` of the ramp node, one release of the reset switch), never from the ramps that it is judged on, and then compares separate imaging ramps of the model and the transistors at codes 8, 32, 64, 96, 120 and the trimmed code (`model_match`). It also holds the INL of the difference between the two ramps (`model_inl_match`) and their deviations under the specification's ripple (`model_ripple_match`). The planted fault `fit_takes_dac_current` makes the fit take the DAC's output current for the ramp current and must fail `model_match`, and `mirror_bias_on_supply` must fail `model_inl`. The fit, its known limits and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
 
-The `logic` bench runs the search in d_cosim around the model over eleven cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search, a fuse load at reset and an imaging ramp after a search. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, and 7 ramps a search. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
+The `logic` bench runs the search in d_cosim around the model over 23 cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search with a request inside the wait that follows, a fuse load at reset, an imaging ramp after a search, requests inside the power-up wait, the check of a trimmed code, of codes one and two away and of codes 0, 126 and 127, a check raised during a search, requests during a check, and the whole tester sequence. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, 7 ramps a search and 2 a check. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The `powerup` bench starts the whole macro with its logic from VDD and `iref` at zero, raises `trim` 3 and 256 clocks after reset release (both inside the wait) and again once the wait is over, and compares that search with a second one 40 us later (rows `powerup_code` and `powerup_first_ramp`). The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
 
 ## Use
 
-`make` builds the logic image for d_cosim, the model and the layout, and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it builds everything, runs the logic testbench and the reset test in Icarus and the Tcl tests of the measurements, then `signoff run` whole on every configuration in `signoff/` (the whole macro and the four drawn blocks). CI runs `.ci/run`, which installs its packages, calls `make check`, prints the pending list, every verdict and its own run time, and fails if any configuration ends SIGNOFF FAIL or ERROR.
+`make` builds the logic image for d_cosim, the model and the layout, and runs the `macro` bench at `tt`, printing its figures. `make check` is the test command of CI: it builds everything, runs the logic testbench and the reset test in Icarus and the Tcl tests of the measurements, then `signoff run` whole on every configuration in `signoff/` (the whole macro and the five drawn blocks). CI runs `.ci/run`, which installs its packages, calls `make check`, prints the pending list, every verdict and its own run time, and fails if any configuration ends SIGNOFF FAIL or ERROR.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
@@ -113,27 +114,31 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make plots` | Runs `sweep`, `column` and the `linearity` and `noise` benches, and remakes the PNG files in `doc/` with gnuplot and KLayout |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit 9d7f30e on 2026-12-21, with the core extracted. They were run side by side, up to eight at once on 8 cores, except `macro`, which was timed alone. On the same day the commit before the repairs of this table (e704319) took 286 s for one `macro` run alone, against the 91 s recorded for it earlier, so this machine ran about three times slower than when the earlier times were taken.
+Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit a32f17b on 2026-12-21, with every drawn block extracted, the comparator included. They were run side by side, up to seven at once on 8 cores, except `macro`, which was timed alone. The same `macro` run took 320 s alone earlier that day, with the same 37,726 time points, so this machine's speed varies by about half from hour to hour.
 
 | Configuration | Bench | Deck | Run time at `tt`, one core |
 |---|---|---|---|
-| `begonia_ramp` | `macro` | `benches/macro.sp` | 269 s |
-| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 189 s |
-| `begonia_ramp` | `supply` | `benches/supply.sp` | 651 s |
-| `begonia_ramp` | `noise` | `benches/noise.sp` | 28 s |
-| `begonia_ramp` | `drift` | `benches/drift.sp` | 114 s |
-| `begonia_ramp` | `current` | `benches/current.sp` | 184 s |
-| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 15 s |
+| `begonia_ramp` | `macro` | `benches/macro.sp` | 463 s |
+| `begonia_ramp` | `powerup` | `benches/powerup.sp` | 718 s |
+| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 188 s |
+| `begonia_ramp` | `supply` | `benches/supply.sp` | 650 s |
+| `begonia_ramp` | `noise` | `benches/noise.sp` | 29 s |
+| `begonia_ramp` | `drift` | `benches/drift.sp` | 106 s |
+| `begonia_ramp` | `current` | `benches/current.sp` | 190 s |
+| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 21 s |
 | `begonia_ramp` | `cosim` | `benches/cosim.sp` | 4 s |
-| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 159 s |
-| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 52 s |
-| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 259 s |
-| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 17 s |
-| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 4 s |
+| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 156 s |
+| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 142 s |
+| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 379 s |
+| `comparator` | `comparator` | `benches/comparator.sp` | 20 s |
+| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 19 s |
+| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 3 s |
 | `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 7 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 3 s |
 
-A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time, then `supply`, whose six rippled runs each last as long as the clean one. `linearity` runs the macro and a copy without its comparator side by side. The `model` bench runs the block simulations, six transistor ramps and a rippled one. In the clean-clone CI run at commit 74e7db7 the rows of `begonia_ramp` took 2137 s on 8 cores and its four planted faults 286 s, and the whole `.ci/run` took 2557 s, over the 30 minutes that CI aims at. A second clean-clone run at commit 88e26ff, on a less loaded machine, took 1292 s for the rows, 249 s for the faults and 1646 s in all, and gave the same worst figure in every row. The four block configurations take under a minute each.
+A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time. Its transient now lasts 98 us, since every search waits out the logic's 51.2 us power-up wait, against 46 us before, and the clock's edges set most of its time steps (37,726 in one run), so it costs about as much while it waits as while it ramps. Then come `supply`, whose six rippled runs each last as long as the clean one, and `powerup`, whose transient lasts 133 us. The `comparator` configuration repeats the comparator's 93 runs on the comparator alone.
+
+In the clean-clone CI run at commit a32f17b the rows of `begonia_ramp` took 2852 s on 8 cores, its four planted faults 404 s and the comparator's configuration about 210 s, and the whole `.ci/run` took 3572 s, twice the 30 minutes that CI aims at. The run before the power-up wait and the drawn comparator, at commit 88e26ff, took 1646 s in all. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source. The four other block configurations take under a minute each.
 
 ## Tools
 
