@@ -378,21 +378,19 @@ set latchn_p [mos nfet 8 0.5 right -6.5 $latch_y]
 set latchn_m [mos nfet 8 0.5 left 6.5 $latch_y]
 set latchp_p [mos pfet 4 0.5 right -4.5 $latchp_y]
 set latchp_m [mos pfet 4 0.5 left 4.5 $latchp_y]
+# one terminal of the nmos and pmos latch devices joined on met2, and taken up to its crossing track
+proc latch_riser {x lower upper terminal cross} {
+    set y1 [centre_y [dict get $lower $terminal]]
+    set y2 [centre_y [dict get $upper $terminal]]
+    via1 $x $y1
+    via1 $x $y2
+    vwire m2 $x [expr {$y1 - 0.18}] [expr {$y2 + 0.18}] 0.14
+    via2 $x $cross
+}
+
 foreach {side lower upper} [list -1 $latchn_p $latchp_p 1 $latchn_m $latchp_m] {
-    set x [expr {$side * $drain_riser}]
-    set y1 [centre_y [dict get $lower one]]
-    set y2 [centre_y [dict get $upper one]]
-    via1 $x $y1
-    via1 $x $y2
-    vwire m2 $x [expr {$y1 - 0.18}] [expr {$y2 + 0.18}] 0.14
-    via2 $x $cross_low
-    set x [expr {$side * $gate_column}]
-    set y1 [centre_y [dict get $lower gate]]
-    set y2 [centre_y [dict get $upper gate]]
-    via1 $x $y1
-    via1 $x $y2
-    vwire m2 $x [expr {$y1 - 0.18}] [expr {$y2 + 0.18}] 0.14
-    via2 $x $cross_high
+    latch_riser [expr {$side * $drain_riser}] $lower $upper one $cross_low
+    latch_riser [expr {$side * $gate_column}] $lower $upper gate $cross_high
 }
 
 # core p-tap ring, with the dummies tied to it at the row ends
