@@ -31,7 +31,7 @@ xlogic clk rst_n trim ramp_go check cmp fuse_valid fuse_code0 fuse_code1 fuse_co
 + done range_error check_pass supply 0 trim_logic supply={vdd}
 
 * bench ramp
-* The current is set so that code 90.5 meets vref exactly 5.0 us after reset falls, so the search must end at 90.
+* the current makes code 90.5 meet vref exactly 5.0 us after reset falls, so the search must end at 90
 .param ramp_current = {10p * 0.9 / 5u / (0.76 + 0.48 * 90.5 / 128)}
 bcode code_value 0 v = (v(code0) > {vdd/2}) + 2 * (v(code1) > {vdd/2}) + 4 * (v(code2) > {vdd/2})
 + + 8 * (v(code3) > {vdd/2}) + 16 * (v(code4) > {vdd/2}) + 32 * (v(code5) > {vdd/2})

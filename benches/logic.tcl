@@ -46,7 +46,7 @@ proc us {value} {
 }
 
 # piecewise-linear source from level changes {time level ...}, with edges of 100 ps
-# Times are written to nine digits, because six merge the two points of an edge after 100 us.
+# times are written to nine digits, because six merge the two points of an edge after 100 us
 proc pwl {initial changes} {
     global edge_time
     set points [list 0 $initial]
@@ -163,7 +163,7 @@ proc deck {case} {
     append text "print stop_time > $results\n"
 
     # edges, interpolated at half the supply, printed latest first
-    # A failed let keeps the old vector, so every vector made here is removed first and goes missing instead.
+    # a failed let keeps the old vector, so every vector made here is removed first and goes missing instead
     foreach node {ramp_rst sense strobe done} {
         foreach {direction test_now test_before} {rise gt le fall lt ge} {
             set vector ${node}_$direction
@@ -275,15 +275,18 @@ proc new_case {name model args} {
 # rst_n rises at 0.32 us and the power-up wait drops every request acted on before 51.65 us, so the
 # first request of a case rises at 52.13 us, 20 ns before a clock edge
 
+# releases, sense and strobe rises of the decided ramps, search or check, between two times
+proc decided_ramps {from to count} {
+    list [list ramp_rst_fall $from $to $count] [list strobe_rise $from $to $count] [list sense_rise $from $to $count]
+}
+
 # one search from a trim pulse at 52.13 us, then nothing more
 proc search_case {name model} {
     set case [new_case $name $model trim [list [list [us 52.13] [us 52.53]]] stop [us 95.1]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 52.13] 0] \
-        [list ramp_rst_fall [us 52.13] [us 95.1] 7] \
-        [list strobe_rise 0 [us 95.1] 7] \
-        [list sense_rise 0 [us 95.1] 7] \
+        {*}[decided_ramps 0 [us 52.13] 0] \
+        {*}[decided_ramps [us 52.13] [us 95.1] 7] \
         [list done_rise 0 [us 95.1] 1] \
         [list done_fall 0 [us 95.1] 0]]
     dict set case samples [list \
@@ -299,9 +302,7 @@ proc held_case {name model} {
         stop [us 107.1]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 107.1] 7] \
-        [list strobe_rise 0 [us 107.1] 7] \
-        [list sense_rise 0 [us 107.1] 7] \
+        {*}[decided_ramps 0 [us 107.1] 7] \
         [list done_rise 0 [us 107.1] 1] \
         [list done_fall 0 [us 107.1] 0]]
     dict set case samples [list \
@@ -318,12 +319,8 @@ proc reset_case {name model} {
     lassign [known $case] code range_error
     dict set case counts [list \
         [list strobe_rise 0 [us 66.13] 2] \
-        [list ramp_rst_fall [us 66.13] [us 118.43] 0] \
-        [list strobe_rise [us 66.13] [us 118.43] 0] \
-        [list sense_rise [us 66.13] [us 118.43] 0] \
-        [list ramp_rst_fall [us 118.43] [us 158.2] 7] \
-        [list strobe_rise [us 118.43] [us 158.2] 7] \
-        [list sense_rise [us 118.43] [us 158.2] 7] \
+        {*}[decided_ramps [us 66.13] [us 118.43] 0] \
+        {*}[decided_ramps [us 118.43] [us 158.2] 7] \
         [list done_rise 0 [us 158.2] 1]]
     dict set case samples [list \
         [dict create time [us 66.6] code 64 done 0 range_error 0 ramp_rst 1 sense 0 strobe 0] \
@@ -379,13 +376,9 @@ proc wait_case {name model} {
         check [list [list [us 40.03] [us 40.43]]] stop [us 95.1]]
     lassign [known $case] code range_error
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 52.13] 0] \
-        [list strobe_rise 0 [us 52.13] 0] \
-        [list sense_rise 0 [us 52.13] 0] \
+        {*}[decided_ramps 0 [us 52.13] 0] \
         [list done_rise 0 [us 52.13] 0] \
-        [list ramp_rst_fall [us 52.13] [us 95.1] 7] \
-        [list strobe_rise [us 52.13] [us 95.1] 7] \
-        [list sense_rise [us 52.13] [us 95.1] 7] \
+        {*}[decided_ramps [us 52.13] [us 95.1] 7] \
         [list done_rise [us 52.13] [us 95.1] 1]]
     dict set case samples [list \
         [dict create time [us 52.1] code 64 done 0 range_error 0 check_pass 0 ramp_rst 1 sense 0 strobe 0] \
@@ -397,10 +390,8 @@ proc wait_case {name model} {
 # counts and samples of one check accepted at 52.35 us, with its windows from 52.85 and 58.45 us
 proc check_expectations {case present pass below above} {
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 52.13] 0] \
-        [list ramp_rst_fall [us 52.13] [us 64.6] 2] \
-        [list strobe_rise 0 [us 64.6] 2] \
-        [list sense_rise 0 [us 64.6] 2] \
+        {*}[decided_ramps 0 [us 52.13] 0] \
+        {*}[decided_ramps [us 52.13] [us 64.6] 2] \
         [list done_rise 0 [us 64.6] 1] \
         [list done_fall 0 [us 64.6] 0]]
     dict set case samples [list \
@@ -454,12 +445,8 @@ proc tester_case {name model} {
     dict set case fuse [list 0 0 0 [us 92.1] 1 $code]
     lassign [known_check $case $code] pass below above
     dict set case counts [list \
-        [list ramp_rst_fall 0 [us 92.63] 7] \
-        [list strobe_rise 0 [us 92.63] 7] \
-        [list sense_rise 0 [us 92.63] 7] \
-        [list ramp_rst_fall [us 92.63] [us 157.2] 2] \
-        [list strobe_rise [us 92.63] [us 157.2] 2] \
-        [list sense_rise [us 92.63] [us 157.2] 2] \
+        {*}[decided_ramps 0 [us 92.63] 7] \
+        {*}[decided_ramps [us 92.63] [us 157.2] 2] \
         [list done_rise 0 [us 157.2] 2] \
         [list done_fall 0 [us 157.2] 1]]
     dict set case samples [list \

@@ -16,8 +16,8 @@ rclk clk_source clk 100
 vrst_n rst_n_source 0 pwl(0 0 1.3u 0 1.3001u {vdd})
 rrst_n rst_n_source rst_n 100
 
-* trim 3 clocks and 256 clocks after reset release, both inside the power-up wait, then once the wait
-* is over, and again 40 us later for the settled code
+* trim 3 and 262 clocks after reset release, inside the wait, where a 256-clock wait would take the
+* second, then once the wait is over, and again 40 us later for the settled code
 vtrim trim_source 0 pwl(0 0 1.62u 0 1.6201u {vdd} 1.72u {vdd} 1.7201u 0
 + 27.52u 0 27.5201u {vdd} 27.62u {vdd} 27.6201u 0 53.52u 0 53.5201u {vdd} 53.62u {vdd} 53.6201u 0
 + 93.52u 0 93.5201u {vdd} 93.62u {vdd} 93.6201u 0)

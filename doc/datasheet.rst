@@ -104,7 +104,8 @@ only after 50 us (one transient of the current path alone with the ramp held at 
 three corners, run once outside CI). The ``powerup`` bench starts the whole macro from VDD and ``iref`` at zero,
 raises ``trim`` inside the wait and once it is over, and compares that search with a second one 40 us later. In the
 CI run both reached the same code at every corner, and the first ramp of the early search ended within 0.375 mV of
-the settled one. With a wait of 256 clocks it ended 10.4 mV low at ``ss_cold``, three steps.
+the settled one. With a wait of 256 clocks it ended 10.4 mV low at ``ss_cold``, three steps (one ``signoff sim`` of the
+``powerup`` bench while the logic still waited 256 clocks, in the work before commit 1d89d77).
 
 Production check
 ----------------
@@ -113,7 +114,8 @@ A rising edge on ``check`` runs two search ramps, with ``sense`` and ``strobe``,
 present code c, and then restores c. The code for each ramp is written while the ramp is held in reset. A search leaves
 the largest code whose ramp ends below ``vref``, so the crossing lies within the step from c to c + 1, and a correct
 code reads ``cmp`` low at c − 1 and high at c + 2. Each decision lies at least one step (3.4 mV) from the crossing,
-against 125 uV rms of ramp noise, while decisions at c and c + 1 would fail about 4 % of good parts on noise alone. ``check_pass`` rises with ``done`` when both decisions are
+against 125 uV rms of ramp noise (the ``noise`` estimate), while decisions at c and c + 1 would fail about 4 % of good
+parts on noise alone, by an estimate from the step and that noise. ``check_pass`` rises with ``done`` when both decisions are
 right and c is neither 0, 126 nor 127. A fuse error of one code passes, and an error of two codes or more fails. At
 codes 0, 126 and 127 the check fails, and its trial codes stop at 0 and 127, so it still runs two ramps. The check
 takes 113 clocks from its acceptance to ``done``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). One of them is met, and the others are not built yet and stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The comparator bench put one 10 pF MIM on ``ramp``. During the 1 to 2 ns decision the ramp shows only the 8.5 pF array, because the columns sit behind 2 kOhm. With the real load the kick was 0.69 mV (``tt``), 1.06 mV (``ff_hot``) and 0.44 mV (``ss_cold``) against the 0.5 mV row, which read 0.20 mV.
      - serious
      - The comparator bench drives ``ramp_cap`` and the column load. The ``vref`` decoupling is 36 units of the array's own MIM unit, so it matches the array over the capacitance corners.
-     - Row ``comparator_kick`` at every corner, in the whole-macro configuration and in the comparator's own on its extracted netlist, and the ``comparator`` bench at the crossing corners, fast and cold at 1.89 V among them, before and after drawing (crossing-corner record). The drawn comparator's ``vref`` decoupling sits behind 1 kOhm, which held the kick at the fast, hot, low-supply crossing to 0.19 mV.
+     - Row ``comparator_kick`` at every corner, in the whole-macro configuration and in the comparator's own on its extracted netlist, and the ``comparator`` bench at the crossing corners, fast and cold at 1.89 V among them, before and after drawing (crossing-corner record). The drawn comparator's ``vref`` decoupling sits behind 1 kOhm, which held the kick at the fast, hot, low-supply crossing to 0.19 mV (crossing-corner record, commit 98d0452).
    * - The comparator's offset row read 3.5 mV at 3 sigma from 10 samples at ``tt``. Over 30 samples at each corner sigma was 1.8, 1.7 and 2.0 mV, so 3 sigma was 6.3 mV at ``ff_hot``, over the 6 mV row.
      - serious
      - Latch NMOS doubled (w=8 l=0.5), input pair 18 um², slower tail, longer sense-gate NMOS and precharge devices, and two array units as each reservoir.
@@ -115,3 +115,43 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Requests are dropped for a wait after reset release, which the datasheet states. The plan's 256 clocks proved short, because the DAC's bit-0 sink (24 devices of l=20 in series) holds the line back for tens of microseconds, and the wait is 512 clocks (51.2 us).
      - Rows ``powerup_code`` and ``powerup_first_ramp`` at every corner: the ``powerup`` bench starts the whole macro from VDD and ``iref`` at zero, raises ``trim`` inside the wait and at its end, and compares the code and the first ramp with a second search. The ``logic`` bench's ``power_up_wait`` case and the Icarus tests of the wait's last dropped and first accepted edge.
+   * - ``gain`` applied at the next reset changes between the two ramps of a CDS pair, and a search at ×4 ends near 0.525 V and pins at code 127.
+     - serious
+     - ``gain_select`` sampled when a ramp or a pair is accepted and held to its end. Search and check always at ×1.
+     - Not built yet. The analog gain stands in ``signoff/pending`` as ``gain_modes``.
+   * - The ×4 INL range (0.35 to 0.55 V) lay above a ramp that ends at 0.525 V.
+     - serious
+     - Range 0.3 V + (0.05 to 0.85 V)/gain.
+     - Not built yet, with the gain rows (``gain_modes`` in ``signoff/pending``).
+   * - The model's supply coupling is one capacitance fitted at 20 MHz, where a direct capacitance and a lagging path cancel, so a model with no supply path meets ``model_ripple_match``.
+     - serious
+     - An admittance to VDD fitted over 10 kHz to 1 GHz, as a direct capacitance plus first-order paths.
+     - Not built yet (``model_supply_path`` in ``signoff/pending``).
+   * - A row on the ratio of peak deviations cannot tell a right model from a wrong one, and a model with one lumped capacitance including the columns makes each spike 10 to 15 % low.
+     - serious
+     - The rms of the difference of the two deviation waveforms, at most 30 % of the transistors' rms. The model holds the macro's own capacitance and its benches attach the column load.
+     - Not built yet (``model_supply_path``).
+   * - Fitting the ramp capacitance up to VDD − 0.1 V reaches the knee, and a cubic through the whole sweep gives a model INL of 0.38 to 1.25 mV.
+     - serious
+     - The capacitance is fitted from 0.35 to 1.15 V, and any triode term is zero below the knee.
+     - ``model_inl_match`` (0.05 mV) at every corner, met in the CI run at a32f17b (0.006 mV at ``tt``).
+   * - The admittance measured on the current path alone misses the other couplings of the ramp node to VDD, the sense gate's among them.
+     - serious
+     - The ``.ac`` drives VDD with the ramp node held and every block on it.
+     - Not built yet (``model_supply_path``).
+   * - Three fit codes cannot carry the code dependence of the supply coupling, because each bit's switch gates ride on buffered VDD.
+     - moderate
+     - The admittance fitted at codes 0, 2^k and 127.
+     - Not built yet (``model_supply_path``).
+   * - The field-retrim section asked for a histogram stimulus of 22 ppm and judged the INL at ×1 only.
+     - moderate
+     - Stimulus error identification with a shift added after the stimulus, and the decision taken once the gain rows measure the INL at every gain.
+     - Not built yet, with the gain rows (``gain_modes``).
+   * - The crossings crossed temperature, supply and passives but not the two transistor types. With fast NMOS and slow PMOS at 85 C and 1.71 V the imaging ramp bent above about 1.05 V.
+     - serious
+     - fs and sf crossings at −20 C and 85 C, each at 1.71 V and 1.89 V, with cascode gates that track the PMOS they bias.
+     - Not run yet (``skewed_crossings`` in ``signoff/pending``).
+   * - The VDD-step row counted only the slow path through the ``iref`` line, while the ramp current's static sensitivity to VDD alone moves a trimmed ramp by 0.6 to 0.73 mV at 1.15 V for a 50 mV step.
+     - serious
+     - The macro's own static sensitivity held to 0.3 %/V, with a DAC whose sink nodes never follow VDD.
+     - Not built yet (``static_sensitivity`` in ``signoff/pending``).

@@ -112,7 +112,7 @@ A power-up wait of 256 clocks was too short
    With VDD and ``iref`` rising from zero, a search requested as soon as a 256-clock wait ended decided its top bit with the ramp current 1.0 to 1.4 % low (the first search ramp ended 10.4 mV below a settled one at ``ss_cold``, ``powerup`` bench by ``signoff sim``). The DAC's bit-0 sink is 24 devices of l=20 in series, and its channel charge settles over tens of microseconds and holds the ``iref`` line back (every node of the current path saved at ``tt`` on schematics). The wait is 512 clocks, and the row ``powerup_first_ramp`` holds the first ramp within half a step of a settled one.
 
 PWL times merged past 100 us
-   Once the wait moved the logic bench's cases past 100 us, ngspice refused the request sources with "non-increasing PWL time points": times written with six significant digits merged the two points of each 100 ps edge. The bench writes its times with nine digits.
+   Once the wait moved the logic bench's cases past 100 us, ngspice refused the request sources with "non-increasing PWL time points": times written with six significant digits merged the two points of each 100 ps edge (``logic`` bench by ``signoff sim`` at ``tt``). The bench writes its times with nine digits.
 
 Icarus took a packed test as unknown
    Icarus 13's ``$isunknown`` returned 1 for a concatenation of known bits, so the reset test failed on good outputs. The testbench packs the outputs into one 12-bit argument before the test.

@@ -7,6 +7,13 @@ xbuf_cmp cmp_int VSS VSS VDD VDD cmp sky130_fd_sc_hd__buf_2
 
 xcore VDD VSS iref vstart ramp rst code0 code1 code2 code3 code4 code5 code6 ramp_core
 xcomparator ramp vref sense_int strobe_int cmp_int VDD VSS comparator
+
+* estimated wire loads from the buffers and the vref pin to the comparator's pins
+* the comparator's extraction carries its own lines, not these hops of the undrawn top level
+cwire_vref vref VSS 15f
+cwire_sense sense_int VSS 5f
+cwire_strobe strobe_int VSS 5f
+cwire_cmp cmp_int VSS 3f
 .ends
 
 * everything but the comparator, also simulated alone to show the comparator's load on the ramp

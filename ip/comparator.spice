@@ -27,8 +27,10 @@ xcapinm0 inm VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapinp0
 xcapinm1 inm VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapinp0
 
 * reference decoupling
-* the columns sit behind 2 kohm and barely move during the 1 to 2 ns decision, so vrefi gets
-* the array alone. The units are those of ramp_cap, so the two nodes track over the cap corners
+* during the 1 to 2 ns decision the ramp shows the array and refills only through the columns'
+* 2 kohm, so vrefi gets an array of the ramp's own units, which track it over the cap corners,
+* behind a resistor of its own. fed straight from the 1 kohm source it recovered faster than the
+* ramp and read 0.73 mV of kick at ff, 85 C and 1.71 V
 xvref_series vref vrefi VSS sky130_fd_pr__res_high_po w=0.69 l=1 ; about 1 kohm, so that with the 1 kohm source the array refills through 2 kohm in the decision, as the ramp does into the columns
 xcapref0 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; 36 units match the 8.5 pF array on the ramp
 xcapref1 vrefi VSS sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 ; copy of xcapref0

@@ -314,26 +314,27 @@ set tail_low [expr {[lindex [dict get $b_low gate] 3] + 0.22}]
 set tail_high [expr {[lindex [dict get $a_high gate] 1] - 0.22}]
 draw m1 $inner $tail_low [expr {-$inner}] $tail_high
 
+# one met2 drop from a via1 at top down to the inp or inm bus
+proc drop_to_bus {x top net} {
+    global bus_points
+    set bus [set ::${net}_y]
+    via1 $x $top
+    vwire m2 $x [expr {$bus - 0.19}] [expr {$top + 0.18}] 0.14
+    via2 $x $bus
+    lappend bus_points($net) $x
+}
+
 # gates down to the buses on met2, the lower row through a short jog inward
 set jog_x 1.1
 set jog_y [expr {$row_low - 0.25}]
 foreach {shape net} [list $a_high inp $b_high inm] {
-    set x [centre_x [dict get $shape gate]]
-    via1 $x $row_high
-    set bus [set ${net}_y]
-    vwire m2 $x [expr {$bus - 0.19}] [expr {$row_high + 0.18}] 0.14
-    via2 $x $bus
-    lappend bus_points($net) $x
+    drop_to_bus [centre_x [dict get $shape gate]] $row_high $net
 }
 foreach {shape net side} [list $b_low inm -1 $a_low inp 1] {
     set x [expr {$side * $jog_x}]
     set edge [lindex [dict get $shape gate] [expr {$side < 0 ? 2 : 0}]]
     draw m1 $edge [expr {$jog_y - 0.15}] [expr {$x + $side * 0.18}] [expr {$jog_y + 0.15}]
-    via1 $x $jog_y
-    set bus [set ${net}_y]
-    vwire m2 $x [expr {$bus - 0.19}] [expr {$jog_y + 0.18}] 0.14
-    via2 $x $bus
-    lappend bus_points($net) $x
+    drop_to_bus $x $jog_y $net
 }
 
 # drains: the lower row rises past the upper row to the bars, the upper row on to the latch
@@ -524,12 +525,7 @@ foreach net {inp inm} step {0 1} {
     }
     via1 $riser [centre_y [dict get $nmos one]]
     via1 $riser [centre_y [dict get $pmos two]]
-    set top [centre_y [dict get $hold one]]
-    via1 $riser $top
-    set bus [set ${net}_y]
-    vwire m2 $riser [expr {$bus - 0.19}] [expr {$top + 0.18}] 0.14
-    via2 $riser $bus
-    lappend bus_points($net) $riser
+    drop_to_bus $riser [centre_y [dict get $hold one]] $net
 
     # hold switch source down to the vrefi ring
     set drop [expr {$x - 0.78}]

@@ -34,8 +34,8 @@ for {set col 0} {$col < $size - 1} {incr col} {
 }
 
 # units
-# Magic extracts met4 over a MIM as coupling to its met3 bottom plate, because capm shields nothing in
-# the kit's tech file. Each top plate therefore gets one contact in its middle (cap_surround 5.2) and a
+# met4 over a MIM extracts in Magic as coupling to its met3 bottom plate, because capm shields nothing in
+# the kit's tech file, so each top plate gets one contact in its middle (cap_surround 5.2) and a
 # short met4 leaf to its strip. cap_spacing 2.8 gives the 13.92 um row pitch, which keeps the strips
 # clear of the met3 plate edges.
 set units [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w 10.72 l 10.72 \

@@ -37,9 +37,9 @@ module trim_search (
     end
 
     // power-up wait
-    // Requests are dropped for 512 clocks after the synchronised release, because the iref line
-    // with the long bit-0 stack of the DAC settles within a small fraction of a step only about
-    // 50 us after iref appears.
+    // requests are dropped for 512 clocks after the synchronised release, because the iref line,
+    // held back by the long bit-0 stack of the DAC, settles within a small fraction of a step only
+    // about 50 us after iref appears
     logic [8:0] settle_count;
     logic       settled;
 
@@ -54,7 +54,7 @@ module trim_search (
     end
 
     // request edges
-    // The synchronisers reset high, so that a request held high through reset starts nothing.
+    // the synchronisers reset high, so that a request held high through reset starts nothing
     logic [2:0] trim_pipe, go_pipe, check_pipe;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -161,7 +161,7 @@ module trim_search (
                 if (!searching && !checking) running <= 1'b0;
             end
 
-            // The code moves one clock into the reset phase, never on the edge that raises ramp_rst.
+            // the code moves one clock into the reset phase, never on the edge that raises ramp_rst
             if (count == 0 && pending && searching) begin
                 pending <= 1'b0;
                 code    <= code_next;

@@ -3,7 +3,7 @@
 + done range_error check_pass VDD VSS supply={vdd}
 
 * bridges
-* The output level comes from the supply parameter, because a dac_bridge cannot follow the VDD pin.
+* the output level comes from the supply parameter, because a dac_bridge cannot follow the VDD pin
 * in_low equals in_high so that a slow edge never reads as x, which Icarus would take as a second clock edge
 .model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2} input_load=1f t_rise=100p t_fall=100p

@@ -38,7 +38,7 @@ module reset_tb;
         .check_pass  (check_pass)
     );
 
-    // Icarus misreads $isunknown of a concatenation, so the outputs are packed first
+    // outputs packed first, since Icarus misreads $isunknown of a concatenation
     logic [12:0] outputs;
     assign outputs = {ramp_rst, sense, strobe, code, done, range_error, check_pass};
 

@@ -86,7 +86,7 @@ module trim_search_tb;
         $display("FAIL at %0t: %s", $realtime, message);
     endtask
 
-    // Icarus misreads $isunknown of a concatenation, so the outputs are packed first
+    // outputs packed first, since Icarus misreads $isunknown of a concatenation
     function automatic logic unknown(input logic [12:0] outputs);
         return $isunknown(outputs);
     endfunction

@@ -60,7 +60,7 @@ After reset release the logic drops every request for 512 clocks (51.2 us), beca
 
 ## Layout
 
-The current path, the array and the comparator are drawn: `trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap` and `comparator`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. The scripts share one small file of drawing helpers (`layout/draw.tcl`: a box on a layer, a via, a pin, a net label). `make layout` writes their GDS under `build/layout/`. The top level stays schematic and keeps its estimated wire loads for the nets of the current path and the ramp node. The comparator's extraction carries its own lines of `vref`, `sense`, `strobe` and `cmp` (103, 7.4, 8.7 and 3.6 fF against the 15, 5, 5 and 3 fF estimated before), so those estimates are gone, and the short hops from the interface buffers to its pins are not counted until the top level is drawn.
+The current path, the array and the comparator are drawn: `trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap` and `comparator`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. The scripts share one small file of drawing helpers (`layout/draw.tcl`: a box on a layer, a via, a pin, a net label). `make layout` writes their GDS under `build/layout/`. The top level stays schematic and keeps its estimated wire loads for the nets between blocks, which no extraction carries yet: the current path, the ramp trunk, and the hops from the interface buffers and the `vref` pin to the comparator's pins. The comparator's extraction adds its own lines inside the block (`signoff extract signoff/comparator.toml comparator` at dcf7313: 5.3 fF on `ramp`, 1.0 fF on `vref` and 104 fF on the decoupling behind its series resistor, 7.4 fF on `sense`, 8.7 fF on `strobe` and 3.6 fF on `cmp`).
 
 Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and rows on a bench that holds the block alone, loaded with its real next stage. The whole-macro configuration simulates the five extracted netlists. The block rows and their figures are in the datasheet.
 
@@ -96,7 +96,7 @@ The `drift` bench holds the bench reference current constant over temperature, s
 
 The Verilog-A model (`model/ramp_source.va`) is the current path as equations: one weight for each code bit, the output conductance, a saturation knee, a static supply term and a supply coupling term, with the ramp node's capacitance, the start level with its release step and the comparator threshold beside them. The `model` bench takes every parameter at each corner from block simulations of the extracted core (the DC current path, an `.ac` against VDD, an `.ac` of the ramp node, one release of the reset switch), never from the ramps that it is judged on, and then compares separate imaging ramps of the model and the transistors at codes 8, 32, 64, 96, 120 and the trimmed code (`model_match`). It also holds the INL of the difference between the two ramps (`model_inl_match`) and their deviations under the specification's ripple (`model_ripple_match`). The planted fault `fit_takes_dac_current` makes the fit take the DAC's output current for the ramp current and must fail `model_match`, and `mirror_bias_on_supply` must fail `model_inl`. The fit, its known limits and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
 
-The `logic` bench runs the search in d_cosim around the model over 23 cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search with a request inside the wait that follows, a fuse load at reset, an imaging ramp after a search, requests inside the power-up wait, the check of a trimmed code, of codes one and two away and of codes 0, 126 and 127, a check raised during a search, requests during a check, and the whole tester sequence. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, 7 ramps a search and 2 a check. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The `powerup` bench starts the whole macro with its logic from VDD and `iref` at zero, raises `trim` 3 and 256 clocks after reset release (both inside the wait) and again once the wait is over, and compares that search with a second one 40 us later (rows `powerup_code` and `powerup_first_ramp`). The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
+The `logic` bench runs the search in d_cosim around the model over 23 cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search with a request inside the wait that follows, a fuse load at reset, an imaging ramp after a search, requests inside the power-up wait, the check of a trimmed code, of codes one and two away and of codes 0, 126 and 127, a check raised during a search, requests during a check, and the whole tester sequence. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, 7 ramps a search and 2 a check. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The `powerup` bench starts the whole macro with its logic from VDD and `iref` at zero, raises `trim` 3 and 262 clocks after reset release (both inside the wait, where a 256-clock wait would have taken the second) and again once the wait is over, and compares that search with a second one 40 us later (rows `powerup_code` and `powerup_first_ramp`). The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
 
 ## Use
 
@@ -157,7 +157,17 @@ In the clean-clone CI run at commit a32f17b the rows of `begonia_ramp` took 2852
 
 ## Pending
 
-`signoff/pending` lists every row not met yet and every part not built yet. It holds one entry, `vdd_step`: the project's row on a 50 mV VDD step at release is not built, because it comes with the redrawn DAC, whose VDD-following buses are not yet shielded from the `iref` gate line. Every row that is built is met at every corner, and every planted fault is caught.
+`signoff/pending` lists every row not met yet and every part not built yet. Every row that is built is met at every corner, and every planted fault is caught, so each entry is a part of the plan that is not built:
+
+| Key | Not built |
+|---|---|
+| `vdd_step` | The row on a 50 mV VDD step at release, which comes with the redrawn DAC, whose VDD-following buses are not yet shielded from the `iref` gate line |
+| `static_sensitivity` | The row on the macro's own static sensitivity to VDD (0.3 %/V), which needs a DAC whose sink nodes never follow VDD |
+| `gain_modes` | Analog gain ×1, ×2 and ×4 with the mirror's output in segments, and its rows |
+| `cds_ramp` | The reset-phase ramp for digital CDS, and its rows |
+| `skewed_crossings` | The crossings at the skewed processes (fs, sf) |
+| `model_supply_path` | The model's supply admittance over frequency and its waveform rows |
+| `top_level_layout` | The whole macro drawn, with its LEF, Verilog blackbox and xschem symbol |
 
 ## Documents
 
