@@ -151,7 +151,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the clean-clone CI run (``.ci/run``) at commit a32f17b on 2026-12-21, in which every
-configuration ended SIGNOFF PASS, at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
+configuration ended SIGNOFF PASS. A second clean-clone run at bd45c9c, with the top level's estimated wires to the
+comparator restored, gave the same worst figure in every row to the digits below. Both ran at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
 (slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted blocks" means the
 extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch``, ``ramp_cap`` and ``comparator`` with the
 schematics of the interface buffers and the top level, whose nets of the current path and the ramp node carry

@@ -82,7 +82,7 @@ The picture places the five blocks side by side for viewing (the DAC below, then
 
 ## Results
 
-The clean-clone CI run (`.ci/run`) at commit a32f17b on 2026-12-21 ended SIGNOFF PASS on all six configurations. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
+The clean-clone CI runs (`.ci/run`) at commits a32f17b and bd45c9c on 2026-12-21 ended SIGNOFF PASS on all six configurations, with the same worst figure in every row (the second restored the top level's estimated wires to the comparator and ran with `shared/` beside the clone, so it also compared the locked rows). Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
 
 Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers and the top level, whose nets of the current path and the ramp node carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search and the check around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
 
@@ -138,7 +138,7 @@ Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 
 
 A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time. Its transient now lasts 98 us, since every search waits out the logic's 51.2 us power-up wait, against 46 us before, and the clock's edges set most of its time steps (37,726 in one run), so it costs about as much while it waits as while it ramps. Then come `supply`, whose six rippled runs each last as long as the clean one, and `powerup`, whose transient lasts 133 us. The `comparator` configuration repeats the comparator's 93 runs on the comparator alone.
 
-In the clean-clone CI run at commit a32f17b the rows of `begonia_ramp` took 2852 s on 8 cores, its four planted faults 404 s and the comparator's configuration about 210 s, and the whole `.ci/run` took 3572 s, twice the 30 minutes that CI aims at. The run before the power-up wait and the drawn comparator, at commit 88e26ff, took 1646 s in all. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source. The four other block configurations take under a minute each.
+In the clean-clone CI run at commit a32f17b the rows of `begonia_ramp` took 2852 s on 8 cores, its four planted faults 404 s and the comparator's configuration about 210 s, and the whole `.ci/run` took 3572 s, twice the 30 minutes that CI aims at. The run at bd45c9c took 2724 s for the rows, 402 s for the faults and 3383 s in all. The run before the power-up wait and the drawn comparator, at commit 88e26ff, took 1646 s in all. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source. The four other block configurations take under a minute each.
 
 ## Tools
 
