@@ -152,15 +152,15 @@ Electrical characteristics
 
 Every figure below comes from the clean-clone CI run (``.ci/run``) at commit a32f17b on 2026-12-21, in which every
 configuration ended SIGNOFF PASS. A second clean-clone run at bd45c9c, with the top level's estimated wires to the
-comparator restored, gave the same worst figure in every row to the digits below. Both ran at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
-(slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted blocks" means the
-extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch``, ``ramp_cap`` and ``comparator`` with the
-schematics of the interface buffers and the top level, whose nets of the current path and the ramp node carry
-estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are
-still schematics. The ``end_error`` and ``range_margin`` rows hold 10 fixed-seed mismatch samples at each corner, and
-the comparator's threshold holds its mean plus and minus 3 sigma of 30 samples at each corner. signoff's table lists
-the larger of the upper bounds (4.91 mV at ``ss_cold``), and the worst distance from zero is the lower bound at
-``ff_hot``.
+comparator restored, gave the same worst figure in every row to the digits below. Both ran at the three corners of
+the specification: ``tt`` (1.8 V, 27 C), ``ss_cold`` (slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast,
+1.89 V, 85 C, low R and C). "Extracted blocks" means the extracted netlists of ``trim_dac``, ``ramp_mirror``,
+``reset_switch``, ``ramp_cap`` and ``comparator`` with the schematics of the interface buffers and the top level,
+whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because the
+buffers and the top level are still schematics. The ``end_error`` and ``range_margin`` rows hold 10 fixed-seed
+mismatch samples at each corner, and the comparator's threshold holds its mean plus and minus 3 sigma of 30 samples
+at each corner. signoff's table lists the larger of the upper bounds (4.91 mV at ``ss_cold``), and the worst distance
+from zero is the lower bound at ``ff_hot``.
 
 =====================================================  ===============  ==========  ====================  ==============================
 Parameter                                              Limit            Worst       Where                 Source

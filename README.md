@@ -84,7 +84,7 @@ The picture places the five blocks side by side for viewing (the DAC below, then
 
 The clean-clone CI runs (`.ci/run`) at commits a32f17b and bd45c9c on 2026-12-21 ended SIGNOFF PASS on all six configurations, with the same worst figure in every row (the second restored the top level's estimated wires to the comparator and ran with `shared/` beside the clone, so it also compared the locked rows). Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
 
-Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers and the top level, whose nets of the current path and the ramp node carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search and the check around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
+Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search and the check around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
 
 In short, at the worst corner: the trimmed end error is 3.31 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.080 mV (0.44 mV), the deviation under the specification's supply ripple is 0.118 mV (0.5 mV), the noise estimate is 125 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.65 mV (2.7 mV). The drawn comparator's threshold stays within 5.27 mV of zero at its mean plus and minus 3 sigma over 30 samples a corner (6 mV), its kick is 0.283 mV (0.5 mV) and its decision 2.22 ns (20 ns). A search started as soon as the power-up wait ends, after VDD and `iref` rise from zero, reaches the code of a settled search at every corner, and its first ramp ends within 0.375 mV of a settled one (1.7 mV).
 
