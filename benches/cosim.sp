@@ -27,8 +27,8 @@ rfuse5 low_source fuse_code5 100
 rfuse6 low_source fuse_code6 100
 
 xlogic clk rst_n trim ramp_go check cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3
-+ fuse_code4 fuse_code5 fuse_code6 ramp_rst sense strobe code0 code1 code2 code3 code4 code5 code6
-+ done range_error check_pass supply 0 trim_logic supply={vdd}
++ fuse_code4 fuse_code5 fuse_code6 low_source low_source low_source ramp_rst sense strobe code0 code1 code2 code3
++ code4 code5 code6 done range_error check_pass gain0 gain1 window supply 0 trim_logic supply={vdd}
 
 * bench ramp
 * the current makes code 90.5 meet vref exactly 5.0 us after reset falls, so the search must end at 90

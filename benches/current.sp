@@ -36,7 +36,8 @@ xbuf5 code_pin5 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_2
 xbuf6 code_pin6 0 0 VDD VDD code6 sky130_fd_sc_hd__buf_2
 
 xdac iref dac_out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
-xmirror dac_out ramp iref VDD 0 ramp_mirror
+* gain x1: every output segment on
+xmirror dac_out ramp iref VDD 0 VDD 0 VDD 0 ramp_mirror
 vramp ramp 0 dc 1.2
 
 .control
@@ -119,7 +120,9 @@ let inl_mv = abs(droop_pct)/100*0.8/8*1000
 let headroom_pct = 100*(swept[19]/swept[8] - 1)
 echo "droop_pct = $&droop_pct"
 echo "inl_mv = $&inl_mv"
+let headroom_fall_pct = -headroom_pct
 echo "headroom_pct = $&headroom_pct"
+echo "headroom_fall_pct = $&headroom_fall_pct"
 
 * settling after the widest code change, 63 to 64, read 0.5 us after the edge
 alterparam code = 63

@@ -83,6 +83,16 @@ proc fuse_levels {fuse bit} {
     return [list [lindex $levels 1] [lrange $levels 2 end]]
 }
 
+# one gain_select line from {time setting ...}
+proc gain_levels {settings bit} {
+    global vdd
+    set levels {}
+    foreach {time setting} $settings {
+        lappend levels $time [expr {($setting >> $bit) & 1 ? $vdd : 0}]
+    }
+    return [list [lindex $levels 1] [lrange $levels 2 end]]
+}
+
 proc deck {case} {
     global vdd vref vstart run_dir osdi defaults
     set name [dict get $case name]
@@ -116,9 +126,17 @@ proc deck {case} {
         append text "vfuse$bit fuse${bit}_source 0 [pwl $initial $changes]\n"
         append text "rfuse$bit fuse${bit}_source fuse_code$bit 100\n"
     }
+    for {set bit 0} {$bit < 2} {incr bit} {
+        lassign [gain_levels [dict get $case gain_select] $bit] initial changes
+        append text "vgain_select$bit gain_select${bit}_source 0 [pwl $initial $changes]\n"
+        append text "rgain_select$bit gain_select${bit}_source gain_select$bit 100\n"
+    }
+    append text "vcds cds_source 0 [pwl 0 [request_changes [dict get $case cds_go]]]\n"
+    append text "rcds cds_source cds_go 100\n"
     append text "\nxlogic clk rst_n trim ramp_go check cmp fuse_valid fuse_code0 fuse_code1 fuse_code2 fuse_code3\n"
-    append text "+ fuse_code4 fuse_code5 fuse_code6 ramp_rst sense strobe code0 code1 code2 code3 code4 code5 code6\n"
-    append text "+ done range_error check_pass VDD 0 trim_logic supply=$vdd\n\n"
+    append text "+ fuse_code4 fuse_code5 fuse_code6 gain_select0 gain_select1 cds_go ramp_rst sense strobe\n"
+    append text "+ code0 code1 code2 code3 code4 code5 code6 done range_error check_pass gain0 gain1 window\n"
+    append text "+ VDD 0 trim_logic supply=$vdd\n\n"
 
     append text "* model ramp, references through their source resistances\n"
     append text "vvref vref_source 0 $vref\n"
@@ -130,7 +148,8 @@ proc deck {case} {
         lappend parameters $key=[format %.6g $value]
     }
     append text ".model ramp_model ramp_source [join $parameters]\n"
-    append text "nramp VDD 0 ramp ramp_rst vstart vref decision code6 code5 code4 code3 code2 code1 code0 ramp_model\n\n"
+    append text "nramp VDD 0 ramp ramp_rst vstart vref decision code6 code5 code4 code3 code2 code1 code0 gain1 gain0\n"
+    append text "+ ramp_model\n\n"
 
     append text "* decision latched at the strobe\n"
     set half [expr {$vdd / 2}]
@@ -145,7 +164,8 @@ proc deck {case} {
     append text "rcmp cmp_source cmp 100\n"
     append text "ccmp cmp 0 5f\n\n"
 
-    set logic_nodes {ramp_rst sense strobe done range_error check_pass code0 code1 code2 code3 code4 code5 code6}
+    set logic_nodes {ramp_rst sense strobe done range_error check_pass code0 code1 code2 code3 code4 code5 code6
+                     gain0 gain1 window}
     append text ".control\n"
     append text "set num_threads=1\n"
     append text "set numdgt=12\n"
@@ -164,7 +184,7 @@ proc deck {case} {
 
     # edges, interpolated at half the supply, printed latest first
     # a failed let keeps the old vector, so every vector made here is removed first and goes missing instead
-    foreach node {ramp_rst sense strobe done} {
+    foreach node {ramp_rst sense strobe done window gain0 gain1} {
         foreach {direction test_now test_before} {rise gt le fall lt ge} {
             set vector ${node}_$direction
             append text "\n* $node $direction\n"
@@ -180,15 +200,17 @@ proc deck {case} {
             append text "  let $vector = vecmax(edges)\n"
             append text "  print $vector >> $results\n"
             if {$vector eq "ramp_rst_fall"} {
-                append text "  unlet end_time hit step ramp_now ramp_before ramp_at ramp_end\n"
-                append text "  let end_time = $vector + $logic_bench::window\n"
-                append text "  let hit = (time_now ge end_time) * (time_before lt end_time)\n"
-                append text "  let step = (time_now - time_before) * hit + 1 - hit\n"
-                append text "  let ramp_now = v(ramp)\[1,last\]\n"
-                append text "  let ramp_before = v(ramp)\[0,last-1\]\n"
-                append text "  let ramp_at = ramp_before + (end_time - time_before) * (ramp_now - ramp_before) / step\n"
-                append text "  let ramp_end = mean(hit * ramp_at) / mean(hit)\n"
-                append text "  print ramp_end >> $results\n"
+                foreach {level delay} [list ramp_end $logic_bench::window ramp_early $logic_bench::early] {
+                    append text "  unlet end_time hit step ramp_now ramp_before ramp_at $level\n"
+                    append text "  let end_time = $vector + $delay\n"
+                    append text "  let hit = (time_now ge end_time) * (time_before lt end_time)\n"
+                    append text "  let step = (time_now - time_before) * hit + 1 - hit\n"
+                    append text "  let ramp_now = v(ramp)\[1,last\]\n"
+                    append text "  let ramp_before = v(ramp)\[0,last-1\]\n"
+                    append text "  let ramp_at = ramp_before + (end_time - time_before) * (ramp_now - ramp_before) / step\n"
+                    append text "  let $level = mean(hit * ramp_at) / mean(hit)\n"
+                    append text "  print $level >> $results\n"
+                }
             }
             append text "  let edges = edges * (edges lt $vector)\n"
             append text "end\n"
@@ -201,6 +223,7 @@ proc deck {case} {
     for {set bit 1} {$bit < 7} {incr bit} {
         append text "let code_value = code_value + [expr {1 << $bit}] * (v(code$bit) gt half)\n"
     }
+    append text "let gain_value = (v(gain0) gt half) + 2 * (v(gain1) gt half)\n"
     # an unknown logic output drives its bridge to half the supply, which a level test reads as low
     append text "let undefined = 0\n"
     foreach node $logic_nodes {
@@ -213,8 +236,9 @@ proc deck {case} {
         append text "unlet hit\n"
         append text "let hit = (time_now ge $time) * (time_before lt $time)\n"
         foreach {key vector} {code code_value done v(done) range_error v(range_error) check_pass v(check_pass)
-                              ramp_rst v(ramp_rst) sense v(sense) strobe v(strobe) undefined undefined} {
-            if {$key in {code undefined}} {
+                              ramp_rst v(ramp_rst) sense v(sense) strobe v(strobe) gain gain_value
+                              window v(window) undefined undefined} {
+            if {$key in {code gain undefined}} {
                 set level "$vector\[1,last\]"
             } else {
                 set level "($vector\[1,last\] gt half)"
@@ -262,14 +286,23 @@ proc known_check {case code} {
     return [list $pass $below $above $low $high]
 }
 
-proc imaging_end {case code} {
+proc imaging_end {case code {setting 0}} {
     global vdd vstart
-    logic_bench::model_end [model_parameters $case] $code $vdd $vstart
+    logic_bench::model_end [model_parameters $case] $code $vdd $vstart 5.0e-6 $setting
+}
+
+# the model's levels of a CDS pair, 0.75 us into either ramp and at the full ramp's end
+proc pair_levels {case code setting after} {
+    global vdd vstart
+    set parameters [model_parameters $case]
+    dict create after $after \
+        early [logic_bench::model_end $parameters $code $vdd $vstart $logic_bench::early $setting] \
+        end [logic_bench::model_end $parameters $code $vdd $vstart $logic_bench::window $setting]
 }
 
 proc new_case {name model args} {
-    dict merge [dict create name $name model $model trim {} ramp_go {} check {} resets {} fuse {0 0 0} \
-        counts {} samples {} imaging {}] $args
+    dict merge [dict create name $name model $model trim {} ramp_go {} check {} cds_go {} gain_select {0 0} \
+        resets {} fuse {0 0 0} counts {} samples {} imaging {} pairs {}] $args
 }
 
 # rst_n rises at 0.32 us and the power-up wait drops every request acted on before 51.65 us, so the
@@ -459,6 +492,172 @@ proc tester_case {name model} {
     return $case
 }
 
+# a CDS pair accepted at x2 at 52.35 us, with gain_select moved to x4 in its first reset and to x1 in
+# its reset-phase ramp: releases at 52.85 and 54.15 us, windows to 53.65 and 59.15 us, reset at 59.25 us,
+# after which the idle gain follows gain_select to x1
+proc pair_gain_case {name model} {
+    set case [new_case $name $model cds_go [list [list [us 52.13] [us 52.53]]] \
+        gain_select [list 0 1 [us 52.53] 3 [us 53.23] 0] stop [us 60.1]]
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 52.13] 0] \
+        [list ramp_rst_fall [us 52.13] [us 60.1] 2] \
+        [list window_rise 0 [us 60.1] 2] \
+        [list window_fall 0 [us 60.1] 2] \
+        [list strobe_rise 0 [us 60.1] 0] \
+        [list sense_rise 0 [us 60.1] 0] \
+        [list done_rise 0 [us 60.1] 0]]
+    dict set case samples [list \
+        [dict create time [us 52.3] gain 1 window 0 ramp_rst 1] \
+        [dict create time [us 52.6] gain 1 window 0 ramp_rst 1] \
+        [dict create time [us 53.4] gain 1 window 1 ramp_rst 0] \
+        [dict create time [us 53.9] gain 1 window 0 ramp_rst 1] \
+        [dict create time [us 57.0] gain 1 window 1 ramp_rst 0 sense 0 strobe 0] \
+        [dict create time [us 59.2] gain 1 window 0 ramp_rst 0] \
+        [dict create time [us 60.0] code 64 done 0 gain 0 window 0 ramp_rst 1]]
+    dict set case pairs [list [pair_levels $case 64 1 [us 52.13]]]
+    return $case
+}
+
+# a search with gain_select at x4, and cds_go in its first ramp's window and in its fourth ramp's reset;
+# once the search ends the idle gain returns to x4
+proc search_pair_case {name model} {
+    set case [search_case $name $model]
+    dict set case cds_go [list [list [us 55.63] [us 56.03]] [list [us 69.13] [us 69.53]]]
+    dict set case gain_select {0 2}
+    dict lappend case counts [list window_rise 0 [us 95.1] 0]
+    dict lappend case samples [dict create time [us 69.4] gain 0 window 0 ramp_rst 1] \
+        [dict create time [us 95.05] gain 2 window 0]
+    return $case
+}
+
+# a CDS pair at x4 cut by rst_n in its full ramp, cds_go in the power-up wait that follows, then a pair
+# at x2 once the wait is over
+proc pair_reset_case {name model} {
+    set case [new_case $name $model \
+        cds_go [list [list [us 52.13] [us 52.53]] [list [us 80.13] [us 80.53]] [list [us 108.63] [us 109.03]]] \
+        gain_select [list 0 2 [us 100.0] 1] resets [list [list [us 56.13] [us 56.53]]] stop [us 116.6]]
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 56.13] 2] \
+        [list window_rise 0 [us 56.13] 2] \
+        [list window_fall 0 [us 56.13] 1] \
+        [list window_fall [us 56.13] [us 56.6] 1] \
+        [list ramp_rst_fall [us 56.13] [us 108.63] 0] \
+        [list ramp_rst_fall [us 108.63] [us 116.6] 2] \
+        [list window_rise [us 56.13] [us 116.6] 2] \
+        [list strobe_rise 0 [us 116.6] 0] \
+        [list done_rise 0 [us 116.6] 0]]
+    dict set case samples [list \
+        [dict create time [us 56.0] gain 2 window 1 ramp_rst 0] \
+        [dict create time [us 56.3] code 64 gain 0 window 0 ramp_rst 1 done 0] \
+        [dict create time [us 108.6] code 64 gain 1 window 0 ramp_rst 1] \
+        [dict create time [us 112.0] gain 1 window 1 ramp_rst 0] \
+        [dict create time [us 116.5] code 64 gain 1 window 0 ramp_rst 1 done 0]]
+    dict set case pairs [list [pair_levels $case 64 1 [us 108.63]]]
+    return $case
+}
+
+# an imaging ramp at x4 (gain_select 3), then a trim with gain_select still at x4, accepted at 58.35 us;
+# the search runs at x1 and the idle gain returns to x4 after it
+proc search_gain_case {name model} {
+    set case [new_case $name $model ramp_go [list [list [us 52.13] [us 52.53]]] \
+        trim [list [list [us 58.13] [us 58.53]]] gain_select {0 3} stop [us 98.1]]
+    lassign [known $case] code range_error
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 58.13] 1] \
+        [list strobe_rise 0 [us 58.13] 0] \
+        [list sense_rise 0 [us 58.13] 0] \
+        {*}[decided_ramps [us 58.13] [us 98.1] 7] \
+        [list window_rise 0 [us 98.1] 1] \
+        [list done_rise 0 [us 98.1] 1]]
+    set samples [list [dict create time [us 57.0] code 64 gain 3 window 1 ramp_rst 0]]
+    for {set ramp 0} {$ramp < 7} {incr ramp} {
+        set time [expr {[us 58.35] + $ramp * [us 5.6]}]
+        lappend samples [dict create time [expr {$time + [us 0.2]}] gain 0 ramp_rst 1] \
+            [dict create time [expr {$time + [us 3.0]}] gain 0 window 0 ramp_rst 0]
+    }
+    lappend samples [dict create time [us 98.0] code $code done 1 range_error $range_error gain 3 ramp_rst 1]
+    dict set case samples $samples
+    dict set case imaging [list [dict create after [us 52.13] end [imaging_end $case 64 3]]]
+    return $case
+}
+
+# the trimmed code fused, an imaging ramp at x4 (gain_select 2), then a check accepted at 58.35 us,
+# with its windows from 58.85 and 64.45 us
+proc check_gain_case {name model} {
+    set case [new_case $name $model ramp_go [list [list [us 52.13] [us 52.53]]] \
+        check [list [list [us 58.13] [us 58.53]]] gain_select {0 2} stop [us 70.6]]
+    lassign [known $case] code
+    dict set case fuse [list 0 1 $code]
+    lassign [known_check $case $code] pass below above
+    if {!$pass} {
+        error "the model's check of code $code fails"
+    }
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 58.13] 1] \
+        [list strobe_rise 0 [us 58.13] 0] \
+        [list sense_rise 0 [us 58.13] 0] \
+        {*}[decided_ramps [us 58.13] [us 70.6] 2] \
+        [list window_rise 0 [us 70.6] 1] \
+        [list done_rise 0 [us 70.6] 1]]
+    dict set case samples [list \
+        [dict create time [us 58.1] code $code gain 2 done 0 check_pass 0 ramp_rst 1] \
+        [dict create time [us 61.6] code $below gain 0 done 0 ramp_rst 0] \
+        [dict create time [us 66.6] code $above gain 0 done 0 ramp_rst 0] \
+        [dict create time [us 70.5] code $code gain 2 done 1 range_error 0 check_pass 1 ramp_rst 1]]
+    dict set case imaging [list [dict create after [us 52.13] end [imaging_end $case $code 2]]]
+    return $case
+}
+
+# an imaging ramp at x1 from 52.35 us, then a CDS pair at x1 from 58.35 us
+proc window_case {name model} {
+    set case [new_case $name $model ramp_go [list [list [us 52.13] [us 52.53]]] \
+        cds_go [list [list [us 58.13] [us 58.53]]] stop [us 66.1]]
+    dict set case counts [list \
+        [list window_rise 0 [us 66.1] 3] \
+        [list window_fall 0 [us 66.1] 3] \
+        [list ramp_rst_fall 0 [us 66.1] 3] \
+        [list strobe_rise 0 [us 66.1] 0]]
+    dict set case samples [list \
+        [dict create time [us 52.8] window 0 ramp_rst 1] \
+        [dict create time [us 52.9] window 1 ramp_rst 0] \
+        [dict create time [us 57.8] window 1 ramp_rst 0] \
+        [dict create time [us 57.9] window 0 ramp_rst 0] \
+        [dict create time [us 58.0] window 0 ramp_rst 1] \
+        [dict create time [us 58.9] window 1 ramp_rst 0] \
+        [dict create time [us 59.6] window 1 ramp_rst 0] \
+        [dict create time [us 59.7] window 0 ramp_rst 1] \
+        [dict create time [us 60.1] window 0 ramp_rst 1] \
+        [dict create time [us 60.2] window 1 ramp_rst 0] \
+        [dict create time [us 65.1] window 1 ramp_rst 0] \
+        [dict create time [us 65.2] window 0 ramp_rst 0] \
+        [dict create time [us 65.3] window 0 ramp_rst 1]]
+    dict set case imaging [list [dict create after [us 52.13] end [imaging_end $case 64]]]
+    dict set case pairs [list [pair_levels $case 64 0 [us 58.13]]]
+    return $case
+}
+
+# imaging ramps at x2, x4, x4 (gain_select 3) and x1, accepted at 52.35, 58.35, 64.35 and 70.35 us
+proc imaging_gain_case {name model} {
+    set case [new_case $name $model \
+        ramp_go [list [list [us 52.13] [us 52.53]] [list [us 58.13] [us 58.53]] [list [us 64.13] [us 64.53]] \
+                     [list [us 70.13] [us 70.53]]] \
+        gain_select [list 0 1 [us 56.0] 2 [us 62.0] 3 [us 68.0] 0] stop [us 76.6]]
+    dict set case counts [list \
+        [list ramp_rst_fall 0 [us 76.6] 4] \
+        [list window_rise 0 [us 76.6] 4] \
+        [list strobe_rise 0 [us 76.6] 0]]
+    set imaging {}
+    set samples {}
+    foreach after {52.13 58.13 64.13 70.13} setting {1 2 3 0} {
+        lappend imaging [dict create after [us $after] end [imaging_end $case 64 $setting]]
+        lappend samples [dict create time [us [expr {$after + 3.0}]] gain $setting window 1 ramp_rst 0]
+    }
+    lappend samples [dict create time [us 76.5] code 64 gain 0 window 0 ramp_rst 1]
+    dict set case imaging $imaging
+    dict set case samples $samples
+    return $case
+}
+
 # cases
 set builders {
     {search_case search_bottom {c_ramp 12e-12 i0 2.793e-6}}
@@ -484,6 +683,13 @@ set builders {
     {search_check_case check_in_search {c_ramp 10e-12 i0 1.85e-6 threshold -1e-3}}
     {check_requests_case requests_in_check {c_ramp 9e-12 i0 1.57e-6}}
     {tester_case tester_sequence {c_ramp 10.5e-12 i0 2.0e-6 threshold 1e-3}}
+    {pair_gain_case pair_gain_held {c_ramp 10e-12 i0 1.8e-6}}
+    {search_pair_case pair_in_search {c_ramp 10e-12 i0 1.77e-6}}
+    {pair_reset_case reset_in_pair {c_ramp 9.5e-12 i0 1.8e-6 lambda0 0.01}}
+    {search_gain_case search_at_x4 {c_ramp 10e-12 i0 1.75e-6}}
+    {check_gain_case check_at_x4 {c_ramp 10e-12 i0 1.83e-6}}
+    {window_case window_edges {c_ramp 10e-12 i0 1.8e-6}}
+    {imaging_gain_case imaging_gain {c_ramp 10e-12 i0 1.8e-6 share_x2 0.49 share_x4 0.26}}
 }
 
 # ngspice and d_cosim write their errors to stderr and go on, so any line there but a note voids the run

@@ -26,9 +26,9 @@ vfuse fuse_source 0 0
 rfuse fuse_source fuse 100
 rcheck fuse_source check 100
 
-xlogic clk rst_n trim ramp_go check cmp fuse fuse fuse fuse fuse fuse fuse fuse
+xlogic clk rst_n trim ramp_go check cmp fuse fuse fuse fuse fuse fuse fuse fuse fuse fuse fuse
 + logic_rst logic_sense logic_strobe logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6
-+ done range_error check_pass VDD 0 trim_logic
++ done range_error check_pass gain0 gain1 window VDD 0 trim_logic
 
 * logic outputs reach the macro pins through 100 ohm
 rrst logic_rst rst 100
@@ -42,7 +42,8 @@ rcode4 logic_code4 code4 100
 rcode5 logic_code5 code5 100
 rcode6 logic_code6 code6 100
 
-xdut VDD 0 iref vstart vref ramp rst sense strobe code0 code1 code2 code3 code4 code5 code6 cmp begonia_ramp
+xdut VDD 0 iref vstart vref ramp rst sense strobe code0 code1 code2 code3 code4 code5 code6 cmp gain0 gain1
++ begonia_ramp
 xcolumns ramp 0 column_load
 ccmp cmp 0 5f
 

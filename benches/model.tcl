@@ -63,18 +63,22 @@ proc in_file {name} {
     file join $dir $name
 }
 
-# the kit buffer on the logic pins, from the standard-cell library
+# the kit cells on the logic pins and the gain decode, from the standard-cell library
 set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 if {[catch {open $library r} channel]} {
     fail "standard-cell netlist $library is missing"
 }
-set buffer [regexp -inline {\.subckt sky130_fd_sc_hd__buf_2 .*?\n\.ends} [read $channel]]
+set text [read $channel]
 close $channel
-if {$buffer eq ""} {
-    fail "no sky130_fd_sc_hd__buf_2 in $library"
-}
 set channel [open [in_file standard_cells.spice] w]
-puts $channel [lindex $buffer 0]
+foreach cell {buf_2 inv_2 nor2_2} {
+    set subcircuit [regexp -inline "\\.subckt sky130_fd_sc_hd__$cell .*?\n\\.ends" $text]
+    if {$subcircuit eq ""} {
+        close $channel
+        fail "no sky130_fd_sc_hd__$cell in $library"
+    }
+    puts $channel [lindex $subcircuit 0]
+}
 close $channel
 
 set cells [join [list \
@@ -99,6 +103,10 @@ set runs ""
 foreach code $weight_codes {
     append runs "[code_levels $code $vdd]\nop\nlet current_$code = i(vhold)\nprint current_$code >> currents.txt\n"
 }
+# gain x2 and x4 at code 64, for the share of the segments left on
+append runs "[code_levels 64 $vdd]\nalter vgain0 dc = $vdd\nop\nlet gain_x2 = i(vhold)\nprint gain_x2 >> currents.txt\n"
+append runs "alter vgain0 dc = 0\nalter vgain1 dc = $vdd\nop\nlet gain_x4 = i(vhold)\nprint gain_x4 >> currents.txt\n"
+append runs "alter vgain1 dc = 0\n"
 foreach code $path_codes {
     foreach {name supply} [list low [expr {$vdd - $supply_step}] high [expr {$vdd + $supply_step}]] {
         append runs "alter vsupply dc = $supply\n[code_levels $code $supply]\nop\n"
@@ -123,7 +131,9 @@ vvstart vstart 0 $vstart
 vrst rst 0 0
 vhold ramp 0 dc $held
 [code_sources]
-xcore VDD 0 iref vstart ramp rst code0 code1 code2 code3 code4 code5 code6 ramp_core
+vgain0 gain0 0 0
+vgain1 gain1 0 0
+xcore VDD 0 iref vstart ramp rst code0 code1 code2 code3 code4 code5 code6 gain0 gain1 ramp_core
 .nodeset v(iref)=$nodeset_iref v(xcore.dac_out)=$nodeset_dac
 
 .control
@@ -138,6 +148,8 @@ if {[catch {
         dict set currents $code [modelfit::value $values current_$code]
     }
     set fit [modelfit::trim_law $currents]
+    set fit [dict merge $fit [modelfit::gain_shares [dict get $currents 64] \
+        [modelfit::value $values gain_x2] [modelfit::value $values gain_x4]]]
 
     set sweeps {}
     set nominal {}
@@ -182,7 +194,10 @@ vsense sense 0 0
 vstrobe strobe 0 0
 vhold ramp 0 dc $held ac 1
 [code_sources]
-xdut VDD 0 iref vstart vref ramp rst sense strobe code0 code1 code2 code3 code4 code5 code6 cmp begonia_ramp
+vgain0 gain0 0 0
+vgain1 gain1 0 0
+xdut VDD 0 iref vstart vref ramp rst sense strobe code0 code1 code2 code3 code4 code5 code6 cmp gain0 gain1
++ begonia_ramp
 xcolumns ramp 0 column_load
 ccmp cmp 0 5f
 .nodeset v(iref)=$nodeset_iref v(xdut.xcore.dac_out)=$nodeset_dac
@@ -242,13 +257,13 @@ if {[catch {
     fail $message
 }
 
-# model instances with their own start source resistance, code pins on the rails
+# model instances with their own start source resistance, code pins on the rails, gain at x1
 proc model_instance {name code supply} {
     set pins {}
     for {set index 6} {$index >= 0} {incr index -1} {
         lappend pins [expr {($code >> $index) & 1 ? $supply : "0"}]
     }
-    return "rvstart_$name vstart vstart_$name 100\nn$name $supply 0 ramp_$name rst vstart_$name vref decision_$name [join $pins] ramp_model"
+    return "rvstart_$name vstart vstart_$name 100\nn$name $supply 0 ramp_$name rst vstart_$name vref decision_$name [join $pins] 0 0 ramp_model"
 }
 
 proc model_deck {name title instances runs} {
@@ -406,6 +421,8 @@ set lambda [expr {[dict get $fit lambda0] + [dict get $fit lambda1] * $fraction}
 puts [format "trimmed_code = %d" $trimmed]
 puts [format "law_i0_ua = %.5f" [expr {1e6 * [dict get $fit i0]}]]
 puts [format "law_a = %.5f" [dict get $fit a]]
+puts [format "share_x2 = %.6f" [dict get $fit share_x2]]
+puts [format "share_x4 = %.6f" [dict get $fit share_x4]]
 for {set bit 0} {$bit < 7} {incr bit} {
     puts [format "law_b%d = %.5f" $bit [dict get $fit b$bit]]
 }

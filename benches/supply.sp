@@ -23,6 +23,19 @@ foreach delay 0.5n 12.5n 24.5n 25.5n 37.5n 49.5n
   tran 1n 5.52u 0 2n
   wrdata ramp_ripple_$delay v(ramp)
 end
+
+* the same at x4, the gain set well before the ramp
+alter @vsupply[pwl] = [ 0 $supply 0.5n $supply 24.5n $supply 25.5n $supply 49.5n $supply 50.5n $supply ]
+alter @vsupply[td] = 0
+alter @vgain1[pwl] = [ 0 $supply ]
+tran 1n 5.52u 0 2n
+wrdata ramp_x4_clean.txt v(ramp)
+alter @vsupply[pwl] = [ 0 $supply 0.5n $high 24.5n $high 25.5n $low 49.5n $low 50.5n $high ]
+foreach delay 0.5n 12.5n 24.5n 25.5n 37.5n 49.5n
+  alter @vsupply[td] = $delay
+  tran 1n 5.52u 0 2n
+  wrdata ramp_x4_ripple_$delay v(ramp)
+end
 echo "trimmed_code = $code"
 .endc
 

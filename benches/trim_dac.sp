@@ -36,7 +36,7 @@ xdac iref out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
 
 * the mirror's input sets the output level, and its output is held mid-ramp
 vout out mirror_in dc 0
-xmirror mirror_in ramp iref VDD 0 ramp_mirror
+xmirror mirror_in ramp iref VDD 0 VDD 0 VDD 0 ramp_mirror
 vramp ramp 0 dc 0.75
 
 .include ip/ramp_mirror.spice

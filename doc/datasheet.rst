@@ -39,10 +39,11 @@ Pin               Direction  Level                Function
 ``sense``         input      logic                High connects the ramp to the comparator
 ``strobe``        input      logic                Rising edge makes the decision
 ``code[6:0]``     input      logic                Trim code
+``gain[1:0]``     input      logic                Analog gain: 0 is ×1, 1 is ×2, 2 and 3 are ×4
 ``cmp``           output     logic                High when the ramp was above ``vref`` at the last strobe
 ================  =========  ===================  ========================================================
 
-The trim logic (``trim_search``) drives ``rst``, ``sense``, ``strobe`` and ``code`` and reads ``cmp``.
+The trim logic (``trim_search``) drives ``rst``, ``sense``, ``strobe``, ``code`` and ``gain`` and reads ``cmp``.
 
 ==================================  =========  =================================================================================================================================
 Logic port                          Direction  Function
@@ -60,6 +61,10 @@ Logic port                          Direction  Function
 ``done``                            output     Search or check finished, held until the next accepted ``trim`` or ``check`` or a reset. An imaging ramp leaves it high
 ``range_error``                     output     The search ended at code 0 or 127, which a search reaches only when every decision was the same. Cleared by an accepted ``check``
 ``check_pass``                      output     Rises with ``done`` at the end of a check when the code passed. Cleared by an accepted ``trim`` or ``check``
+``gain_select[1:0]``                input      Gain request. Synchronised, and followed by ``gain`` while idle
+``gain[1:0]``                       output     To the macro's ``gain``. Follows ``gain_select`` while idle, 0 from an accepted ``trim`` or ``check`` to its end, and frozen from an accepted ``ramp_go`` or ``cds_go`` to the end of that ramp or pair
+``cds_go``                          input      Rising edge starts a CDS pair (a reset-phase ramp and a full ramp), accepted only when idle and after the power-up wait
+``window``                          output     High during the counting window of every imaging ramp and of both ramps of a CDS pair: it rises with the release and lasts 50 clocks, or 8 on a reset-phase ramp. Low on search and check ramps
 ==================================  =========  =================================================================================================================================
 
 Operating conditions

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). One of them is met, and the others are not built yet and stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). Five of them are met, and the others are not built yet and stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -117,12 +117,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Rows ``powerup_code`` and ``powerup_first_ramp`` at every corner: the ``powerup`` bench starts the whole macro from VDD and ``iref`` at zero, raises ``trim`` inside the wait and at its end, and compares the code and the first ramp with a second search. The ``logic`` bench's ``power_up_wait`` case and the Icarus tests of the wait's last dropped and first accepted edge.
    * - ``gain`` applied at the next reset changes between the two ramps of a CDS pair, and a search at ×4 ends near 0.525 V and pins at code 127.
      - serious
-     - ``gain_select`` sampled when a ramp or a pair is accepted and held to its end. Search and check always at ×1.
-     - Not built yet. The analog gain stands in ``signoff/pending`` as ``gain_modes``.
+     - The gain at acceptance holds to the end of the ramp or pair. Search and check always at ×1. While idle, with the ramp held in reset, the gain follows the synchronised ``gain_select``, so a gain set 2 us ahead has settled in the mirror by the release.
+     - ``logic`` cases ``pair_gain_held`` (``gain_select`` moved inside a pair), ``search_at_x4`` and ``check_at_x4`` (the search finds the ×1 code), ``imaging_gain``, ``reset_in_pair`` and ``pair_in_search``, each judged on every ramp's gain, and the Icarus testbench's clock-by-clock pairs at every gain.
    * - The ×4 INL range (0.35 to 0.55 V) lay above a ramp that ends at 0.525 V.
      - serious
      - Range 0.3 V + (0.05 to 0.85 V)/gain.
-     - Not built yet, with the gain rows (``gain_modes`` in ``signoff/pending``).
+     - Rows ``gain_inl_x2`` (0.325 to 0.725 V, 0.22 mV) and ``gain_inl_x4`` (0.3125 to 0.5125 V, 0.11 mV) at every corner, on trimmed ramps of the ``linearity`` bench.
    * - The model's supply coupling is one capacitance fitted at 20 MHz, where a direct capacitance and a lagging path cancel, so a model with no supply path meets ``model_ripple_match``.
      - serious
      - An admittance to VDD fitted over 10 kHz to 1 GHz, as a direct capacitance plus first-order paths.
@@ -146,11 +146,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The field-retrim section asked for a histogram stimulus of 22 ppm and judged the INL at ×1 only.
      - moderate
      - Stimulus error identification with a shift added after the stimulus, and the decision taken once the gain rows measure the INL at every gain.
-     - Not built yet, with the gain rows (``gain_modes``).
+     - The gain INL rows put the INL at every gain far below a quarter of that gain's LSB (datasheet, Analog gain), so no field-retrim table is planned.
    * - The crossings crossed temperature, supply and passives but not the two transistor types. With fast NMOS and slow PMOS at 85 C and 1.71 V the imaging ramp bent above about 1.05 V.
      - serious
-     - fs and sf crossings at −20 C and 85 C, each at 1.71 V and 1.89 V, with cascode gates that track the PMOS they bias.
-     - Not run yet (``skewed_crossings`` in ``signoff/pending``).
+     - fs and sf crossings at −20 C and 85 C, each at 1.71 V and 1.89 V. The mirror was redrawn: segments at half the current density, weak-inversion standard-vt cascodes and a standard-vt bias diode that tracks them.
+     - ``make crossings`` with the eight skewed corners (the crossing record), the mirror configuration's ``headroom_code127`` row at every gain and the whole macro's ``mirror_headroom`` row.
    * - The VDD-step row counted only the slow path through the ``iref`` line, while the ramp current's static sensitivity to VDD alone moves a trimmed ramp by 0.6 to 0.73 mV at 1.15 V for a 50 mV step.
      - serious
      - The macro's own static sensitivity held to 0.3 %/V, with a DAC whose sink nodes never follow VDD.

@@ -24,6 +24,32 @@ Systematic DNL of 0.29 step at 63/64
 Fingered bits failed at the corners
    Bit 6 drawn as one device with eight fingers gave ±0.35 step of DNL at ``ss_cold`` and ``ff_hot``, because the kit scales its corner threshold shift by the total width and not the finger width. Every bit is now built from separate unit instances.
 
+Analog gain and the segmented mirror
+------------------------------------
+
+These were met while the mirror was split into 16 + 4 segments for the gain modes. The gain figures come from the ``gain`` bench (DC currents, 30 mismatch samples), the headroom from the mirror alone with a 7.2 uA bench current, and the settling from transients of the mirror alone, each by ``signoff sim`` on the schematic unless the layout is named.
+
+Gain error at ×4 too large with one l=20 device a segment
+   Segments of one device of l=20 (w=4 to 5, 80 to 100 um²) gave a ×4 error of 0.52 % sigma at ``ss_cold``, 1.56 % at 3 sigma. At a fixed length a wider device lowers its overdrive as fast as it gains area, so the sigma stays put, and the kit's models stop at l=20. Each segment is two w=6 l=12 devices in series (l=24 in effect), which gives 0.42 % sigma and 1.27 % at 3 sigma on another seed. The mirror gate now carries about five times the gate area, and a 32-code step of the DAC current leaves 0.57 of a step of charge error in the following ramp at ``ff_hot`` (0.004 before), which can move a search decision only when the crossing lies within that fraction of a step of the trial.
+
+Low-vt cascodes leaked when off
+   With their gates pulled to VDD, low-vt cascodes still carried 6 % (``ff_hot``) and 17 % (``fs_hot_low``) of the ×4 current in the disabled segments. The cascodes and their bias diode are standard-vt devices, which also keeps the bias tracking the devices it biases.
+
+Output out of saturation at the skewed corners
+   At ``fs_hot_low`` a low-vt output device with the plan's current density needs 0.31 V, and the w=16 l=2 cascode ran in strong inversion and kept only 0.07 V, so the code-127 current fell 0.52 % from 0.7 to 1.25 V. The segments run at half that density, the cascodes (w=10 l=1 a segment) in weak inversion, and the bias diode (w=1.3 l=6) leaves the output devices their share. The worst fall over every corner and crossing is now 0.14 % on the mirror alone.
+
+Gain switched by cutting a segment's cascode settled in microseconds
+   A segment cut off at its cascode kept driving its own drain up to VDD, the channel charge of its two devices moved the mirror gate, and the ×4 current was still 2.6 % off 0.5 us after the switch (``tt``, 3.6 % at ``ff_hot``). A switched segment is now steered into a dump cascode to VSS, so its devices never leave saturation, and the error is 0.6 to 0.9 % at 0.5 us, from the kick of the switched cascode gates on the shared bias.
+
+Gain applied at acceptance bent the first ramp
+   Even with steering, a gain switched 0.5 us before the release leaves the first ramp about 0.1 % steep over its first 0.8 us, twice the CDS slope limit. The logic now follows ``gain_select`` (synchronised) while idle, where the ramp is held in reset, and freezes it from acceptance to the end of the ramp or pair, so a gain set 2 us ahead has settled. The datasheet states that setup time.
+
+Trapezoidal ringing in a source current
+   A source current read after a gain switch drifted for 10 us with the default integration, while every node had settled, and looked like a slow error. Gear integration with a 5 ns maximum step showed the settled current. Node voltages, which the benches read, were not affected.
+
+Ripple coupling of the four output cascodes
+   Four output cascodes of w=10 l=1 couple 19.8 fF of VDD into the held ramp at 20 MHz (an ``.ac`` of the mirror alone), against 6.8 fF for the single cascode before, half through their drain junctions in the VDD well and half through their gate overlap, since the bias follows VDD. The first drawing added 20 fF more, with the ``out`` track beside VDD along the 352 um row, and the ×4 ripple deviation read 0.247 mV at ``ff_hot`` against 0.125 mV (``supply`` bench, extracted mirror). Narrower or shorter cascodes cut the coupling to 10 to 15 fF but let the code-127 current fall 0.17 to 0.25 % at the hot low-supply corners. A separate cascode well fed from VDD through 100 kOhm cut the capacitive part to 13.6 fF but turned the rest into current ripple through the body effect. The ``out`` track is now shielded by VSS.
+
 Comparator
 ----------
 

@@ -5,6 +5,8 @@ source [file join [file dirname [file normalize [info script]]] trace.tcl]
 namespace eval logic_bench {
     variable clock 100e-9
     variable window 5.0e-6
+    variable short_window 0.8e-6
+    variable early 0.75e-6
     variable time_tolerance 1e-9
     variable end_tolerance 0.2e-3
     variable vstart_resistance 100.0
@@ -54,19 +56,24 @@ proc logic_bench::edges {results name} {
     return [lsort -real $times]
 }
 
-# ramp voltage 5.0 us after each release, printed beside its release, as sorted pairs
+# ramp voltage 5.0 us and 0.75 us after each release, printed beside its release, as sorted
+# {release end early} triples
 proc logic_bench::ramp_ends {results} {
     edges $results ramp_rst_fall
     set releases [values $results ramp_rst_fall]
     set ends [values $results ramp_end]
+    set earlies [values $results ramp_early]
     if {[llength $ends] != [llength $releases]} {
         error "[llength $ends] ramp ends printed for [llength $releases] releases"
     }
-    set pairs {}
-    foreach release $releases end $ends {
-        lappend pairs [list $release $end]
+    if {[llength $earlies] != [llength $releases]} {
+        error "[llength $earlies] early ramp levels printed for [llength $releases] releases"
     }
-    return [lsort -real -index 0 $pairs]
+    set triples {}
+    foreach release $releases end $ends early $earlies {
+        lappend triples [list $release $end $early]
+    }
+    return [lsort -real -index 0 $triples]
 }
 
 proc logic_bench::count_between {times from to} {
@@ -98,6 +105,45 @@ proc logic_bench::first_after {times limit} {
     return {}
 }
 
+proc logic_bench::nearest {times target} {
+    set best {}
+    foreach time $times {
+        if {$best eq "" || abs($time - $target) < abs($best - $target)} {
+            set best $time
+        }
+    }
+    return $best
+}
+
+# the first ramps released after a time, as {release end early} triples
+proc logic_bench::ramps_after {ends after count} {
+    set found {}
+    foreach triple $ends {
+        if {[lindex $triple 0] > $after && [llength $found] < $count} {
+            lappend found $triple
+        }
+    }
+    return $found
+}
+
+# whether ramp_rst is high at a time, from its sorted edges and high before the first
+proc logic_bench::reset_high {rises falls time} {
+    set rise [latest_before $rises $time]
+    set fall [latest_before $falls $time]
+    expr {$fall eq "" || ($rise ne "" && $rise > $fall)}
+}
+
+# whether a time lies at the start of one of the case's rst_n pulses
+proc logic_bench::at_reset {expect time} {
+    variable time_tolerance
+    foreach low [dict get [dict merge {resets {}} $expect] resets] {
+        if {abs($time - [lindex $low 0]) <= $time_tolerance} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc logic_bench::in_us {time} {
     format %.4f [expr {$time * 1e6}]
 }
@@ -108,6 +154,7 @@ proc logic_bench::judge {results expect} {
     variable window
     variable time_tolerance
     variable end_tolerance
+    variable short_window
 
     set failures {}
     set stop [single $results stop_time]
@@ -115,8 +162,10 @@ proc logic_bench::judge {results expect} {
         lappend failures "simulation stopped at [in_us $stop] us"
     }
 
-    foreach name {ramp_rst_rise ramp_rst_fall sense_rise sense_fall strobe_rise strobe_fall done_rise done_fall} {
-        set edge($name) [edges $results $name]
+    foreach node {ramp_rst sense strobe done window gain0 gain1} {
+        foreach direction {rise fall} {
+            set edge(${node}_$direction) [edges $results ${node}_$direction]
+        }
     }
     set ends [ramp_ends $results]
 
@@ -158,6 +207,51 @@ proc logic_bench::judge {results expect} {
         }
     }
 
+    # counting windows: opened at a release, closed after 50 clocks, 8 on a reset-phase ramp, or by rst_n
+    foreach rise $edge(window_rise) {
+        set release [nearest $edge(ramp_rst_fall) $rise]
+        if {$release eq "" || abs($release - $rise) > $time_tolerance} {
+            lappend failures "window rose at [in_us $rise] us away from a release"
+        }
+        set fall [first_after $edge(window_fall) $rise]
+        if {$fall eq ""} {
+            lappend failures "window from [in_us $rise] us never closes"
+            continue
+        }
+        if {[at_reset $expect $fall]} {
+            continue
+        }
+        set length [expr {$fall - $rise}]
+        if {abs($length - $short_window) <= $time_tolerance} {
+            set lag 0.0
+        } elseif {abs($length - $window) <= $time_tolerance} {
+            set lag $clock
+        } else {
+            lappend failures "window from [in_us $rise] us lasts [in_us $length] us"
+            continue
+        }
+        set reset [first_after $edge(ramp_rst_rise) [expr {$fall - $time_tolerance}]]
+        if {$reset eq "" || abs($reset - $fall - $lag) > $time_tolerance} {
+            lappend failures "window closing at [in_us $fall] us is not followed by a reset [in_us $lag] us later"
+        }
+    }
+    foreach rise $edge(strobe_rise) {
+        set release [latest_before $edge(ramp_rst_fall) $rise]
+        if {$release ne "" && [count_between $edge(window_rise) [expr {$release - $time_tolerance}] $rise] != 0} {
+            lappend failures "window open on the decided ramp released at [in_us $release] us"
+        }
+    }
+
+    # the gain moves only while the ramp is held in reset, or when rst_n clears it
+    set changes [concat $edge(gain0_rise) $edge(gain0_fall) $edge(gain1_rise) $edge(gain1_fall)]
+    foreach change [lsort -real $changes] {
+        set before [reset_high $edge(ramp_rst_rise) $edge(ramp_rst_fall) [expr {$change - $time_tolerance}]]
+        set after [reset_high $edge(ramp_rst_rise) $edge(ramp_rst_fall) [expr {$change + $time_tolerance}]]
+        if {!($before && $after) && ![at_reset $expect $change]} {
+            lappend failures "gain changed at [in_us $change] us outside reset"
+        }
+    }
+
     foreach count [dict get [dict merge {counts {}} $expect] counts] {
         lassign $count name from to expected
         set found [count_between $edge($name) $from $to]
@@ -186,20 +280,15 @@ proc logic_bench::judge {results expect} {
         }
     }
 
-    # imaging ramps: one release of 51 clocks, no sense or strobe, and the model's end voltage
+    # imaging ramps: one release of 51 clocks, a window of 50, no sense or strobe, and the model's end voltage
     foreach imaging [dict get [dict merge {imaging {}} $expect] imaging] {
         set after [dict get $imaging after]
-        set release {}
-        foreach pair $ends {
-            if {[lindex $pair 0] > $after} {
-                lassign $pair release end
-                break
-            }
-        }
+        lassign [lindex [ramps_after $ends $after 1] 0] release end
         if {$release eq ""} {
             lappend failures "no imaging ramp after [in_us $after] us"
             continue
         }
+        lappend failures {*}[window_failures $edge(window_rise) $edge(window_fall) $release $window "imaging ramp"]
         set reset [first_after $edge(ramp_rst_rise) $release]
         if {$reset eq ""} {
             lappend failures "imaging ramp at [in_us $release] us is never reset"
@@ -217,7 +306,65 @@ proc logic_bench::judge {results expect} {
             lappend failures [format "imaging ramp ends at %.4f V, the model says %.4f V" $end $expected]
         }
     }
+
+    # CDS pairs: reset-phase ramp of 8 clocks, a reset of 5, a full ramp of 51, windows of 8 and 50 clocks,
+    # no sense or strobe, and the model's levels 0.75 us into both ramps and at the full ramp's end
+    foreach pair [dict get [dict merge {pairs {}} $expect] pairs] {
+        set after [dict get $pair after]
+        set ramps [ramps_after $ends $after 2]
+        if {[llength $ramps] != 2} {
+            lappend failures "no CDS pair after [in_us $after] us"
+            continue
+        }
+        lassign $ramps short full
+        lassign $short short_release -> short_early
+        lassign $full full_release full_end full_early
+        set short_reset [first_after $edge(ramp_rst_rise) $short_release]
+        set full_reset [first_after $edge(ramp_rst_rise) $full_release]
+        foreach {name from to length} [list "reset-phase ramp" $short_release $short_reset [expr {8 * $clock}] \
+                                            "second reset" $short_reset $full_release [expr {5 * $clock}] \
+                                            "full ramp" $full_release $full_reset [expr {51 * $clock}]] {
+            if {$to eq "" || abs($to - $from - $length) > $time_tolerance} {
+                set found [expr {$to eq "" ? "unended" : "[in_us [expr {$to - $from}]] us"}]
+                lappend failures "$name of the CDS pair at [in_us $after] us lasts $found"
+            }
+        }
+        if {$full_reset eq ""} {
+            set full_reset $stop
+        }
+        lappend failures {*}[window_failures $edge(window_rise) $edge(window_fall) $short_release $short_window \
+            "reset-phase ramp"]
+        lappend failures {*}[window_failures $edge(window_rise) $edge(window_fall) $full_release $window \
+            "full ramp"]
+        set edges [count_between [concat $edge(sense_rise) $edge(strobe_rise)] $after $full_reset]
+        if {$edges != 0} {
+            lappend failures "$edges sense or strobe edges in the CDS pair at [in_us $after] us"
+        }
+        foreach {name found expected} [list "reset-phase ramp at 0.75 us" $short_early [dict get $pair early] \
+                                            "full ramp at 0.75 us" $full_early [dict get $pair early] \
+                                            "full ramp at 5.0 us" $full_end [dict get $pair end]] {
+            if {abs($found - $expected) > $end_tolerance} {
+                lappend failures [format "%s of the CDS pair reads %.4f V, the model says %.4f V" \
+                    $name $found $expected]
+            }
+        }
+    }
     return $failures
+}
+
+# a window that must open at a release and close a length later
+proc logic_bench::window_failures {rises falls release length name} {
+    variable time_tolerance
+    set rise [nearest $rises $release]
+    if {$rise eq "" || abs($rise - $release) > $time_tolerance} {
+        return [list "no window opens with the $name released at [in_us $release] us"]
+    }
+    set fall [first_after $falls $rise]
+    if {$fall eq "" || abs($fall - $rise - $length) > $time_tolerance} {
+        set found [expr {$fall eq "" ? "never closes" : "closes after [in_us [expr {$fall - $rise}]] us"}]
+        return [list "window of the $name released at [in_us $release] us $found"]
+    }
+    return {}
 }
 
 # model parameters and their defaults, from the Verilog-A source
@@ -232,9 +379,9 @@ proc logic_bench::model_defaults {path} {
     foreach {-> name value} [regexp -all -inline {parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)} $text] {
         dict set defaults $name [expr {double($value)}]
     }
-    foreach name {i0 a b0 b1 b2 b3 b4 b5 b6 lambda0 lambda1 v_mid knee0 knee1 knee_width0 knee_width1
-                  supply_gain0 supply_gain1 vdd_nominal c_ramp c_slope c_curve reset_resistance reset_off
-                  release_step threshold} {
+    foreach name {i0 a b0 b1 b2 b3 b4 b5 b6 share_x2 share_x4 lambda0 lambda1 v_mid knee0 knee1 knee_width0
+                  knee_width1 supply_gain0 supply_gain1 vdd_nominal c_ramp c_slope c_curve reset_resistance
+                  reset_off release_step threshold} {
         if {![dict exists $defaults $name]} {
             error "model source $path has no parameter $name"
         }
@@ -249,8 +396,19 @@ proc logic_bench::limexp {x} {
     return [expr {exp(80.0) * (1.0 + $x - 80.0)}]
 }
 
+# output current at a gain setting as a fraction of the x1 current, setting 3 being x4
+proc logic_bench::gain_share {parameters setting} {
+    switch -- $setting {
+        0 {return 1.0}
+        1 {return [dict get $parameters share_x2]}
+        2 - 3 {return [dict get $parameters share_x4]}
+    }
+    error "$setting is not a gain setting"
+}
+
 # charging current of the model at ramp voltage v, the knee being where it has fallen 1 %
-proc logic_bench::model_current {parameters code vdd v} {
+proc logic_bench::model_current {parameters code vdd v {setting 0}} {
+    set share [gain_share $parameters $setting]
     dict with parameters {}
     set fraction [expr {$code / 128.0}]
     set weight $a
@@ -265,7 +423,7 @@ proc logic_bench::model_current {parameters code vdd v} {
     set gain [expr {$supply_gain0 + $supply_gain1 * $fraction}]
     set drive [expr {$i0 * $weight * (1.0 + $gain * ($vdd - $vdd_nominal))}]
     set shape [expr {1.0 + [limexp [expr {($v - $knee) / $width}]] / 99.0}]
-    return [expr {$drive * (1.0 - $lambda * ($v - $v_mid)) / $shape}]
+    return [expr {$drive * (1.0 - $lambda * ($v - $v_mid)) / $shape * $share}]
 }
 
 proc logic_bench::model_capacitance {parameters v} {
@@ -275,29 +433,29 @@ proc logic_bench::model_capacitance {parameters v} {
 }
 
 # level held in reset, with the current flowing out through the switch and the vstart source
-proc logic_bench::model_start {parameters code vdd vstart} {
+proc logic_bench::model_start {parameters code vdd vstart {setting 0}} {
     variable vstart_resistance
     set switch [expr {1.0 / [dict get $parameters reset_resistance] + [dict get $parameters reset_off]}]
     set resistance [expr {$vstart_resistance + 1.0 / $switch}]
     set level $vstart
     for {set i 0} {$i < 20} {incr i} {
-        set current [model_current $parameters $code $vdd $level]
+        set current [model_current $parameters $code $vdd $level $setting]
         set level [expr {$vstart + $current * $resistance}]
     }
     return $level
 }
 
 # ramp voltage a time after release, integrated with fixed-step Runge-Kutta
-proc logic_bench::model_end {parameters code vdd vstart {time 5.0e-6}} {
+proc logic_bench::model_end {parameters code vdd vstart {time 5.0e-6} {setting 0}} {
     variable steps
     set leak [dict get $parameters reset_off]
-    set v [expr {[model_start $parameters $code $vdd $vstart] - [dict get $parameters release_step]}]
+    set v [expr {[model_start $parameters $code $vdd $vstart $setting] - [dict get $parameters release_step]}]
     set h [expr {$time / $steps}]
     for {set i 0} {$i < $steps} {incr i} {
         set k {}
         foreach {fraction previous} {0.0 0 0.5 0 0.5 1 1.0 2} {
             set point [expr {$fraction == 0.0 ? $v : $v + $fraction * $h * [lindex $k $previous]}]
-            set current [model_current $parameters $code $vdd $point]
+            set current [model_current $parameters $code $vdd $point $setting]
             set capacitance [model_capacitance $parameters $point]
             lappend k [expr {($current - $leak * ($point - $vstart)) / $capacitance}]
         }

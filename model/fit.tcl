@@ -113,6 +113,23 @@ proc modelfit::trim_law {currents} {
     return $fit
 }
 
+# output current at x2 and x4 as a share of x1, from one code; a share far from a half or a
+# quarter means the gain pins or the segments are wrong
+proc modelfit::gain_shares {x1 x2 x4} {
+    set shares {}
+    foreach {name current nominal} [list share_x2 $x2 0.5 share_x4 $x4 0.25] {
+        if {![string is double -strict $current] || ![string is double -strict $x1] || $x1 == 0} {
+            error "gain shares: bad current $current against $x1"
+        }
+        set share [expr {double($current) / $x1}]
+        if {$share != $share || abs($share / $nominal - 1) > 0.2} {
+            error [format "gain shares: %s is %.4f, not near %.2f" $name $share $nominal]
+        }
+        dict set shares $name $share
+    }
+    return $shares
+}
+
 proc modelfit::law_current {fit code} {
     variable bits
     set weight [dict get $fit a]
@@ -386,7 +403,8 @@ proc modelfit::instance_parameters {fit vdd} {
         lappend keys b$bit
     }
     lappend keys lambda0 lambda1 knee0 knee1 knee_width0 knee_width1 supply_gain0 supply_gain1 \
-        supply_coupling0 supply_coupling1 c_ramp c_slope c_curve reset_resistance release_step
+        supply_coupling0 supply_coupling1 c_ramp c_slope c_curve reset_resistance release_step \
+        share_x2 share_x4
     set parameters {}
     foreach key $keys {
         lappend parameters "$key=[format %.10g [dict get $fit $key]]"

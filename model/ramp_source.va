@@ -1,10 +1,11 @@
 `include "disciplines.vams"
 
-module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, code4, code3, code2, code1, code0);
+module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, code4, code3, code2, code1, code0,
+                   gain1, gain0);
     inout VDD, VSS, ramp, rst, vstart, vref, decision;
-    inout code6, code5, code4, code3, code2, code1, code0;
+    inout code6, code5, code4, code3, code2, code1, code0, gain1, gain0;
     electrical VDD, VSS, ramp, rst, vstart, vref, decision;
-    electrical code6, code5, code4, code3, code2, code1, code0;
+    electrical code6, code5, code4, code3, code2, code1, code0, gain1, gain0;
 
     // trim law, I(code) = i0 (a + sum of b_k bit_k / 128)
     parameter real i0 = 1.8e-6 from (0:inf);
@@ -16,6 +17,10 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
     parameter real b4 = 7.68;
     parameter real b5 = 15.36;
     parameter real b6 = 30.72;
+
+    // output current at x2 and x4 as a fraction of the x1 current
+    parameter real share_x2 = 0.5;
+    parameter real share_x4 = 0.25;
 
     // relative output conductance at code 0 and its growth to code 128, about v_mid
     parameter real lambda0 = 0.0;
@@ -53,7 +58,7 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
     parameter real logic_width = 0.02 from (0:inf);
 
     real supply, half, fraction, weight, current, lambda, knee, width, gain, coupling;
-    real swing, charge, capacitance, gate, released, share;
+    real swing, charge, capacitance, gate, released, share, segment1, segments23;
 
     analog function real level;
         input v, half, width;
@@ -75,6 +80,10 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
                  + 4.0 * level(V(code2, VSS), half, logic_width) + 2.0 * level(V(code1, VSS), half, logic_width)
                  + level(V(code0, VSS), half, logic_width)) / 128.0;
 
+        // output segments: 0 always on, 1 off at x4, 2 and 3 off at x2 and x4
+        segment1 = 1.0 - level(V(gain1, VSS), half, logic_width);
+        segments23 = segment1 * (1.0 - level(V(gain0, VSS), half, logic_width));
+
         // current path
         lambda = lambda0 + lambda1 * fraction;
         knee = knee0 + knee1 * fraction;
@@ -83,7 +92,8 @@ module ramp_source(VDD, VSS, ramp, rst, vstart, vref, decision, code6, code5, co
         coupling = supply_coupling0 + supply_coupling1 * fraction;
         current = i0 * (a + weight / 128.0) * (1.0 + gain * (supply - vdd_nominal))
                 * (1.0 - lambda * (V(ramp, VSS) - v_mid))
-                / (1.0 + limexp((V(ramp, VSS) - knee) / width) / 99.0);
+                / (1.0 + limexp((V(ramp, VSS) - knee) / width) / 99.0)
+                * (share_x4 + (share_x2 - share_x4) * segment1 + (1.0 - share_x2) * segments23);
         I(VDD, ramp) <+ current;
         I(VDD, ramp) <+ coupling * ddt(supply);
 

@@ -9,18 +9,23 @@ module trim_search (
     input  logic       cmp,
     input  logic [6:0] fuse_code,
     input  logic       fuse_valid,
+    input  logic [1:0] gain_select,
+    input  logic       cds_go,
     output logic       ramp_rst,
     output logic       sense,
     output logic       strobe,
     output logic [6:0] code,
     output logic       done,
     output logic       range_error,
-    output logic       check_pass
+    output logic       check_pass,
+    output logic [1:0] gain,
+    output logic       window
 );
 
     localparam int unsigned CYCLE_LAST   = 55;
     localparam int unsigned WINDOW_FIRST = 5;
     localparam int unsigned SENSE_FIRST  = 53;
+    localparam int unsigned SHORT_LENGTH = 8;
     localparam logic [6:0]  CODE_MID     = 7'd64;
 
     // reset release
@@ -53,29 +58,46 @@ module trim_search (
         end
     end
 
+    // gain request, synchronised
+    logic [1:0] gain_meta, gain_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_meta <= 2'd0;
+            gain_sync <= 2'd0;
+        end else begin
+            gain_meta <= gain_select;
+            gain_sync <= gain_meta;
+        end
+    end
+
     // request edges
     // the synchronisers reset high, so that a request held high through reset starts nothing
-    logic [2:0] trim_pipe, go_pipe, check_pipe;
+    logic [2:0] trim_pipe, go_pipe, check_pipe, cds_pipe;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trim_pipe  <= 3'b111;
             go_pipe    <= 3'b111;
             check_pipe <= 3'b111;
+            cds_pipe   <= 3'b111;
         end else begin
             trim_pipe  <= {trim_pipe[1:0], trim};
             go_pipe    <= {go_pipe[1:0], ramp_go};
             check_pipe <= {check_pipe[1:0], check};
+            cds_pipe   <= {cds_pipe[1:0], cds_go};
         end
     end
 
-    logic trim_edge, go_edge, check_edge;
+    logic trim_edge, go_edge, check_edge, cds_edge;
     assign trim_edge  = settled & trim_pipe[1] & ~trim_pipe[2];
     assign go_edge    = settled & go_pipe[1] & ~go_pipe[2];
     assign check_edge = settled & check_pipe[1] & ~check_pipe[2];
+    assign cds_edge   = settled & cds_pipe[1] & ~cds_pipe[2];
 
     // sequencer, search and check
-    logic       running, searching, checking, pending, decision, fuse_load;
+    // priority on one edge: fuse load, trim, check, ramp_go, cds_go
+    logic       running, searching, checking, pending, decision, fuse_load, short_ramp;
     logic       check_second, check_low;
     logic [5:0] count;
     logic [6:0] trial;
@@ -101,6 +123,7 @@ module trim_search (
             pending      <= 1'b0;
             decision     <= 1'b0;
             fuse_load    <= 1'b1;
+            short_ramp   <= 1'b0;
             check_second <= 1'b0;
             check_low    <= 1'b0;
             count        <= '0;
@@ -113,13 +136,21 @@ module trim_search (
             ramp_rst     <= 1'b1;
             sense        <= 1'b0;
             strobe       <= 1'b0;
+            gain         <= 2'd0;
+            window       <= 1'b0;
         end else if (!reset_sync) begin
             fuse_load <= 1'b1;
         end else if (!running) begin
             fuse_load <= 1'b0;
+
+            // idle holds the ramp in reset, so the gain follows the request there and the mirror
+            // has settled by the next ramp; switched at acceptance it left the first ramp 0.6 % steep
+            gain <= gain_sync;
+
             if (fuse_load && fuse_valid) begin
                 code <= fuse_code;
             end else if (trim_edge) begin
+                // search and check ramps run at x1, since at x4 a search ramp ends far below vref
                 running     <= 1'b1;
                 searching   <= 1'b1;
                 count       <= '0;
@@ -128,6 +159,7 @@ module trim_search (
                 done        <= 1'b0;
                 range_error <= 1'b0;
                 check_pass  <= 1'b0;
+                gain        <= 2'd0;
             end else if (check_edge) begin
                 // idle holds the ramp in reset, so the first trial code goes out at once
                 running      <= 1'b1;
@@ -139,14 +171,32 @@ module trim_search (
                 done         <= 1'b0;
                 range_error  <= 1'b0;
                 check_pass   <= 1'b0;
+                gain         <= 2'd0;
             end else if (go_edge) begin
+                // the gain at acceptance holds to the end, so both ramps of a CDS pair share it
                 running <= 1'b1;
                 count   <= '0;
+            end else if (cds_edge) begin
+                running    <= 1'b1;
+                short_ramp <= 1'b1;
+                count      <= '0;
             end
         end else begin
             count <= (count == CYCLE_LAST) ? '0 : count + 6'd1;
 
             if (count == WINDOW_FIRST - 1) ramp_rst <= 1'b0;
+
+            // counting window of imaging and CDS ramps
+            if (!searching && !checking && count == WINDOW_FIRST - 1) window <= 1'b1;
+            if (count == CYCLE_LAST - 1) window <= 1'b0;
+
+            // reset-phase ramp of a CDS pair, then a second reset and the full ramp
+            if (short_ramp && count == WINDOW_FIRST - 1 + SHORT_LENGTH) begin
+                short_ramp <= 1'b0;
+                count      <= '0;
+                ramp_rst   <= 1'b1;
+                window     <= 1'b0;
+            end
 
             // imaging ramps keep the sense gate open and the latch idle, so their top codes stay straight
             if ((searching || checking) && count == SENSE_FIRST - 1) sense <= 1'b1;

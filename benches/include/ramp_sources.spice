@@ -33,7 +33,14 @@ rcode4 code_source4 code4 100
 rcode5 code_source5 code5 100
 rcode6 code_source6 code6 100
 
-xdut VDD 0 iref vstart vref ramp rst sense strobe code0 code1 code2 code3 code4 code5 code6 cmp begonia_ramp
+* gain pins at x1 unless a deck alters them
+vgain0 gain_source0 0 pwl(0 0 10n 0 10.1n 0)
+vgain1 gain_source1 0 pwl(0 0 10n 0 10.1n 0)
+rgain0 gain_source0 gain0 100
+rgain1 gain_source1 gain1 100
+
+xdut VDD 0 iref vstart vref ramp rst sense strobe code0 code1 code2 code3 code4 code5 code6 cmp gain0 gain1
++ begonia_ramp
 xcolumns ramp 0 column_load
 * next stage on the decision output
 ccmp cmp 0 5f

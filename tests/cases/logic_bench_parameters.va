@@ -13,6 +13,8 @@ module ramp_source(VDD, VSS, ramp);
     parameter real b4 = 7.68;
     parameter real b5 = 15.36;
     parameter real b6 = 30.72;
+    parameter real share_x2 = 0.5;
+    parameter real share_x4 = 0.25;
     parameter real lambda0 = 0.0;
     parameter real lambda1 = 0.0;
     parameter real v_mid = 0.75;

@@ -10,8 +10,11 @@ module reset_tb;
     logic       cmp = 1'b0;
     logic [6:0] fuse_code = 7'd0;
     logic       fuse_valid = 1'b0;
-    logic       ramp_rst, sense, strobe, done, range_error, check_pass;
+    logic [1:0] gain_select = 2'd0;
+    logic       cds_go = 1'b0;
+    logic       ramp_rst, sense, strobe, done, range_error, check_pass, window;
     logic [6:0] code;
+    logic [1:0] gain;
 
     integer unknown_outputs = 0;
     integer samples = 0;
@@ -29,25 +32,29 @@ module reset_tb;
         .cmp         (cmp),
         .fuse_code   (fuse_code),
         .fuse_valid  (fuse_valid),
+        .gain_select (gain_select),
+        .cds_go      (cds_go),
         .ramp_rst    (ramp_rst),
         .sense       (sense),
         .strobe      (strobe),
         .code        (code),
         .done        (done),
         .range_error (range_error),
-        .check_pass  (check_pass)
+        .check_pass  (check_pass),
+        .gain        (gain),
+        .window      (window)
     );
 
     // outputs packed first, since Icarus misreads $isunknown of a concatenation
-    logic [12:0] outputs;
-    assign outputs = {ramp_rst, sense, strobe, code, done, range_error, check_pass};
+    logic [15:0] outputs;
+    assign outputs = {ramp_rst, sense, strobe, code, done, range_error, check_pass, gain, window};
 
     always @(negedge ramp_rst) releases = releases + 1;
 
     task automatic sample(input string where);
         integer bits;
         bits = 0;
-        for (integer i = 0; i < 13; i = i + 1) begin
+        for (integer i = 0; i < 16; i = i + 1) begin
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) bits = bits + 1;
         end
         samples = samples + 1;
@@ -79,9 +86,10 @@ module reset_tb;
 
         reset_and_watch("with every input low", 20);
 
-        {trim, ramp_go, check} = 3'b111;
-        reset_and_watch("with trim, ramp_go and check high", 20);
-        {trim, ramp_go, check} = 3'b000;
+        {trim, ramp_go, check, cds_go} = 4'b1111;
+        gain_select = 2'd3;
+        reset_and_watch("with every request high", 20);
+        {trim, ramp_go, check, cds_go} = 4'b0000;
 
         fuse_valid = 1'b1;
         fuse_code = 7'b1011010;
@@ -130,9 +138,32 @@ module reset_tb;
         join
         reset_and_watch("in a check", 20);
 
+        // a CDS pair at x4 after the wait, reset in its full ramp with the window open
+        fork
+            reset_and_watch("before a CDS pair", 570);
+            begin
+                @(posedge rst_n);
+                repeat (516) @(negedge clk);
+                cds_go = 1'b1;
+                repeat (3) @(negedge clk);
+                cds_go = 1'b0;
+                repeat (50) @(negedge clk);
+                if (window !== 1'b1 || gain !== 2'd3 || ramp_rst !== 1'b0) begin
+                    failures = failures + 1;
+                    $display("no open window at x4 in the full ramp of a CDS pair");
+                end
+            end
+        join
+        // the reset ends the pair, and once released the idle gain follows gain_select again
+        reset_and_watch("in a CDS pair", 20);
+        if (window !== 1'b0 || gain !== 2'd3 || ramp_rst !== 1'b1) begin
+            failures = failures + 1;
+            $display("a reset in a CDS pair left window %b, gain %0d, ramp_rst %b", window, gain, ramp_rst);
+        end
+
         $display("unknown_outputs = %0d", unknown_outputs);
         if (samples == 0) $fatal(1, "no output was sampled");
-        if (failures != 0) $fatal(1, "%0d failures of the power-up wait", failures);
+        if (failures != 0) $fatal(1, "%0d failures of the power-up wait or the CDS pair", failures);
         if (unknown_outputs != 0) $fatal(1, "%0d unknown output bits over %0d samples", unknown_outputs, samples);
         $finish;
     end

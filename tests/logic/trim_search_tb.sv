@@ -5,6 +5,7 @@ module ramp_model (
     input  logic       ramp_rst,
     input  logic       strobe,
     input  logic [6:0] code,
+    input  logic [1:0] gain,
     output logic       cmp
 );
 
@@ -13,14 +14,19 @@ module ramp_model (
     real    end_voltage = 0.0;
     integer strobe_code = -1;
     integer window_code = -1;
+    integer window_gain = 0;
 
-    function automatic real gain(input real value);
+    function automatic real trim_law(input real value);
         return 0.76 + 0.48 * value / 128.0;
     endfunction
 
-    // code target + 0.5 meets vref exactly 5.0 us after release
-    function automatic real ramp_at(input real elapsed, input integer trial);
-        return 0.3 + 0.9 * (elapsed / 5000.0) * gain(trial) / gain(target + 0.5);
+    function automatic real share(input integer setting);
+        return (setting == 0) ? 1.0 : (setting == 1) ? 0.5 : 0.25;
+    endfunction
+
+    // code target + 0.5 meets vref exactly 5.0 us after release at x1
+    function automatic real ramp_at(input real elapsed, input integer trial, input integer setting);
+        return 0.3 + 0.9 * (elapsed / 5000.0) * share(setting) * trim_law(trial) / trim_law(target + 0.5);
     endfunction
 
     initial cmp = 1'b0;
@@ -28,11 +34,12 @@ module ramp_model (
     always @(negedge ramp_rst) begin
         release_time = $realtime;
         window_code = code;
+        window_gain = gain;
     end
 
     always @(posedge strobe) begin
         strobe_code = code;
-        end_voltage = ramp_at($realtime - release_time, code);
+        end_voltage = ramp_at($realtime - release_time, code, gain);
         cmp <= #20 (end_voltage > 1.2);
     end
 
@@ -47,9 +54,12 @@ module trim_search_tb;
     logic       check = 1'b0;
     logic [6:0] fuse_code = 7'd0;
     logic       fuse_valid = 1'b0;
+    logic [1:0] gain_select = 2'd0;
+    logic       cds_go = 1'b0;
     logic       cmp;
-    logic       ramp_rst, sense, strobe, done, range_error, check_pass;
+    logic       ramp_rst, sense, strobe, done, range_error, check_pass, window;
     logic [6:0] code;
+    logic [1:0] gain;
 
     integer failures = 0;
     integer unknown_outputs = 0;
@@ -65,19 +75,24 @@ module trim_search_tb;
         .cmp         (cmp),
         .fuse_code   (fuse_code),
         .fuse_valid  (fuse_valid),
+        .gain_select (gain_select),
+        .cds_go      (cds_go),
         .ramp_rst    (ramp_rst),
         .sense       (sense),
         .strobe      (strobe),
         .code        (code),
         .done        (done),
         .range_error (range_error),
-        .check_pass  (check_pass)
+        .check_pass  (check_pass),
+        .gain        (gain),
+        .window      (window)
     );
 
     ramp_model ramp (
         .ramp_rst (ramp_rst),
         .strobe   (strobe),
         .code     (code),
+        .gain     (gain),
         .cmp      (cmp)
     );
 
@@ -87,24 +102,27 @@ module trim_search_tb;
     endtask
 
     // outputs packed first, since Icarus misreads $isunknown of a concatenation
-    function automatic logic unknown(input logic [12:0] outputs);
+    function automatic logic unknown(input logic [15:0] outputs);
         return $isunknown(outputs);
     endfunction
 
     // output monitor, sampled mid-cycle
     logic       checking = 1'b0;
     logic       last_ramp_rst = 1'b1, last_sense = 1'b0, last_strobe = 1'b0, last_rst_n = 1'b0;
+    logic       last_window = 1'b0;
     logic [6:0] last_code = 7'd64;
+    logic [1:0] last_gain = 2'd0;
     integer     clock_count = 0;
     integer     release_at = -1000, sense_at = -1000, strobe_at = -1000, reset_at = -1000;
-    integer     strobes = 0, senses = 0, releases = 0;
+    integer     window_at = -1000, ramp_length = 0, window_length = 0;
+    integer     strobes = 0, senses = 0, releases = 0, windows = 0;
     integer     strobe_code = -1, earlier_strobe_code = -1;
 
     always @(negedge clk) begin
         clock_count = clock_count + 1;
 
         if (checking) begin
-            if (unknown({ramp_rst, sense, strobe, code, done, range_error, check_pass})) begin
+            if (unknown({ramp_rst, sense, strobe, code, done, range_error, check_pass, gain, window})) begin
                 unknown_outputs = unknown_outputs + 1;
                 fail("unknown output");
             end
@@ -113,9 +131,10 @@ module trim_search_tb;
                 reset_at = clock_count;
                 if (strobe) fail("ramp_rst rose while strobe is high");
                 if (sense) fail("ramp_rst rose while sense is high");
-                // rst_n cuts a window short on purpose
-                if (rst_n && last_rst_n && clock_count - release_at != 51)
-                    fail($sformatf("ramp of %0d clocks", clock_count - release_at));
+                // rst_n cuts a window short on purpose, and a reset-phase ramp lasts 8 clocks
+                ramp_length = clock_count - release_at;
+                if (rst_n && last_rst_n && ramp_length != 51 && ramp_length != 8)
+                    fail($sformatf("ramp of %0d clocks", ramp_length));
             end
 
             if (!ramp_rst && last_ramp_rst) begin
@@ -150,12 +169,32 @@ module trim_search_tb;
             // rst_n forces code and ramp_rst together
             if (code !== last_code && rst_n && last_rst_n && !(ramp_rst && last_ramp_rst))
                 fail($sformatf("code moved from %0d to %0d outside reset", last_code, code));
+            if (gain !== last_gain && rst_n && last_rst_n && !(ramp_rst && last_ramp_rst))
+                fail($sformatf("gain moved from %0d to %0d outside reset", last_gain, gain));
+            if (strobe && !last_strobe && gain !== 2'd0) fail($sformatf("decided ramp at gain %0d", gain));
+
+            // counting window, opened with the release and never on a decided ramp
+            if (window && !last_window) begin
+                windows = windows + 1;
+                window_at = clock_count;
+                if (ramp_rst || !last_ramp_rst) fail("window rose away from a release");
+            end
+            if (!window && last_window) begin
+                window_length = clock_count - window_at;
+                if (rst_n && last_rst_n && !(window_length == 50 && !ramp_rst)
+                    && !(window_length == 8 && ramp_rst && !last_ramp_rst))
+                    fail($sformatf("window of %0d clocks", window_length));
+            end
+            if (window && (sense || strobe)) fail("window open with sense or strobe");
+            if (window && ramp_rst) fail("window open in reset");
         end
 
         last_ramp_rst = ramp_rst;
         last_sense = sense;
         last_strobe = strobe;
         last_code = code;
+        last_gain = gain;
+        last_window = window;
         last_rst_n = rst_n;
     end
 
@@ -168,7 +207,7 @@ module trim_search_tb;
     endtask
 
     task automatic expect_known(input string where);
-        if (unknown({ramp_rst, sense, strobe, code, done, range_error, check_pass})) begin
+        if (unknown({ramp_rst, sense, strobe, code, done, range_error, check_pass, gain, window})) begin
             unknown_outputs = unknown_outputs + 1;
             fail({"unknown output ", where});
         end
@@ -197,6 +236,9 @@ module trim_search_tb;
             fail($sformatf("%0d ramps %s, expected %0d", releases - releases_before, where, expected));
         if (senses != senses_before || strobes != strobes_before)
             fail({"sense or strobe rose during an imaging ramp ", where});
+        if (expected != 0 && (ramp_length != 51 || window_length != 50))
+            fail($sformatf("imaging ramp of %0d clocks with a window of %0d %s", ramp_length, window_length,
+                           where));
     endtask
 
     // each pulse is acted on at the third clock edge after it rises
@@ -218,12 +260,31 @@ module trim_search_tb;
         #23 check = 1'b0;
     endtask
 
+    task automatic pulse_cds;
+        #17 cds_go = 1'b1;
+        clocks(3);
+        #23 cds_go = 1'b0;
+    endtask
+
     task automatic pulse(input integer kind);
         case (kind)
             0: pulse_trim;
             1: pulse_go;
-            default: pulse_check;
+            2: pulse_check;
+            default: pulse_cds;
         endcase
+    endtask
+
+    // a request and cds_go rising together
+    task automatic pulse_with_cds(input integer kind);
+        #17 cds_go = 1'b1;
+        case (kind)
+            0: trim = 1'b1;
+            1: ramp_go = 1'b1;
+            default: check = 1'b1;
+        endcase
+        clocks(3);
+        #23 {trim, ramp_go, check, cds_go} = 4'b0000;
     endtask
 
     task automatic wait_done(input integer limit);
@@ -296,7 +357,52 @@ module trim_search_tb;
     endtask
 
     integer strobes_before, senses_before, releases_before;
-    string  request_names[3] = '{"trim", "ramp_go", "check"};
+    string  request_names[4] = '{"trim", "ramp_go", "check", "cds_go"};
+
+    // one CDS pair, clock by clock from its acceptance, with gain_select moved twice inside it;
+    // once the pair ends the gain follows gain_select again
+    task automatic cds_pair(input logic [1:0] setting);
+        integer first_release, first_sense, first_strobe, first_window;
+        logic       expected_reset, expected_window;
+        logic [6:0] code_before;
+        logic       done_before;
+        {first_release, first_sense, first_strobe, first_window} = {releases, senses, strobes, windows};
+        code_before = code;
+        done_before = done;
+        gain_select = setting;
+        pulse_cds;
+        gain_select = ~setting;
+        for (integer edge_number = 1; edge_number <= 75; edge_number = edge_number + 1) begin
+            clocks(1);
+            if (edge_number == 7) gain_select = setting + 2'd1;
+            expected_reset = !((edge_number >= 5 && edge_number < 13) || (edge_number >= 18 && edge_number < 69));
+            expected_window = (edge_number >= 5 && edge_number < 13) || (edge_number >= 18 && edge_number < 68);
+            if (ramp_rst !== expected_reset || window !== expected_window || sense || strobe
+                || (edge_number < 69 && gain !== setting))
+                fail($sformatf("CDS pair at x%0d, clock %0d: ramp_rst %b, window %b, gain %0d", 1 << setting,
+                               edge_number, ramp_rst, window, gain));
+        end
+        if (releases - first_release != 2 || windows - first_window != 2)
+            fail($sformatf("%0d ramps and %0d windows in a CDS pair", releases - first_release,
+                           windows - first_window));
+        if (senses != first_sense || strobes != first_strobe) fail("sense or strobe rose in a CDS pair");
+        if (ramp.window_gain != setting) fail("full ramp of a CDS pair at another gain");
+        if (code !== code_before || done !== done_before) fail("CDS pair changed the code or done");
+        if (gain !== setting + 2'd1) fail("gain does not follow gain_select after a CDS pair");
+        check_idle("after a CDS pair");
+    endtask
+
+    // one imaging ramp at a gain setting
+    task automatic imaging_at(input logic [1:0] setting);
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        gain_select = setting;
+        pulse_go;
+        clocks(70);
+        check_imaging(1, releases_before, senses_before, strobes_before, "at a gain setting");
+        if (ramp.window_gain != setting || gain !== setting)
+            fail($sformatf("imaging ramp at gain %0d, gain_select %0d", ramp.window_gain, setting));
+    endtask
+
 
     initial begin
         // reset test: rst_n is asserted from x, as at power-up
@@ -316,7 +422,7 @@ module trim_search_tb;
         // power-up wait: the reset synchroniser takes 2 clocks and the wait 512 more, so a request
         // acted on at the 513th clock edge after rst_n rises is dropped and one at the 514th starts
         ramp.target = 90.0;
-        for (integer kind = 0; kind < 3; kind = kind + 1) begin
+        for (integer kind = 0; kind < 4; kind = kind + 1) begin
             request_after_reset(kind, LAST_WAIT_EDGE);
             releases_before = releases;
             clocks(100);
@@ -335,16 +441,18 @@ module trim_search_tb;
             if (kind == 1 && (code !== 7'd64 || done !== 1'b0)) fail("ramp_go just after the power-up wait");
             if (kind == 2 && (code !== 7'd64 || done !== 1'b1 || check_pass !== 1'b0))
                 fail("check just after the power-up wait");
+            if (kind == 3 && (code !== 7'd64 || done !== 1'b0 || releases != releases_before + 2))
+                fail("cds_go just after the power-up wait");
         end
 
         // requests raised in the wait and held across its end start nothing
         apply_reset(1'b0, 7'd0);
         releases_before = releases;
         clocks(356);
-        {trim, ramp_go, check} = 3'b111;
+        {trim, ramp_go, check, cds_go} = 4'b1111;
         clocks(WAIT_CLOCKS);
         if (releases != releases_before) fail("requests held across the end of the power-up wait started a ramp");
-        {trim, ramp_go, check} = 3'b000;
+        {trim, ramp_go, check, cds_go} = 4'b0000;
         clocks(60);
         if (releases != releases_before) fail("requests falling after the power-up wait started a ramp");
 
@@ -510,6 +618,107 @@ module trim_search_tb;
         if (releases - releases_before != 2 || strobes - strobes_before != 2)
             fail($sformatf("%0d ramps with trim and ramp_go during a check", releases - releases_before));
         if (code !== 7'd50 || done !== 1'b1 || check_pass !== 1'b1) fail("check disturbed by trim and ramp_go");
+
+        // the gain of each imaging ramp, and gain_select followed while idle
+        for (integer setting = 0; setting < 4; setting = setting + 1) imaging_at(setting[1:0]);
+        clocks(100);
+        if (gain !== 2'd3) fail("gain not held after an imaging ramp");
+        gain_select = 2'd1;
+        clocks(3);
+        if (gain !== 2'd1) fail("gain does not follow gain_select while idle");
+
+        // search and check at x1 whatever gain_select, and gain_select followed again after them
+        gain_select = 2'd3;
+        search(71.0, 71, 1'b0);
+        clocks(3);
+        if (gain !== 2'd3) fail("gain does not return to gain_select after a search");
+        imaging_at(2'd2);
+        check_present(71, 1'b1);
+        clocks(3);
+        if (gain !== 2'd2) fail("gain does not return to gain_select after a check");
+
+        // CDS pairs at every gain, with gain_select moved inside them
+        for (integer setting = 0; setting < 4; setting = setting + 1) begin
+            cds_pair(setting[1:0]);
+            clocks(10);
+        end
+
+        // priority: trim, check and ramp_go win over cds_go on one edge
+        ramp.target = 71.0;
+        gain_select = 2'd1;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_with_cds(0);
+        wait_done(8 * 56);
+        clocks(100);
+        if (releases - releases_before != 7 || strobes - strobes_before != 7 || code !== 7'd71 || gain !== 2'd1)
+            fail("trim and cds_go on one edge");
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_with_cds(2);
+        wait_done(3 * 56);
+        clocks(100);
+        if (releases - releases_before != 2 || strobes - strobes_before != 2 || check_pass !== 1'b1)
+            fail("check and cds_go on one edge");
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_with_cds(1);
+        clocks(100);
+        check_imaging(1, releases_before, senses_before, strobes_before, "with cds_go on the same edge");
+        if (gain !== 2'd1) fail("ramp_go and cds_go on one edge");
+
+        // cds_go during a search, an imaging ramp or a pair is dropped, and requests during a pair too
+        ramp.target = 40.0;
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_trim;
+        clocks(100);
+        pulse_cds;
+        clocks(60);
+        pulse_cds;
+        wait_done(8 * 56);
+        clocks(100);
+        if (releases - releases_before != 7 || strobes - strobes_before != 7 || code !== 7'd40)
+            fail("search disturbed by cds_go");
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_go;
+        clocks(20);
+        pulse_cds;
+        clocks(100);
+        check_imaging(1, releases_before, senses_before, strobes_before, "with cds_go during a ramp_go ramp");
+        {releases_before, senses_before, strobes_before} = {releases, senses, strobes};
+        pulse_cds;
+        clocks(2);
+        pulse_trim;
+        clocks(10);
+        pulse_check;
+        clocks(20);
+        pulse_go;
+        clocks(10);
+        pulse_cds;
+        clocks(100);
+        if (releases - releases_before != 2 || strobes != strobes_before || code !== 7'd40 || done !== 1'b1)
+            fail("CDS pair disturbed by other requests");
+
+        // cds_go held high runs one pair only
+        releases_before = releases;
+        #17 cds_go = 1'b1;
+        clocks(4 * 56);
+        cds_go = 1'b0;
+        clocks(60);
+        if (releases - releases_before != 2)
+            fail($sformatf("%0d ramps with cds_go held high", releases - releases_before));
+
+        // reset in the full ramp of a pair
+        gain_select = 2'd2;
+        pulse_cds;
+        clocks(40);
+        if (!window || gain !== 2'd2) fail("no open window before a reset in a CDS pair");
+        #13 rst_n = 1'b0;
+        #1 expect_known("in reset");
+        if (window || gain !== 2'd0) fail("window or gain left by a reset during a CDS pair");
+        clocks(3);
+        #27 rst_n = 1'b1;
+        clocks(4);
+        if (window || gain !== 2'd2 || code !== 7'd64) fail("reset during a CDS pair");
+        check_idle("after reset during a CDS pair");
+        clocks(WAIT_CLOCKS);
 
         // tester sequence: trim, fuse the code, reset with fuse_valid, check
         search(83.0, 83, 1'b0);

@@ -132,6 +132,12 @@ test read-7 {a ramp end missing beside its release is an error} -body {
     logic_bench::ramp_ends $results
 } -returnCodes error -result {7 ramp ends printed for 8 releases}
 
+test read-9 {an early ramp level missing beside its release is an error} -body {
+    set results [good]
+    dict set results ramp_early [lrange [dict get $results ramp_early] 1 end]
+    logic_bench::ramp_ends $results
+} -returnCodes error -result {7 early ramp levels printed for 8 releases}
+
 test read-8 {a count that is not a whole number is an error} -body {
     set results [good]
     dict set results done_rise_count 1.5
@@ -195,6 +201,25 @@ test model-8 {a capacitance that grows with the voltage ends a half ramp where i
     list [near $found [expr {0.75 + $u}] 1e-6] [expr {$found > $flat + 0.003}]
 } {1 1}
 
+test model-9 {at x2 and x4 the start rises by its share of the drop and the ramp by its share of the swing} {
+    set found {}
+    foreach setting {0 1 2 3} share {1.0 0.5 0.25 0.25} {
+        lappend found [near [logic_bench::model_end $defaults 64 1.8 0.3 5.0e-6 $setting] \
+            [expr {0.3 + 101 * 1.8e-6 * $share + 0.9 * $share}] 1e-6]
+    }
+    set found
+} {1 1 1 1}
+
+test model-10 {the shares come from the model's parameters} {
+    set parameters [dict replace $defaults share_x2 0.49 share_x4 0.26]
+    list [logic_bench::gain_share $parameters 1] [logic_bench::gain_share $parameters 2] \
+        [logic_bench::gain_share $parameters 3]
+} {0.49 0.26 0.26}
+
+test model-11 {a gain setting outside 0 to 3 is an error} -body {
+    logic_bench::gain_share $defaults 4
+} -returnCodes error -result {4 is not a gain setting}
+
 test known-1 {the largest code that ends below vref is the known code} {
     lrange [logic_bench::known_code [dict replace $defaults i0 1.797e-6] 1.8 0.3 1.2] 0 1
 } {64 0}
@@ -254,6 +279,73 @@ test judge-13 {a third ramp in a check fails its count} {
     logic_bench::judge $results [dict replace $check_expect counts {{strobe_rise 0 39e-6 3}}]
 } {{2 strobe_rise edges from 0.0000 to 39.0000 us, expected 3}}
 
+test judge-14 {an imaging window one clock short fails} {
+    logic_bench::judge [shifted [good] window_fall 0 -100e-9] $expect
+} {{window from 42.7503 us lasts 4.9000 us} {window of the imaging ramp released at 42.7503 us closes after 4.9000 us}}
+
+test judge-15 {a window on a search ramp fails} {
+    set results [good]
+    dict lappend results window_rise 35.35033e-6
+    dict lappend results window_fall 40.35033e-6
+    dict set results window_rise_count 2.0
+    dict set results window_fall_count 2.0
+    logic_bench::judge $results $expect
+} {{window open on the decided ramp released at 35.3503 us}}
+
+# the pair_gain_held case: a CDS pair at x2 accepted at 52.35 us, releases at 52.85 and 54.15 us
+set pair_expect [dict create stop 60.1e-6 \
+    counts {
+        {ramp_rst_fall 0 52.13e-6 0}
+        {ramp_rst_fall 52.13e-6 60.1e-6 2}
+        {window_rise 0 60.1e-6 2}
+        {window_fall 0 60.1e-6 2}
+        {strobe_rise 0 60.1e-6 0}
+    } \
+    samples {
+        {time 52.3e-6 gain 0 window 0 ramp_rst 1}
+        {time 52.6e-6 gain 1 window 0 ramp_rst 1}
+        {time 53.4e-6 gain 1 window 1 ramp_rst 0}
+        {time 53.9e-6 gain 1 window 0 ramp_rst 1}
+        {time 57.0e-6 gain 1 window 1 ramp_rst 0 sense 0 strobe 0}
+        {time 59.2e-6 gain 1 window 0 ramp_rst 0}
+        {time 60.0e-6 code 64 done 0 gain 1 window 0 ramp_rst 1}
+    } \
+    pairs [list [dict create after 52.13e-6 early [logic_bench::model_end $defaults 64 1.8 0.3 0.75e-6 1] \
+                     end [logic_bench::model_end $defaults 64 1.8 0.3 5.0e-6 1]]]]
+
+proc pair {} {
+    logic_bench::read_results [file join $::cases logic_bench_pair.txt]
+}
+
+test judge-16 {a good CDS pair passes} {
+    logic_bench::judge [pair] $pair_expect
+} {}
+
+test judge-17 {a reset-phase ramp one clock long fails} {
+    # rises are printed latest first, and the second is the end of the reset-phase ramp
+    set results [shifted [shifted [pair] ramp_rst_rise 1 100e-9] window_fall 1 100e-9]
+    logic_bench::judge $results $pair_expect
+} [list {window from 52.8503 us lasts 0.9000 us} {reset-phase ramp of the CDS pair at 52.1300 us lasts 0.9000 us} \
+      {second reset of the CDS pair at 52.1300 us lasts 0.4000 us} \
+      {window of the reset-phase ramp released at 52.8503 us closes after 0.9000 us}]
+
+test judge-18 {a CDS pair at x1 where x2 was accepted fails on all three levels} {
+    set wrong [dict replace $pair_expect pairs \
+        [list [dict create after 52.13e-6 early [logic_bench::model_end $defaults 64 1.8 0.3 0.75e-6 0] \
+                   end [logic_bench::model_end $defaults 64 1.8 0.3 5.0e-6 0]]]]
+    logic_bench::judge [pair] $wrong
+} [list {reset-phase ramp at 0.75 us of the CDS pair reads 0.3676 V, the model says 0.4352 V} \
+      {full ramp at 0.75 us of the CDS pair reads 0.3676 V, the model says 0.4352 V} \
+      {full ramp at 5.0 us of the CDS pair reads 0.7501 V, the model says 1.2002 V}]
+
+test judge-19 {a gain change during a ramp fails, and one with rst_n falling does not} {
+    set results [pair]
+    dict set results gain1_rise 55.0e-6
+    dict set results gain1_rise_count 1.0
+    list [logic_bench::judge $results $pair_expect] \
+        [logic_bench::judge $results [dict replace $pair_expect resets {{55.0e-6 55.4e-6}}]]
+} {{{gain changed at 55.0000 us outside reset}} {}}
+
 test check-1 {the known code and its neighbours pass the check, codes two away fail} {
     set parameters [dict replace $defaults i0 1.797e-6]
     set found {}
@@ -306,10 +398,10 @@ test check-7 {parameters without a threshold are an error} -body {
 test defaults-1 {the model's defaults are read from its source} {
     list [dict size $defaults] [dict get $defaults i0] [dict get $defaults c_ramp] [dict get $defaults b6] \
         [dict get $defaults reset_resistance]
-} {30 1.8e-6 1e-11 30.72 1.0}
+} {32 1.8e-6 1e-11 30.72 1.0}
 
 test defaults-4 {the model itself declares every parameter that the known answers use} {
-    expr {[dict size [logic_bench::model_defaults [file join $root model ramp_source.va]]] >= 30}
+    expr {[dict size [logic_bench::model_defaults [file join $root model ramp_source.va]]] >= 32}
 } 1
 
 test defaults-2 {a source without the model's parameters is an error} -body {

@@ -315,6 +315,20 @@ test end-delta-missing "a model ramp missing for a code fails" -body {
     modelfit::end_delta {50 1.2 66 1.25} {50 1.2}
 } -returnCodes error -match glob -result {*no model ramp at code 66*}
 
+# gain shares
+test gain-shares-known "a half and a quarter of the x1 current read as the shares, whatever the sign" -body {
+    set shares [modelfit::gain_shares -1.8e-6 -0.9e-6 -0.45e-6]
+    list [near [dict get $shares share_x2] 0.5 1e-12] [near [dict get $shares share_x4] 0.25 1e-12]
+} -result {1 1}
+
+test gain-shares-swapped "x2 and x4 swapped fail" -body {
+    modelfit::gain_shares 1.8e-6 0.45e-6 0.9e-6
+} -returnCodes error -match glob -result {*share_x2 is 0.2500*}
+
+test gain-shares-garbled "a current that is not a number fails" -body {
+    list [catch {modelfit::gain_shares 1.8e-6 0.9u 0.45e-6} first] [catch {modelfit::gain_shares 1.8e-6 nan 0.45e-6}]
+} -result {1 1}
+
 # instance parameters
 proc full_fit {} {
     set fit [modelfit::trim_law [law_currents {2 1.86 3 3.90}]]
@@ -325,14 +339,16 @@ proc full_fit {} {
     dict set fit c_ramp 1.0e-11
     dict set fit reset_resistance 900.0
     dict set fit release_step 5e-4
+    dict set fit share_x2 0.499
+    dict set fit share_x4 0.2501
     return $fit
 }
 
 test instance-known "every fitted key goes to the model" -body {
     set text [modelfit::instance_parameters [full_fit] 1.71]
     list [regexp {b3=3.9 } $text] [regexp {reset_resistance=900 } $text] [regexp {release_step=0.0005 } $text] \
-        [regexp {vdd_nominal=1.71$} $text] [regexp {i0=1.8e-06 } $text]
-} -result {1 1 1 1 1}
+        [regexp {vdd_nominal=1.71$} $text] [regexp {i0=1.8e-06 } $text] [regexp {share_x4=0.2501 } $text]
+} -result {1 1 1 1 1 1}
 
 test instance-missing "a fit without its release step fails" -body {
     modelfit::instance_parameters [dict remove [full_fit] release_step] 1.8

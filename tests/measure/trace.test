@@ -285,4 +285,61 @@ test falling-2 {a rising line does not fall} -body {
     trace::falling {{0 0.0} {1e-6 1.8} {2e-6 1.8}} 0.9
 } -returnCodes error -match glob -result {*never falls through 0.9*}
 
+
+# ramp at a gain from 0.3 V, bowed over that gain's inl range
+proc gain_ramp {gain bow} {
+    set slope [expr {0.18e6 / $gain}]
+    set low [expr {0.3 + 0.05 / $gain}]
+    set high [expr {0.3 + 0.85 / $gain}]
+    set points {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set time [expr {5e-6 * $i / 2000}]
+        set value [expr {0.3 + $slope * $time}]
+        set fraction [expr {($value - $low) / ($high - $low)}]
+        if {$fraction > 0 && $fraction < 1} {
+            set value [expr {$value + 4.0 * $bow * $fraction * (1 - $fraction)}]
+        }
+        lappend points [list $time $value]
+    }
+    return $points
+}
+
+test inl-13 {the gain ramps read their own bows over their own ranges} {
+    set x2 [write_trace [file join $scratch ramp_x2.txt] [gain_ramp 2 0.1e-3]]
+    set x4 [write_trace [file join $scratch ramp_x4.txt] [gain_ramp 4 -0.05e-3]]
+    set output [exec tclsh [file join $root measure inl.tcl] $straight $straight $x2 $x4]
+    regexp -line {^inl_x2_mv = ([0-9.]+)$} $output -> figure_x2
+    regexp -line {^inl_x4_mv = ([0-9.]+)$} $output -> figure_x4
+    list [near $figure_x2 0.1 0.002] [near $figure_x4 0.05 0.002]
+} {1 1}
+
+test inl-15 {a missing x4 ramp fails} -body {
+    exec tclsh [file join $root measure inl.tcl] $straight $straight [file join $scratch ramp_x2.txt] \
+        [file join $scratch absent_x4.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test deviation-6 {the deck's folder gives the x1 and the x4 figures, each over its own range} {
+    set folder [file join $scratch supply_run]
+    file mkdir $folder
+    write_trace [file join $folder ramp_clean.txt] [bowed_ramp 0.0]
+    write_trace [file join $folder ramp_ripple_0.5n] [bowed_ramp 0.0 0.1e-3]
+    write_trace [file join $folder ramp_x4_clean.txt] [gain_ramp 4 0.0]
+    set shifted {}
+    foreach point [gain_ramp 4 0.0] {
+        lassign $point time value
+        lappend shifted [list $time [expr {$value < 0.515 ? $value - 0.05e-3 : $value - 0.3e-3}]]
+    }
+    write_trace [file join $folder ramp_x4_ripple_0.5n] $shifted
+    set output [exec env SIGNOFF_DIR=$folder tclsh [file join $root measure deviation.tcl]]
+    regexp -line {^deviation_mv = ([0-9.]+)$} $output -> figure
+    regexp -line {^deviation_x4_mv = ([0-9.]+)$} $output -> figure_x4
+    list [near $figure 0.1 0.001] [near $figure_x4 0.05 0.001]
+} {1 1}
+
+test deviation-7 {a folder without the x4 rippled runs fails} -body {
+    set folder [file join $scratch supply_run]
+    file delete [file join $folder ramp_x4_ripple_0.5n]
+    exec env SIGNOFF_DIR=$folder tclsh [file join $root measure deviation.tcl]
+} -returnCodes error -match glob -result {*deviation_x4_mv: no rippled run*}
+
 cleanupTests
