@@ -41,6 +41,46 @@ CI holds every row at ``tt``, ``ss_cold`` (slow, 1.71 V, -20 C, high R and C) an
      - 1.89 V
      - -20 C
      - low
+   * - ``fs_cold_low``
+     - fast NMOS, slow PMOS
+     - 1.71 V
+     - -20 C
+     - high
+   * - ``fs_cold_high``
+     - fast NMOS, slow PMOS
+     - 1.89 V
+     - -20 C
+     - low
+   * - ``fs_hot_low``
+     - fast NMOS, slow PMOS
+     - 1.71 V
+     - 85 C
+     - high
+   * - ``fs_hot_high``
+     - fast NMOS, slow PMOS
+     - 1.89 V
+     - 85 C
+     - low
+   * - ``sf_cold_low``
+     - slow NMOS, fast PMOS
+     - 1.71 V
+     - -20 C
+     - high
+   * - ``sf_cold_high``
+     - slow NMOS, fast PMOS
+     - 1.89 V
+     - -20 C
+     - low
+   * - ``sf_hot_low``
+     - slow NMOS, fast PMOS
+     - 1.71 V
+     - 85 C
+     - high
+   * - ``sf_hot_high``
+     - slow NMOS, fast PMOS
+     - 1.89 V
+     - 85 C
+     - low
 
 The corners are in ``benches/crossing_corners.toml``. ``make crossings`` appends them to a copy of each configuration under ``build/crossings/`` and runs, for each pair of configuration and bench, one ``signoff sim build/crossings/CONFIG.toml BENCH --corner ss_cold_high,ss_hot_low,ff_hot_low,ss_low_rc,ff_high_rc`` with no mismatch, except the DAC's row, which keeps its 10 samples a corner. The runs recorded here were made on 2026-12-20 with ``make crossings CROSSING_CORES=7``. ``supply`` joined the list after that run and was run once by the same command line. ``drift`` was not run, because it sets its own temperatures.
 
@@ -287,3 +327,251 @@ below are of that comparator, as committed at 98d0452.
 Every comparator row holds at every crossing. At the cold crossings the kick now comes out with the opposite sign,
 so the resistor slightly overcompensates there. The power-up bench and the other benches of the macro were not run
 at the crossings with the drawn comparator.
+
+The segmented mirror and the skewed corners
+-------------------------------------------
+
+The current path mixes NMOS (the DAC and the cascode bias sink) and PMOS (the mirror), so the skewed processes joined
+the crossing corners with the modes (commit 5c17e75): fs and sf at -20 C and 85 C, each at 1.71 V with high R and C
+and at 1.89 V with low R and C. With fast NMOS and slow PMOS at 85 C and 1.71 V the mirror before this change lost
+0.52 % of the code-127 current from a 0.7 V to a 1.25 V ramp, and the imaging ramp bent above about 1.05 V, giving
+0.252 mV of INL from 0.31 to 1.19 V (the review's run at cd4be02). The mirror's own configuration was run at every
+crossing on its extracted netlist at commit 5c17e75 (``signoff sim`` on the mirror's configuration with the crossing
+corners appended, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``conductance_inl`` (mV)
+     - ×2 (uV)
+     - ×4 (uV)
+     - ``headroom_code127``, worst gain (%)
+   * - ``tt``
+     - 0.024
+     - 5.0
+     - 1.2
+     - 0.036
+   * - ``ss_cold``
+     - 0.023
+     - 4.7
+     - 1.1
+     - 0.034
+   * - ``ff_hot``
+     - 0.035
+     - 7.4
+     - 1.8
+     - 0.054
+   * - ``ss_cold_high``
+     - 0.019
+     - 4.1
+     - 1.0
+     - 0.024
+   * - ``ss_hot_low``
+     - 0.023
+     - 4.0
+     - 1.0
+     - 0.065
+   * - ``ff_hot_low``
+     - 0.045
+     - 8.4
+     - 2.0
+     - 0.111
+   * - ``ss_low_rc``
+     - 0.023
+     - 4.7
+     - 1.1
+     - 0.034
+   * - ``ff_high_rc``
+     - 0.035
+     - 7.4
+     - 1.8
+     - 0.054
+   * - ``ff_cold_high``
+     - 0.032
+     - 7.0
+     - 1.7
+     - 0.043
+   * - ``fs_cold_low``
+     - 0.046
+     - 9.3
+     - 2.2
+     - 0.073
+   * - ``fs_cold_high``
+     - 0.038
+     - 8.4
+     - 2.0
+     - 0.053
+   * - ``fs_hot_low``
+     - 0.082
+     - 15.4
+     - 3.6
+     - 0.163
+   * - ``fs_hot_high``
+     - 0.065
+     - 13.7
+     - 3.3
+     - 0.097
+   * - ``sf_cold_low``
+     - 0.022
+     - 4.4
+     - 1.1
+     - 0.031
+   * - ``sf_cold_high``
+     - 0.017
+     - 3.8
+     - 0.9
+     - 0.021
+   * - ``sf_hot_low``
+     - 0.021
+     - 3.7
+     - 0.9
+     - 0.056
+   * - ``sf_hot_high``
+     - 0.015
+     - 3.2
+     - 0.8
+     - 0.021
+
+Every mirror row holds at every crossing at every gain. The worst is ``fs_hot_low``, where the code-127 current falls
+0.163 % (0.2 %), against 0.52 % before.
+
+The whole macro's ``current`` and ``linearity`` benches were run at every crossing at commit 5c17e75 (``signoff sim``
+on ``build/crossings/begonia_ramp.toml``, the whole-macro configuration with the crossing corners appended, no
+mismatch, extracted blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code-127 fall, 0.7 to 1.25 V (%)
+     - ``mirror_conductance_inl`` (mV)
+     - ``inl`` (mV)
+     - ``full_inl`` (mV)
+     - INL at ×2 (mV)
+     - INL at ×4 (mV)
+     - Trimmed code
+   * - ``ss_cold_high``
+     - 0.023
+     - 0.028
+     - 0.061
+     - 0.074
+     - 0.0124
+     - 0.0028
+     - 103
+   * - ``ss_hot_low``
+     - 0.066
+     - 0.035
+     - 0.088
+     - 0.119
+     - 0.0137
+     - 0.0031
+     - 103
+   * - ``ff_hot_low``
+     - 0.116
+     - 0.090
+     - 0.100
+     - 0.131
+     - 0.0166
+     - 0.0038
+     - 34
+   * - ``ss_low_rc``
+     - 0.033
+     - 0.035
+     - 0.076
+     - 0.095
+     - 0.0138
+     - 0.0032
+     - 35
+   * - ``ff_high_rc``
+     - 0.060
+     - 0.071
+     - 0.093
+     - 0.114
+     - 0.0188
+     - 0.0044
+     - 101
+   * - ``ff_cold_high``
+     - 0.050
+     - 0.062
+     - 0.071
+     - 0.086
+     - 0.0146
+     - 0.0035
+     - 33
+   * - ``fs_cold_low``
+     - 0.071
+     - 0.077
+     - 0.101
+     - 0.125
+     - 0.0194
+     - 0.0045
+     - 103
+   * - ``fs_cold_high``
+     - 0.052
+     - 0.064
+     - 0.070
+     - 0.085
+     - 0.0141
+     - 0.0034
+     - 34
+   * - ``fs_hot_low``
+     - 0.157
+     - 0.137
+     - 0.155
+     - 0.194
+     - 0.0283
+     - 0.0065
+     - 103
+   * - ``fs_hot_high``
+     - 0.091
+     - 0.109
+     - 0.090
+     - 0.109
+     - 0.0178
+     - 0.0042
+     - 34
+   * - ``sf_cold_low``
+     - 0.034
+     - 0.036
+     - 0.076
+     - 0.095
+     - 0.0145
+     - 0.0034
+     - 102
+   * - ``sf_cold_high``
+     - 0.023
+     - 0.029
+     - 0.065
+     - 0.080
+     - 0.0132
+     - 0.0030
+     - 33
+   * - ``sf_hot_low``
+     - 0.057
+     - 0.036
+     - 0.088
+     - 0.117
+     - 0.0143
+     - 0.0033
+     - 102
+   * - ``sf_hot_high``
+     - 0.022
+     - 0.026
+     - 0.070
+     - 0.085
+     - 0.0133
+     - 0.0030
+     - 33
+
+Every row of these benches holds at every crossing. The code-127 current falls at most 0.157 % (``fs_hot_low``),
+within the mirror's 0.2 %, against 0.52 % before. The issue's aim of ``full_inl`` at most 0.15 mV at every crossing is
+not met at ``fs_hot_low``: 0.194 mV (0.252 mV before), with 0.155 mV from 0.35 to 1.15 V (0.140 mV before) and
+0.141 mV on the macro without its comparator, so the bow comes from the current path. The ``current`` bench puts
+0.137 mV of it on the output conductance of the DAC and the mirror at that corner. Every other crossing reads
+0.131 mV or less. It stands in ``signoff/pending`` as ``skewed_full_inl``. At every crossing the ``gain`` bench reads
+gain code 3 equal to ×4 and the nominal ×4 slope within 0.003 % of a quarter of ×1, and the ``cds`` bench keeps the two
+ramps of a pair within 0.001 mV in start level and 0.0025 % in slope at ×1 and ×4 (the mismatch rows of the gain run
+only in CI). The noise estimate is at most 120 uV at ×1 and 50 uV at ×4 (``sf_hot_high``). ``macro`` and ``supply``
+were not run at the crossings with the segmented mirror.
+

@@ -10,7 +10,8 @@ linear to half an LSB of 10 bits. A constant current charges the ramp node: a 7-
 the reference current, and a 4:1 wide-swing cascode PMOS mirror drives an 8.5 pF MIM array and the columns. The
 slope is trimmed in place. The trim logic runs one ramp a step, a StrongARM comparator checks the ramp against
 ``vref`` at the end of the window, and a successive-approximation search sets the code in 7 ramps. The code is left
-on pins for the chip's fuses, and a fused code is loaded at every reset.
+on pins for the chip's fuses, and a fused code is loaded at every reset. The slope can be halved or quartered for
+the columns' analog gain, and a reset-phase ramp can precede the full ramp for digital correlated double sampling.
 
 The trim law is I(code) = 1.80 uA × (0.76 + 0.48·code/128). One code is 0.375 % of the current, 3.4 mV at the end
 of the window, and the range covers 0.76 to 1.236 times the nominal current.
@@ -125,6 +126,63 @@ right and c is neither 0, 126 nor 127. A fuse error of one code passes, and an e
 codes 0, 126 and 127 the check fails, and its trial codes stop at 0 and 127, so it still runs two ramps. The check
 takes 113 clocks from its acceptance to ``done``.
 
+Analog gain
+-----------
+
+A column's analog gain is the ramp's slope. ``gain`` selects ×1 (1.80 uA, 0.9 V in the window), ×2 (0.90 uA,
+0.45 V) or ×4 (0.45 uA, 0.225 V), and code 3 is ×4 as well. The mirror's output is four equal segments, each with its
+own cascode, and its input side is sixteen segments of the same size, so the 4:1 ratio is built from one unit and
+the DAC carries the same current at every gain. At ×2 and ×4 two or three output segments are steered into a dump
+cascode to VSS by their cascode gates, so no switch stands in the current path and no mirror device leaves
+saturation. The code trimmed at ×1 serves every gain, and the gain's accuracy is the matching of the segments.
+Searches and checks always run at ×1, because at ×4 a search ramp would end near 0.525 V.
+
+While the logic is idle the ramp is held in reset and ``gain`` follows ``gain_select``. From an accepted ``ramp_go``
+or ``cds_go`` it is frozen to the end of that ramp or pair, so both ramps of a pair share one gain, and from an
+accepted ``trim`` or ``check`` it is ×1 until the search or check ends. A gain change kicks the mirror's cascode bias
+and settles in about 2 us (the ×4 current is 0.6 to 0.9 % high 0.5 us after the switch, within 0.06 % after
+1 us and within 0.001 % after 2 us, transients of the mirror alone on its schematic, in the work before commit
+5c17e75). ``gain_select`` must therefore be stable 2 us (20 clocks) before ``ramp_go`` or
+``cds_go``, and an imaging ramp at ×2 or ×4 must be requested at least 2 us after the ``done`` of a search or check.
+
+The table gives the worst figure of each gain over the three corners, from the clean-clone CI run at commit 5c17e75
+(extracted blocks), except where a row says otherwise. The slope errors are the mean plus and minus 3 sigma of the
+slope against half or a quarter of the ×1 slope at the same code over 30 mismatch samples, read from DC currents with
+the ramp held at 0.75 V. The INL is taken over 0.3 V + (0.05 to 0.85 V)/gain on a trimmed imaging ramp, and the
+ripple deviation over the same range.
+
+=====  =======  ==========  =======  ===========  ===========  =========  =================  ================
+Gain   Current  Slope       Swing    LSB, 10 bit  Slope error  INL        Noise, ``ff_hot``  Ripple deviation
+=====  =======  ==========  =======  ===========  ===========  =========  =================  ================
+×1     1.80 uA  0.180 V/us  0.9 V    0.88 mV                   0.077 mV   117 uV             0.160 mV
+×2     0.90 uA  0.090 V/us  0.45 V   0.44 mV      1.04 %       0.015 mV   72 uV              not run
+×4     0.45 uA  0.045 V/us  0.225 V  0.22 mV      1.36 %       0.0034 mV  48 uV              0.105 mV
+=====  =======  ==========  =======  ===========  ===========  =========  =================  ================
+
+The noise at ×2 comes from one ``signoff sim signoff/begonia_ramp.toml noise --at gain=0,1,2`` at the three corners
+before commit 5c17e75, with the mirror's cascodes still w=10, and no row holds it. The ripple at ×2 was not run. The
+INL is at most 0.09 of an LSB at ×1, 0.034 at ×2 and 0.015 at ×4, far below the quarter of an LSB at which a
+lookup-table correction in the field would be worth its blocks, so none is planned. The gain's limit lies in the
+matching of the four output segments, and 3 sigma at ×4 used 1.36 % of the 1.5 % at ``ss_cold``.
+
+Reset-phase ramp for digital CDS
+--------------------------------
+
+A pixel is converted twice, its reset level on a short ramp and its signal on the full ramp, and the column
+subtracts the two counts. A rising edge on ``cds_go`` (accepted when idle, after the power-up wait) runs a reset of
+5 clocks, a reset-phase ramp of 8 clocks (0.8 us, 0.144 V at ×1), a second reset of 5 clocks and the full 50-clock
+ramp, with ``sense`` and ``strobe`` low, so a pair takes 69 clocks from its acceptance to the last reset. Counted
+from acceptance, ``ramp_rst`` falls at edge 5, rises at 13, falls at 18 and rises at 69. ``window`` rises with each
+release and falls 8 clocks later on the reset-phase ramp and 50 clocks later on the full ramp, so the column counters
+need no timing of their own. ``window`` also marks every imaging ramp, and stays low on search and check ramps.
+
+Both ramps of a pair follow one reset switch and one current, so in simulation they agree closely: the reset-phase
+ramp's start level, a line through 0.1 and 0.7 us after each release carried back to the release, lies within
+0.001 mV of the full ramp's, and its slope within 0.0005 % of the full ramp's over its first 0.8 us, at ×1 and ×4
+(the ``cds`` bench in the CI run at 5c17e75, code 64, gain set well before the pair). What a simulation does not
+show is the reset's kT/C: each reset leaves 22 uV rms on 10 pF at 85 C, and the difference between two independent
+resets is about 31 uV rms, which is the floor of the pair's offset from pixel to pixel.
+
 Tester procedure
 ----------------
 
@@ -155,58 +213,68 @@ cannot be read with a voltmeter without moving it.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run (``.ci/run``) at commit a32f17b on 2026-12-21, in which every
-configuration ended SIGNOFF PASS. A second clean-clone run at bd45c9c, with the top level's estimated wires to the
-comparator restored, gave the same worst figure in every row to the digits below. Both ran at the three corners of
-the specification: ``tt`` (1.8 V, 27 C), ``ss_cold`` (slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast,
-1.89 V, 85 C, low R and C). "Extracted blocks" means the extracted netlists of ``trim_dac``, ``ramp_mirror``,
-``reset_switch``, ``ramp_cap`` and ``comparator`` with the schematics of the interface buffers and the top level,
-whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because the
-buffers and the top level are still schematics. The ``end_error`` and ``range_margin`` rows hold 10 fixed-seed
-mismatch samples at each corner, and the comparator's threshold holds its mean plus and minus 3 sigma of 30 samples
-at each corner. signoff's table lists the larger of the upper bounds (4.91 mV at ``ss_cold``), and the worst distance
-from zero is the lower bound at ``ff_hot``.
+Every figure below comes from the clean-clone CI run (``.ci/run``) at commit 5c17e75 on 2026-12-21, in which every
+configuration ended SIGNOFF PASS. It ran at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
+(slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted blocks" means the
+extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch``, ``ramp_cap`` and ``comparator`` with the
+schematics of the interface buffers, the gain decode and the top level, whose nets between blocks carry estimated
+wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still
+schematics. The ``end_error`` and ``range_margin`` rows hold 10 fixed-seed mismatch samples at each corner, and the
+comparator's threshold and the gain rows hold their mean plus and minus 3 sigma of 30 samples at each corner.
+signoff's table lists the larger of the upper bounds, and the rows below give the worst distance from zero.
 
-=====================================================  ===============  ==========  ====================  ==============================
-Parameter                                              Limit            Worst       Where                 Source
-=====================================================  ===============  ==========  ====================  ==============================
-End-of-window error after trim, with offset, mismatch  at most 18 mV    3.31 mV     ``ff_hot`` sample 6   extracted blocks, logic
-End-of-window error after trim, nominal                at most 18 mV    0.82 mV     ``ss_cold``           extracted blocks, logic
-Ramps until the search settles                         at most 8        7           every corner          extracted blocks, logic
-Trimmed code from either end of the range, mismatch    at least 4       22 codes    ``ss_cold`` sample 2  extracted blocks, logic
-Rise of the last search ramp during the strobe         at least 5 mV    6.34 mV     ``ff_hot``            extracted blocks, logic
-Code after a power-up search against a settled one     0                0           every corner          extracted blocks, logic
-First power-up search ramp against a settled one       at most 1.7 mV   0.375 mV    ``ff_hot``            extracted blocks, logic
-Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.080 mV    ``ss_cold``           extracted blocks
-Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.100 mV    ``ss_cold``           extracted blocks
-Ramp INL added by the comparator                       at most 0.05 mV  0.018 mV    ``ff_hot``            extracted blocks
-Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.118 mV    ``ss_cold``           extracted blocks
-Ramp noise at the end of the window (estimate)         at most 300 uV   125 uV      ``ff_hot``            extracted blocks
-Power while ramping                                    at most 60 uW    25.1 uW     ``tt``                extracted blocks
-Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.078 %     ``ss_cold``           extracted blocks (stretch)
-DAC DNL at the seven major transitions                 at most 0.5      0.099 step  ``ss_cold``           extracted blocks
-Mirror INL from its output conductance, code 127       at most 0.15 mV  0.063 mV    ``ss_cold``           extracted blocks
-Comparator threshold, mean ± 3 sigma of 30 samples     at most 6 mV     5.27 mV     ``ff_hot``            extracted comparator and array
-Comparator kickback, differential                      at most 0.5 mV   0.283 mV    ``ff_hot``            extracted comparator and array
-Comparator decision time, 1 mV overdrive               at most 20 ns    2.22 ns     ``ss_cold``           extracted comparator and array
-Model against transistors, end-of-window voltage       at most 2.7 mV   1.65 mV     ``ff_hot``            model and extracted blocks
-Model INL at the trimmed code                          at most 0.15 mV  0.086 mV    ``ss_cold``           model
-INL of the model's ramp less the transistors'          at most 0.05 mV  0.006 mV    ``tt``                model and extracted blocks
-Model's ripple deviation against the transistors'      at most 0.1 mV   0.082 mV    ``ff_hot``            model and extracted blocks
-Logic bench failures around the model                  0                0           23 cases              logic and model
-Unknown outputs after reset (Icarus)                   0                0                                 logic
-Setup slack, slow and fast, 5 % derate                 at least 0 ns    76.92 ns    slow                  routed logic
-Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.212 ns    fast                  routed logic
-Routing and DRC violations                             0                0                                 routed logic
-=====================================================  ===============  ==========  ====================  ==============================
+=====================================================  ===============  ==========  =====================  ==============================
+Parameter                                              Limit            Worst       Where                  Source
+=====================================================  ===============  ==========  =====================  ==============================
+End-of-window error after trim, with offset, mismatch  at most 18 mV    6.60 mV     ``ff_hot`` sample 9    extracted blocks, logic
+End-of-window error after trim, nominal                at most 18 mV    1.30 mV     ``ss_cold``            extracted blocks, logic
+Ramps until the search settles                         at most 8        7           every corner           extracted blocks, logic
+Trimmed code from either end of the range, mismatch    at least 4       22 codes    ``ss_cold`` sample 10  extracted blocks, logic
+Rise of the last search ramp during the strobe         at least 5 mV    6.35 mV     ``ff_hot``             extracted blocks, logic
+Code after a power-up search against a settled one     0                0           every corner           extracted blocks, logic
+First power-up search ramp against a settled one       at most 1.7 mV   0.998 mV    ``ff_hot``             extracted blocks, logic
+Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.077 mV    ``ff_hot``             extracted blocks
+Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.094 mV    ``ff_hot``             extracted blocks
+Ramp INL added by the comparator                       at most 0.05 mV  0.018 mV    ``ff_hot``             extracted blocks
+Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.160 mV    ``ss_cold``            extracted blocks
+Ramp noise at the end of the window (estimate)         at most 300 uV   117 uV      ``ff_hot``             extracted blocks
+Power while ramping                                    at most 60 uW    25.1 uW     ``tt``                 extracted blocks
+Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.074 %     ``ss_cold``            extracted blocks (stretch)
+DAC DNL at the seven major transitions                 at most 0.5      0.104 step  ``ss_cold``            extracted blocks
+Mirror INL from its output conductance, code 127       at most 0.15 mV  0.071 mV    ``ff_hot``             extracted blocks
+Code-127 current fall from a 0.7 V to a 1.25 V ramp     at most 0.2 %    0.060 %     ``ff_hot``             extracted blocks
+Comparator threshold, mean ± 3 sigma of 30 samples     at most 6 mV     5.27 mV     ``ff_hot``             extracted comparator and array
+Comparator kickback, differential                      at most 0.5 mV   0.283 mV    ``ff_hot``             extracted comparator and array
+Comparator decision time, 1 mV overdrive               at most 20 ns    2.22 ns     ``ss_cold``            extracted comparator and array
+Model against transistors, end-of-window voltage       at most 2.7 mV   1.20 mV     ``ff_hot``             model and extracted blocks
+Model INL at the trimmed code                          at most 0.15 mV  0.083 mV    ``ff_hot``             model
+INL of the model's ramp less the transistors'          at most 0.05 mV  0.007 mV    ``ss_cold``            model and extracted blocks
+Model's ripple deviation against the transistors'      at most 0.1 mV   0.042 mV    ``ss_cold``            model and extracted blocks
+Slope at ×2 against half of ×1, mean ± 3 sigma, 30     at most 1.5 %    1.04 %      ``ss_cold``            extracted blocks
+Slope at ×4 against a quarter of ×1, mean ± 3 sigma    at most 1.5 %    1.36 %      ``ss_cold``            extracted blocks
+Slope at gain code 3 against ×4                        at most 0.01 %   0           every corner           extracted blocks
+Ramp INL at ×2, endpoint fit, 0.325 to 0.725 V         at most 0.22 mV  0.015 mV    ``ff_hot``             extracted blocks
+Ramp INL at ×4, endpoint fit, 0.3125 to 0.5125 V       at most 0.11 mV  0.0034 mV   ``ff_hot``             extracted blocks
+Ramp noise at ×4 at the end of the window (estimate)   at most 110 uV   48 uV       ``ff_hot``             extracted blocks
+Deviation at ×4 with the ripple, 0.3125 to 0.5125 V    at most 125 uV   105 uV      ``ff_hot``             extracted blocks
+CDS pair, reset-phase ramp's start level against full  at most 0.05 mV  0.001 mV    ``ff_hot``             extracted blocks
+CDS pair, reset-phase ramp's slope against full        at most 0.05 %   0.0005 %    ``tt``, ×4             extracted blocks
+Logic bench failures around the model                  0                0           30 cases               logic and model
+Unknown outputs after reset (Icarus)                   0                0                                  logic
+Setup slack, slow and fast, 5 % derate                 at least 0 ns    77.33 ns    slow                   routed logic
+Hold slack, slow and fast, 5 % derate                  at least 0 ns    0.185 ns    fast                   routed logic
+Routing and DRC violations                             0                0                                  routed logic
+=====================================================  ===============  ==========  =====================  ==============================
 
 The noise figure is an estimate from ``.noise`` of the current path at code 64 with flicker, weighted by the 5.0 us
 window, plus reset kT/C, because ngspice's devices are silent in a transient. The ripple runs in steady state: the
 square wave starts from its mean, where the operating point is solved. The drift bench holds the reference current
 constant over temperature, so the drift of ``iref`` itself adds to its figure. The comparator rows drive the
 extracted comparator from a bench current into the extracted array and the column load, its real load during the
-decision. The model's ripple deviation is a few percent of the transistors' (0.017 mV against 0.099 mV at
-``ff_hot``), so that row holds because the transistors' own deviation is small, and the model record says why.
+decision. The model's ripple deviation is below the transistors' (0.077 mV against 0.111 mV at ``ff_hot``), since
+its supply coupling is one capacitance fitted at 20 MHz, and the model record says why. The segmented mirror raised
+the transistors' ripple deviation at ×1 from 0.118 to 0.160 mV, because its four output cascodes couple VDD into the
+ramp through their drains and gate overlap (see the failure log).
 
 The drawn blocks hold their own rows on their extracted netlists (``signoff run signoff/BLOCK.toml``, in the same
 CI run):
@@ -215,7 +283,10 @@ CI run):
 Block             Row                                                                Limit            Worst       Where
 ================  =================================================================  ===============  ==========  ===================
 ``trim_dac``      DNL at the seven major transitions, output on the mirror's input   at most 0.5      0.298 step  ``ff_hot`` sample 6
-``ramp_mirror``   Ramp INL implied by the output conductance at the code-64 current  at most 0.15 mV  0.047 mV    ``ss_cold``
+``ramp_mirror``   Ramp INL implied by the output conductance at the code-64 current  at most 0.15 mV  0.035 mV    ``ff_hot``
+``ramp_mirror``   The same at ×2, over 0.325 to 0.725 V                              at most 75 uV    7.4 uV      ``ff_hot``
+``ramp_mirror``   The same at ×4, over 0.3125 to 0.5125 V                            at most 37.5 uV  1.8 uV      ``ff_hot``
+``ramp_mirror``   Code-127 current change from 0.7 to 1.25 V, worst gain             at most 0.2 %    0.054 %     ``ff_hot``
 ``reset_switch``  Reset level above ``vstart`` with the code-127 current flowing     at most 5 mV     2.63 mV     ``ss_cold``
 ``reset_switch``  The same at 85 C and 1.71 V                                        at most 5 mV     3.48 mV     slow devices
 ``reset_switch``  Step of the ramp at release, with the array and the column load    at most 0.2 mV   0.132 mV    ``ff_hot``
@@ -247,15 +318,19 @@ uses the figures of the same CI run.
 Term                                        mV    From
 ==========================================  ====  ===============================================
 Search quantization, at most one step       3.4   trim law (0.375 % of the current)
-DAC DNL at the decisive transition          0.34  ``dac_dnl``, 0.099 step
+DAC DNL at the decisive transition          0.35  ``dac_dnl``, 0.104 step
 Comparator offset, mean and 3 sigma         5.27  ``comparator_offset``, 30 samples, ``ff_hot``
 Kickback, charge sharing at the sense gate  0.28  ``comparator_kick``
-Sum                                         9.29
+Sum                                         9.30
 Margin to 18 mV                             8.7
 ==========================================  ====  ===============================================
 
 The offset term is the threshold's largest distance from zero over the three corners, its mean included (−0.33 mV
-at ``ff_hot``, where 3 sigma is 4.94 mV). The largest end error measured over the 33 ``macro`` runs is 3.31 mV, inside that sum.
+at ``ff_hot``, where 3 sigma is 4.94 mV). The largest end error measured over the 33 ``macro`` runs is 6.60 mV
+(``ff_hot`` sample 9, code 31), inside that sum. Earlier runs topped out at 3.31 mV, but the segmented mirror added
+devices, so each fixed-seed sample now draws other mismatch for the comparator, and the slower settling of the
+mirror gate after a code step (see the failure log) may also move a decision near a trial boundary. The two causes
+were not separated.
 
 Reference current tolerance
 ---------------------------
@@ -272,11 +347,12 @@ Trim logic
 
 The stock OpenROAD flow places and routes ``trim_search`` on ``sky130hd`` at 10 MHz (``flow/config.mk``,
 ``flow/constraint.sdc``), with its timing repaired and judged at the slow (``ss_100C_1v60``) and fast
-(``ff_n40C_1v95``) Liberty corners, a 5 % derate and a 0.1 ns hold margin. In the CI run above it placed 381 cells
-(61 flip-flops) without taps and fill, 3825 um² of cells (3909 um² with taps, 82 % of the 80 × 80 um die's core),
-with setup slack 76.92 ns (slow) and 79.09 ns (fast), hold slack 0.658 ns (slow) and 0.212 ns (fast), and no
-routing, DRC, antenna, slew, capacitance or fanout violation. The check and the 9-bit power-up counter took the block
-from 225 cells and 2327 um² to these figures. These are the flow's own OpenROAD figures.
+(``ff_n40C_1v95``) Liberty corners, a 5 % derate and a 0.1 ns hold margin. In the CI run above it placed 424
+cells (72 flip-flops) without taps and fill, 4408 um² of design area at 93 % utilisation of the 80 × 80 um die's
+core, with setup slack 77.33 ns (slow) and 79.10 ns (fast), hold slack 0.625 ns (slow) and 0.185 ns (fast), and no
+routing, DRC, antenna, slew, capacitance or fanout violation. The gain and CDS logic (the gain register and its
+synchroniser, the ``cds_go`` synchroniser, the reset-phase ramp and ``window``) took the block from 381 cells and
+61 flip-flops to these figures, and the die has little room left. These are the flow's own OpenROAD figures.
 
 Slope spread before and after trim
 ----------------------------------
@@ -289,13 +365,13 @@ above (the nominal run and 10 mismatch samples at each corner), extracted blocks
 ===========  ==============================  ===============  ===============================  =============
 Corner       Code 64 end against vref (mV)   Slope error (%)  Trimmed end error, largest (mV)  Trimmed codes
 ===========  ==============================  ===============  ===============================  =============
-``tt``       −13.6 to +3.3 (mean −6.8)       −1.5 to +0.4     3.04                             62 to 68
-``ss_cold``  −121.0 to −102.8 (mean −113.7)  −13.4 to −11.4   2.43                             98 to 105
-``ff_hot``   +115.4 to +131.5 (mean +121.9)  +12.8 to +14.6   3.31                             29 to 34
+``tt``       −13.2 to −7.4 (mean −10.1)      −1.5 to −0.8     4.05                             65 to 68
+``ss_cold``  −119.3 to −113.4 (mean −116.1)  −13.3 to −12.6   3.38                             102 to 105
+``ff_hot``   +114.3 to +120.2 (mean +117.5)  +12.7 to +13.4   6.60                             31 to 34
 ===========  ==============================  ===============  ===============================  =============
 
-Across process, supply, temperature and mismatch, the untrimmed slope spreads over 28 % (253 mV at the end of the
-window). After trim every run ends within 3.4 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
+Across process, supply, temperature and mismatch, the untrimmed slope spreads over 27 % (240 mV at the end of the
+window). After trim every run ends within 6.6 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
 and the DAC's DNL at the decisive transition.
 
 Curves
@@ -303,7 +379,9 @@ Curves
 
 The curves are made by ``make plots`` from runs of their own on the same netlists (``signoff sim`` of the
 ``linearity`` and ``noise`` benches, ``make sweep`` and ``make column``), so they repeat the runs above rather than
-reading them.
+reading them. The INL and noise curves and the layout picture were made again at 5c17e75, by the ``linearity`` and
+``noise`` steps and the layout step of that target; the code sweep and the column density are from the model before
+the mirror was segmented, whose ×1 current path they describe.
 
 .. image:: ramp_inl.png
 
@@ -324,8 +402,8 @@ End-of-window voltage and DNL of all 128 codes on the model fitted at −20, 27 
 .. image:: noise.png
 
 Output current noise density at code 64 with the output at 1.2 V, ``ff_hot``, with the shares of the mirror, the DAC
-and the bench's code buffers (extracted core). Of the current noise integrated over the window in the CI run, the
-mirror carries 53 % (its output device 42 %) and the DAC 47 %.
+and the bench's code buffers (extracted core). Of the current noise integrated over the window in the CI run at
+5c17e75, the mirror carries 48 % and the DAC 52 %.
 
 .. image:: core_layout.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). Five of them are met, and the others are not built yet and stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). Four of them are met, the skewed corners' is built with one aim not met, and the others are not built yet. Those not met stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The crossings crossed temperature, supply and passives but not the two transistor types. With fast NMOS and slow PMOS at 85 C and 1.71 V the imaging ramp bent above about 1.05 V.
      - serious
      - fs and sf crossings at −20 C and 85 C, each at 1.71 V and 1.89 V. The mirror was redrawn: segments at half the current density, weak-inversion standard-vt cascodes and a standard-vt bias diode that tracks them.
-     - ``make crossings`` with the eight skewed corners (the crossing record), the mirror configuration's ``headroom_code127`` row at every gain and the whole macro's ``mirror_headroom`` row.
+     - The crossing runs with the eight skewed corners (the crossing record): the code-127 current falls at most 0.157 % (``fs_hot_low``). ``full_inl`` reads 0.194 mV there, over the aim of 0.15 mV (0.252 mV before), and stands in ``signoff/pending`` as ``skewed_full_inl``. The mirror configuration's ``headroom_code127`` row at every gain and the whole macro's ``mirror_headroom`` row hold the three corners in CI.
    * - The VDD-step row counted only the slow path through the ``iref`` line, while the ramp current's static sensitivity to VDD alone moves a trimmed ramp by 0.6 to 0.73 mV at 1.15 V for a 50 mV step.
      - serious
      - The macro's own static sensitivity held to 0.3 %/V, with a DAC whose sink nodes never follow VDD.

@@ -4,6 +4,8 @@ Begonia-Ramp is a trimmed ramp generator hard macro on SKY130 for the column-par
 
 The ramp is a constant current into a capacitor. A bench reference current (2.0 uA) enters a 7-bit binary-weighted NMOS current DAC, whose output feeds a 4:1 wide-swing cascode PMOS mirror. The mirror charges an 8.5 pF array of `cap_mim_m3_1` units plus the columns. The trim law is I(code) = 1.80 uA × (0.76 + 0.48·code/128), so one step is 0.375 % of the current and 3.4 mV at the end of the window.
 
+Two modes serve the image sensor. The analog gain (`gain[1:0]`: ×1, ×2, ×4) is the ramp's slope: the mirror's output is four equal segments, and at ×2 and ×4 two or three of them are steered into a dump to VSS by their cascode gates, so the code trimmed at ×1 serves every gain. A CDS pair (`cds_go`) runs a short reset-phase ramp of 8 clocks and then the full ramp, and the logic's `window` output marks every counting window.
+
 ```
  iref ──► trim_dac ──► ramp_mirror ──┬──────────────────── ramp ──► 2 kOhm ──► 1.5 pF (columns)
             ▲ code[6:0]   4:1 (VDD)  ├── ramp_cap 8.5 pF ── VSS
@@ -18,12 +20,12 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | Block | File | Function |
 |---|---|---|
 | `trim_dac` | `ip/trim_dac.spice` | Reference diode, fixed leg and 7 binary-weighted sinks steered between the mirror and VDD, all built from one l=60 unit |
-| `ramp_mirror` | `ip/ramp_mirror.spice` | 4:1 wide-swing cascode mirror of low-Vt PMOS, with its cascode bias leg fed from the reference diode |
+| `ramp_mirror` | `ip/ramp_mirror.spice` | 4:1 wide-swing cascode mirror of low-Vt PMOS built from 20 equal segments (16 in, 4 out), each two l=12 devices in series with its own standard-Vt cascode, three output segments steered by their cascode gates for the gain, and a cascode bias leg fed from the reference diode |
 | `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` by the kit's area and edge terms |
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
 | `comparator` | `ip/comparator.spice` | Sense transmission gate with a matched copy on the `vref` side, NMOS-input StrongARM latch, NAND set-reset latch, and 36 units of the array's MIM unit behind a 1 kOhm series resistor on `vref`, to match the array and the columns during the decision |
-| `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch and their buffers) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
-| `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer, 7-step search, two-ramp check of a fused code and power-up wait, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
+| `begonia_ramp` | `ip/begonia_ramp.spice` | Top level: `ramp_core` (the current path, array, reset switch, their buffers and the gain decode of kit cells) and the comparator. Every logic line passes through a `sky130_fd_sc_hd__buf_2` on VDD. Wire loads between blocks are estimates |
+| `trim_search` | `rtl/trim_search.sv` | 56-clock ramp sequencer, 7-step search, two-ramp check of a fused code, power-up wait, gain and CDS pairs, cosimulated in ngspice through d_cosim and Icarus, placed and routed by the kit's stock OpenROAD flow |
 | `ramp_source` | `model/ramp_source.va` | Verilog-A model of the current path and the ramp node, built with OpenVAF, its parameters taken at each corner from block simulations of the extracted core by the `model` bench |
 
 ## Pins
@@ -39,6 +41,7 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `sense` | input | logic | High connects the ramp to the comparator |
 | `strobe` | input | logic | Rising edge makes the decision |
 | `code[6:0]` | input | logic | Trim code |
+| `gain[1:0]` | input | logic | Analog gain: 0 is ×1, 1 is ×2, 2 and 3 are ×4 |
 | `cmp` | output | logic | High when the ramp was above `vref` at the last strobe |
 
 | Logic port | Direction | Function |
@@ -53,8 +56,10 @@ The ramp is a constant current into a capacitor. A bench reference current (2.0 
 | `ramp_rst`, `sense`, `strobe`, `code[6:0]` | output | To the macro, and `code` to the pins for the fuses |
 | `done`, `range_error` | output | Search or check finished, held until the next accepted `trim` or `check` or a reset (an imaging ramp leaves both as they are). `range_error` is high when the search ended at code 0 or 127 |
 | `check_pass` | output | Rises with `done` when the checked code passed |
+| `gain_select[1:0]`, `gain[1:0]` | input, output | Gain request, and the gain to the macro: it follows `gain_select` while idle, is ×1 through a search or check, and is frozen from an accepted `ramp_go` or `cds_go` to the end of that ramp or pair |
+| `cds_go`, `window` | input, output | Rising edge starts a CDS pair, accepted only when idle and after the power-up wait; `window` is high during the counting window of every imaging ramp and of both ramps of a pair |
 
-A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. On the ramps of a search, `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. Imaging ramps (`ramp_go`) leave `sense` and `strobe` low, because the closing sense gate would bend the top 40 codes of every column by more than 1 mV. The code changes only while the ramp is held in reset, and a search takes 7 ramps.
+A ramp cycle is 56 clocks: `ramp_rst` high for 5 clocks, then a 50-clock window. On the ramps of a search, `sense` rises 2 clocks before the window ends and `strobe` at its end. One clock later both fall, the decision is sampled and `ramp_rst` rises, so the ramp is never reset while the latch decides. Imaging ramps (`ramp_go`) leave `sense` and `strobe` low, because the closing sense gate would bend the top 40 codes of every column by more than 1 mV. The code changes only while the ramp is held in reset, and a search takes 7 ramps. A CDS pair (`cds_go`) runs a 5-clock reset, an 8-clock reset-phase ramp, a second 5-clock reset and the 50-clock ramp, with `sense` and `strobe` low, and both ramps share the start level, the slope and the gain. The gain changes only while the ramp is held in reset, and a change takes about 2 us to settle in the mirror, so `gain_select` must be set 2 us before the request.
 
 After reset release the logic drops every request for 512 clocks (51.2 us), because the `iref` gate line settles slowly after power-up. The DAC's bit-0 sink is 24 devices of l=20 in series, and its channel charge holds the line back for tens of microseconds. A `check` runs two search ramps at codes c − 1 and c + 2 around the present code c and then restores c. A correct code reads `cmp` low at c − 1 and high at c + 2, so each decision stands one step from the crossing, and `check_pass` rises with `done`. A fuse error of two codes or more fails, and so do codes 0, 126 and 127. The check takes 2 ramps (11.2 us) and is the production test of a fused code, since a tester cannot read one instant of the 10 pF internal ramp. The datasheet gives the tester procedure.
 
@@ -67,7 +72,7 @@ Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml
 | Block | Floorplan | Size | Extracted devices (dummies) |
 |---|---|---|---|
 | `trim_dac` | 8 × 8 slots of three series l=20 devices in common centroid, 17 dummy slots on the long sides and one row end, p-tap ring, switch row below | 538.35 × 37.53 um | 269 (51) |
-| `ramp_mirror` | D I I O I I D with the cascodes above in the same order, bias device beside, n-tap ring, NMOS bias sink in its own p-tap ring | 115.42 × 34.25 um | 16 (4) |
+| `ramp_mirror` | One common-centroid row D + 20 + D of segments (two series devices each, the cascode above), output segments at columns 5, 10, 11 and 16, dump cascodes beside the switched ones, gate switches and bias leg at the right end, n-tap ring and a tap row, NMOS in their own p-tap ring, `out` shielded by VSS on both sides and over a VSS plate | 352.20 × 36.37 um | 83 (6) |
 | `reset_switch` | One minimum-length device in a p-tap ring | 2.11 × 2.89 um | 1 (0) |
 | `ramp_cap` | 6 × 6 live units in a ring of 28 dummy units, top plates on `met4` strips, bottom plates on `met3` | 109.04 × 108.56 um | 64 (28) |
 | `comparator` | 8 × 5 MIM units (36 on `vref`, the four reservoirs in the middle of the top row) under one strip of devices: the input pair as a 2 × 2 common-centroid quad of halves with dummies, latch, precharge and sense-gate pairs mirrored about the centre with crossing lines that swap tracks, sense gates in an n-well on the inner `vref`, the series resistor at the left edge, p-tap and n-tap rings | 109.04 × 87.40 um | 84 (4) |
@@ -82,11 +87,13 @@ The picture places the five blocks side by side for viewing (the DAC below, then
 
 ## Results
 
-The clean-clone CI runs (`.ci/run`) at commits a32f17b and bd45c9c on 2026-12-21 ended SIGNOFF PASS on all six configurations, with the same worst figure in every row (the second restored the top level's estimated wires to the comparator and ran with `shared/` beside the clone, so it also compared the locked rows). Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics) holds the table of every row with its worst figure, corner and source, the block rows, the end-of-window error budget and the slope spread before and after trim, all from that run.
+The clean-clone CI run (`.ci/run`) at commit 5c17e75 on 2026-12-21 ended SIGNOFF PASS on all six configurations, with `shared/` beside the clone, so it also compared the locked rows. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics and Analog gain) holds the table of every row with its worst figure, corner and source, the block rows, the gain table, the end-of-window error budget and the slope spread before and after trim, all from that run.
 
-Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search and the check around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figure is an estimate from `.noise`.
+Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers, the gain decode and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search, the check and the modes around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figures are estimates from `.noise`.
 
-In short, at the worst corner: the trimmed end error is 3.31 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.080 mV (0.44 mV), the deviation under the specification's supply ripple is 0.118 mV (0.5 mV), the noise estimate is 125 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.65 mV (2.7 mV). The drawn comparator's threshold stays within 5.27 mV of zero at its mean plus and minus 3 sigma over 30 samples a corner (6 mV), its kick is 0.283 mV (0.5 mV) and its decision 2.22 ns (20 ns). A search started as soon as the power-up wait ends, after VDD and `iref` rise from zero, reaches the code of a settled search at every corner, and its first ramp ends within 0.375 mV of a settled one (1.7 mV).
+In short, at the worst corner: the trimmed end error is 6.60 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.077 mV (0.44 mV), the deviation under the specification's supply ripple is 0.160 mV (0.5 mV), the noise estimate is 117 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.20 mV (2.7 mV). The drawn comparator's threshold stays within 5.27 mV of zero at its mean plus and minus 3 sigma over 30 samples a corner (6 mV), its kick is 0.283 mV (0.5 mV) and its decision 2.22 ns (20 ns). A search started as soon as the power-up wait ends reaches the code of a settled search at every corner, and its first ramp ends within 1.0 mV of a settled one (1.7 mV).
+
+For the modes: the slope at ×2 and ×4 lies within 1.04 % and 1.36 % of a half and a quarter of the ×1 slope at the mean plus and minus 3 sigma of 30 samples (1.5 %), the INL is 0.015 mV at ×2 (0.22 mV) and 0.0034 mV at ×4 (0.11 mV), the noise at ×4 is 48 uV (110 uV), the ripple deviation at ×4 is 0.105 mV (0.125 mV), and the two ramps of a CDS pair agree within 0.001 mV in start level and 0.0005 % in slope (0.05 mV, 0.05 %). The code-127 current falls at most 0.060 % from a 0.7 V to a 1.25 V ramp at the three corners, and at most 0.16 % at the worst skewed crossing, `fs_hot_low`, where the mirror before this change lost 0.52 % (0.2 %), by the crossing runs of the `current` bench and of the mirror's own configuration at 5c17e75 (`doc/crossings.rst`).
 
 The supply ripple is measured in steady state, with the square wave started from its mean, so the clean and rippled runs differ by the ripple alone. The earlier figure of 0.29 mV came mostly from the bench: its square wave started at its low level, which stepped the mean supply by 25 mV just before release, and the slow settling of the `iref` gate line (about 20 pF charged by 2 uA) turned that step into a drift through the window. A real supply step, such as the column counters starting a conversion, moves the ramp the same way. The project's row on a 50 mV VDD step at release comes with the redrawn DAC and stands in `signoff/pending`.
 
@@ -94,9 +101,9 @@ The `drift` bench holds the bench reference current constant over temperature, s
 
 ## Model and production trim
 
-The Verilog-A model (`model/ramp_source.va`) is the current path as equations: one weight for each code bit, the output conductance, a saturation knee, a static supply term and a supply coupling term, with the ramp node's capacitance, the start level with its release step and the comparator threshold beside them. The `model` bench takes every parameter at each corner from block simulations of the extracted core (the DC current path, an `.ac` against VDD, an `.ac` of the ramp node, one release of the reset switch), never from the ramps that it is judged on, and then compares separate imaging ramps of the model and the transistors at codes 8, 32, 64, 96, 120 and the trimmed code (`model_match`). It also holds the INL of the difference between the two ramps (`model_inl_match`) and their deviations under the specification's ripple (`model_ripple_match`). The planted fault `fit_takes_dac_current` makes the fit take the DAC's output current for the ramp current and must fail `model_match`, and `mirror_bias_on_supply` must fail `model_inl`. The fit, its known limits and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
+The Verilog-A model (`model/ramp_source.va`) is the current path as equations: one weight for each code bit, the share of the current left at ×2 and ×4 (the segments on, fitted from the DC current path at each gain), the output conductance, a saturation knee, a static supply term and a supply coupling term, with the ramp node's capacitance, the start level with its release step and the comparator threshold beside them. The `model` bench takes every parameter at each corner from block simulations of the extracted core (the DC current path, an `.ac` against VDD, an `.ac` of the ramp node, one release of the reset switch), never from the ramps that it is judged on, and then compares separate imaging ramps of the model and the transistors at codes 8, 32, 64, 96, 120 and the trimmed code (`model_match`). It also holds the INL of the difference between the two ramps (`model_inl_match`) and their deviations under the specification's ripple (`model_ripple_match`). The planted fault `fit_takes_dac_current` makes the fit take the DAC's output current for the ramp current and must fail `model_match`, and `mirror_bias_on_supply` must fail `model_inl`. The fit, its known limits and the long records on the model (the sweep of all 128 codes over temperature and the code density of one 10-bit column) are in `doc/model_records.rst`.
 
-The `logic` bench runs the search in d_cosim around the model over 23 cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search with a request inside the wait that follows, a fuse load at reset, an imaging ramp after a search, requests inside the power-up wait, the check of a trimmed code, of codes one and two away and of codes 0, 126 and 127, a check raised during a search, requests during a check, and the whole tester sequence. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, 7 ramps a search and 2 a check. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The `powerup` bench starts the whole macro with its logic from VDD and `iref` at zero, raises `trim` 3 and 262 clocks after reset release (both inside the wait, where a 256-clock wait would have taken the second) and again once the wait is over, and compares that search with a second one 40 us later (rows `powerup_code` and `powerup_first_ramp`). The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
+The `logic` bench runs the search in d_cosim around the model over 30 cases with known answers: five trim settings from the bottom to the top of the range, both ends out of range, requests held high, a reset in the middle of a search with a request inside the wait that follows, a fuse load at reset, an imaging ramp after a search, requests inside the power-up wait, the check of a trimmed code, of codes one and two away and of codes 0, 126 and 127, a check raised during a search, requests during a check, the whole tester sequence, and for the modes a CDS pair with `gain_select` moved inside it, `cds_go` during a search, a reset inside a pair, a search and a check requested at ×4 (both run at ×1 and find the ×1 code), `window` against every release and end, and imaging ramps at ×2 and ×4 whose ends fall by the model's gain shares. Every case checks the window length, the sense and strobe timing, that `ramp_rst` never rises while `strobe` is high, that the gain never changes while the ramp is released, 7 ramps a search and 2 a check. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts unknown output bits. The `flow` bench runs the kit's stock OpenROAD flow on `trim_search` and prints the worst slack of its slow and fast corners and the violations of the routed block. The `powerup` bench starts the whole macro with its logic from VDD and `iref` at zero, raises `trim` 3 and 262 clocks after reset release (both inside the wait, where a 256-clock wait would have taken the second) and again once the wait is over, and compares that search with a second one 40 us later (rows `powerup_code` and `powerup_first_ramp`). The datasheet (`doc/datasheet.rst`) gives the tester procedure and the slope spread before and after trim.
 
 ## Use
 
@@ -114,31 +121,33 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make plots` | Runs `sweep`, `column` and the `linearity` and `noise` benches, and remakes the PNG files in `doc/` with gnuplot and KLayout |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-Each run time below is one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit a32f17b on 2026-12-21, with every drawn block extracted, the comparator included. They were run side by side, up to seven at once on 8 cores, except `macro`, which was timed alone. The same `macro` run took 320 s alone earlier that day, with the same 37,726 time points, so this machine's speed varies by about half from hour to hour.
+Each run time below is the wall time of the `tt` run of that bench inside the clean-clone CI run at commit 5c17e75, read from its run folder, one ngspice on one core while up to eight ran at once. `trim_dac` and `ramp_cap` left no timed folder, and their times are one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit a32f17b.
 
 | Configuration | Bench | Deck | Run time at `tt`, one core |
 |---|---|---|---|
-| `begonia_ramp` | `macro` | `benches/macro.sp` | 463 s |
-| `begonia_ramp` | `powerup` | `benches/powerup.sp` | 718 s |
-| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 188 s |
-| `begonia_ramp` | `supply` | `benches/supply.sp` | 650 s |
-| `begonia_ramp` | `noise` | `benches/noise.sp` | 29 s |
-| `begonia_ramp` | `drift` | `benches/drift.sp` | 106 s |
-| `begonia_ramp` | `current` | `benches/current.sp` | 190 s |
-| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 21 s |
-| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 4 s |
-| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 156 s |
-| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 142 s |
-| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 379 s |
-| `comparator` | `comparator` | `benches/comparator.sp` | 20 s |
-| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 19 s |
-| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 3 s |
-| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 7 s |
-| `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 3 s |
+| `begonia_ramp` | `macro` | `benches/macro.sp` | 627 s |
+| `begonia_ramp` | `powerup` | `benches/powerup.sp` | 885 s |
+| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 388 s |
+| `begonia_ramp` | `supply` | `benches/supply.sp` | 1337 s |
+| `begonia_ramp` | `noise` | `benches/noise.sp` | 17 s |
+| `begonia_ramp` | `drift` | `benches/drift.sp` | 107 s |
+| `begonia_ramp` | `current` | `benches/current.sp` | 211 s |
+| `begonia_ramp` | `comparator` | `benches/comparator.sp` | 14 s |
+| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 2 s |
+| `begonia_ramp` | `gain` | `benches/gain.sp` | 5 s |
+| `begonia_ramp` | `cds` | `benches/cds.sp` | 42 s |
+| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 158 s |
+| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 182 s |
+| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 632 s |
+| `comparator` | `comparator` | `benches/comparator.sp` | 12 s |
+| `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 19 s (a32f17b) |
+| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 16 s |
+| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
+| `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 3 s (a32f17b) |
 
-A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, and 93 `comparator` runs (30 samples at three corners, and the nominal corners). `macro` therefore takes most of the time. Its transient now lasts 98 us, since every search waits out the logic's 51.2 us power-up wait, against 46 us before, and the clock's edges set most of its time steps (37,726 in one run), so it costs about as much while it waits as while it ramps. Then come `supply`, whose six rippled runs each last as long as the clean one, and `powerup`, whose transient lasts 133 us. The `comparator` configuration repeats the comparator's 93 runs on the comparator alone.
+A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, 93 `comparator` runs and 93 `gain` runs (30 samples at three corners, and the nominal corners). `macro` takes most of the time: its transient lasts 98 us, since every search waits out the logic's 51.2 us power-up wait, and the clock's edges set most of its time steps. Then come `supply`, whose clean and six rippled runs are now made at ×1 and at ×4, and `powerup`, whose transient lasts 133 us. The segmented mirror's extracted netlist (83 devices against 16) also lengthens every transient of the whole macro.
 
-In the clean-clone CI run at commit a32f17b the rows of `begonia_ramp` took 2852 s on 8 cores, its four planted faults 404 s and the comparator's configuration about 210 s, and the whole `.ci/run` took 3572 s, twice the 30 minutes that CI aims at. The run at bd45c9c took 2724 s for the rows, 402 s for the faults and 3383 s in all. The run before the power-up wait and the drawn comparator, at commit 88e26ff, took 1646 s in all. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source. The four other block configurations take under a minute each.
+In the clean-clone CI run at commit 5c17e75 the rows of `begonia_ramp` took 4178 s on 8 cores, its four planted faults 552 s, and the whole `.ci/run` 5029 s, nearly three times the 30 minutes that CI aims at. For about the last hour of it, runs of the crossing corners (the crossing record) shared the machine at the lowest priority. The run at bd45c9c, before the modes, took 2724 s for the rows, 402 s for the faults and 3383 s in all, and the run at commit 88e26ff, before the power-up wait and the drawn comparator, 1646 s. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source.
 
 ## Tools
 
@@ -157,17 +166,15 @@ In the clean-clone CI run at commit a32f17b the rows of `begonia_ramp` took 2852
 
 ## Pending
 
-`signoff/pending` lists every row not met yet and every part not built yet. Every row that is built is met at every corner, and every planted fault is caught, so each entry is a part of the plan that is not built:
+`signoff/pending` lists every row not met yet and every part not built yet. Every row that is built is met at every corner, and every planted fault is caught, so each entry but the last is a part of the plan that is not built:
 
 | Key | Not built |
 |---|---|
 | `vdd_step` | The row on a 50 mV VDD step at release, which comes with the redrawn DAC, whose VDD-following buses are not yet shielded from the `iref` gate line |
 | `static_sensitivity` | The row on the macro's own static sensitivity to VDD (0.3 %/V), which needs a DAC whose sink nodes never follow VDD |
-| `gain_modes` | Analog gain ×1, ×2 and ×4 with the mirror's output in segments, and its rows |
-| `cds_ramp` | The reset-phase ramp for digital CDS, and its rows |
-| `skewed_crossings` | The crossings at the skewed processes (fs, sf) |
 | `model_supply_path` | The model's supply admittance over frequency and its waveform rows |
 | `top_level_layout` | The whole macro drawn, with its LEF, Verilog blackbox and xschem symbol |
+| `skewed_full_inl` | Not a part but an aim not met: `full_inl` at most 0.15 mV at every crossing. At `fs_hot_low` it reads 0.194 mV (0.252 mV before the segmented mirror), from the output conductance of the current path. The CI rows hold at the three corners, and the crossings run outside CI |
 
 ## Documents
 
