@@ -29,8 +29,8 @@ include layout/layout.mk
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossing_corners.toml | paste -sd, -)
 CROSSING_RUNS    ?= begonia_ramp:current:0 begonia_ramp:comparator:0 begonia_ramp:noise:0 \
                     begonia_ramp:linearity:0 begonia_ramp:supply:0 begonia_ramp:macro:0 begonia_ramp:gain:0 \
-                    begonia_ramp:cds:0 trim_dac:trim_dac:10 ramp_mirror:ramp_mirror:0 reset_switch:reset_switch:0 \
-                    ramp_cap:ramp_cap:0
+                    begonia_ramp:cds:0 begonia_ramp:sensitivity:0 begonia_ramp:vdd_step:0 trim_dac:trim_dac:10 \
+                    ramp_mirror:ramp_mirror:0 reset_switch:reset_switch:0 ramp_cap:ramp_cap:0
 CROSSING_CORES   ?= 4
 
 .PHONY: crossings

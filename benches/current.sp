@@ -2,11 +2,9 @@ Begonia-Ramp current path: trim DAC into the ramp mirror, output held by a sourc
 
 .param code = 64
 .param final = 64
-.param ripple = 0
 .func bit(c, weight) {vdd*(floor(c/weight) - 2*floor(c/(2*weight)))}
 
-* ripple for the supply transient only
-vsupply VDD 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n 24n 50n)
+vsupply VDD 0 dc {vdd}
 
 * reference current from a source of 100 Mohm
 iiref VDD iref 2u
@@ -35,9 +33,9 @@ xbuf4 code_pin4 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_2
 xbuf5 code_pin5 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_2
 xbuf6 code_pin6 0 0 VDD VDD code6 sky130_fd_sc_hd__buf_2
 
-xdac iref dac_out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
+xdac iref dac_out nbias code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
 * gain x1: every output segment on
-xmirror dac_out ramp iref VDD 0 VDD 0 VDD 0 ramp_mirror
+xmirror dac_out ramp nbias VDD 0 VDD 0 VDD 0 ramp_mirror
 vramp ramp 0 dc 1.2
 
 .control
@@ -133,15 +131,6 @@ let settled = i(vramp)[length(i(vramp)) - 1]
 let settle_steps = (settled - $current64)/$step
 echo "settle_steps = $&settle_steps"
 
-* supply ripple at code 64, charge error on 10 pF over the 5 us window
-alterparam code = 64
-alterparam final = 64
-alterparam ripple = 0.05
-reset
-tran 0.2n 5u
-let error = integ(i(vramp) - $current64)/10p
-let ripple_mv = 1000*vecmax(abs(error))
-echo "ripple_mv = $&ripple_mv"
 .endc
 
 .end

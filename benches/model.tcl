@@ -90,7 +90,7 @@ set cells [join [list \
 
 # the held ramp at codes 0 and 127 needs gmin stepping at every point under signoff's start-up file,
 # about 0.5 s a point, and a nodeset near the solution avoids it
-set nodeset_iref 0.85
+set nodeset_iref 1.12
 set nodeset_dac [expr {$vdd - 0.8}]
 
 # current path: ramp_core with the ramp held, reset switch open

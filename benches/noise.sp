@@ -26,8 +26,8 @@ xbuf4 0 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_2
 xbuf5 0 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_2
 xbuf6 code_high 0 0 VDD VDD code6 sky130_fd_sc_hd__buf_2
 
-xdac iref dac_out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
-xmirror dac_out ramp iref en1 en1b en23 en23b VDD 0 ramp_mirror
+xdac iref dac_out nbias code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
+xmirror dac_out ramp nbias en1 en1b en23 en23b VDD 0 ramp_mirror
 
 * output held at the end of the window, 1.2 V at x1, its branch current read as 1 V/A
 vramp ramp 0 dc {0.3 + 0.9/gain_factor}

@@ -32,11 +32,11 @@ xbuf4 code_pin4 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_2
 xbuf5 code_pin5 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_2
 xbuf6 code_pin6 0 0 VDD VDD code6 sky130_fd_sc_hd__buf_2
 
-xdac iref out code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
+xdac iref out nbias code0 code1 code2 code3 code4 code5 code6 VDD 0 trim_dac
 
 * the mirror's input sets the output level, and its output is held mid-ramp
 vout out mirror_in dc 0
-xmirror mirror_in ramp iref VDD 0 VDD 0 VDD 0 ramp_mirror
+xmirror mirror_in ramp nbias VDD 0 VDD 0 VDD 0 ramp_mirror
 vramp ramp 0 dc 0.75
 
 .include ip/ramp_mirror.spice

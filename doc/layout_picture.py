@@ -12,7 +12,6 @@ core = db.Layout()
 top = core.create_cell("drawn_core")
 gap = 10.0
 x = 0.0
-y = 0.0
 for name in blocks:
     part = db.Layout()
     part.read(f"{folder}/{name}.gds")
@@ -22,13 +21,8 @@ for name in blocks:
     target = core.create_cell(name)
     target.copy_tree(source)
     box = target.dbbox()
-    # dac along the bottom, the rest in a row above it
-    if name == "trim_dac":
-        shift = db.DVector(-box.left, -box.bottom)
-        y = box.height() + gap
-    else:
-        shift = db.DVector(x - box.left, y - box.bottom)
-        x += box.width() + gap
+    shift = db.DVector(x - box.left, -box.bottom)
+    x += box.width() + gap
     top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(shift)))
 
 view = lay.LayoutView()

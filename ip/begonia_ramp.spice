@@ -38,8 +38,8 @@ xnor_en23 gain_int0 en1b VSS VSS VDD VDD en23 sky130_fd_sc_hd__nor2_2
 xinv_en23 en23 VSS VSS VDD VDD en23b sky130_fd_sc_hd__inv_2
 
 * current path
-xdac iref dac_out code_int0 code_int1 code_int2 code_int3 code_int4 code_int5 code_int6 VDD VSS trim_dac
-xmirror dac_out ramp iref en1 en1b en23 en23b VDD VSS ramp_mirror
+xdac iref dac_out nbias code_int0 code_int1 code_int2 code_int3 code_int4 code_int5 code_int6 VDD VSS trim_dac
+xmirror dac_out ramp nbias en1 en1b en23 en23b VDD VSS ramp_mirror
 
 * ramp node
 xcap ramp VSS ramp_cap
@@ -51,6 +51,7 @@ xreset ramp vstart rst_int VSS reset_switch
 cwire_ramp ramp VSS 20f
 cwire_dac dac_out VSS 8f
 cwire_iref iref VSS 10f
+cwire_nbias nbias VSS 8f
 cwire_vstart vstart VSS 10f
 cwire_rst rst_int VSS 5f
 cwire_code0 code_int0 VSS 5f

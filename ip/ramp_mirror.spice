@@ -106,5 +106,7 @@ xdump_off23 dump23 en23b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * w=1.3 l=6 shares the headroom between the output segments and the cascodes, so the code-127
 * current falls 0.16 % from 0.7 to 1.25 V at fs_hot_low, the worst corner
 xbias cascode cascode VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xbias_sink cascode nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=20 ad=0.667 as=0.667 pd=5.18 ps=5.18
+* the sink sits near triode (its drain at 0.26 V at ss_cold), so its gate-drain capacitance couples
+* a VDD step into the DAC's gate line. At w=2.3 l=20 that moved the ramp 0.17 mV more after a 50 mV step
+xbias_sink cascode nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=4.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends

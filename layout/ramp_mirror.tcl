@@ -33,7 +33,7 @@ device pass_p pfet_01v8_lvt {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
 device pull_up pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
 device pass_n nfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
 device bias pfet_01v8 {w 1.3 l 6 nf 1 guard 0 topc 0 botc 1 viagate 50}
-device sink nfet_01v8 {w 2.3 l 20 nf 1 guard 0 topc 1 botc 0 viagate 50}
+device sink nfet_01v8 {w 0.65 l 4.35 nf 1 guard 0 topc 1 botc 0 viagate 50}
 
 # output cascode drains contacted on their top 1.2 um only, because contacts and metal along the
 # whole drain couple about 1 fF each into out from the n-well (VDD) and the cascode gate. The bare
@@ -245,15 +245,15 @@ foreach {x net} $gates {
 
 # bias sink: drain down to the cascode track, source up through the p-tap ring to VSS, gate up to nbias
 place sink $sink_x $sink_y
-set x [expr {$sink_x - 10.145}]
-draw m1 [expr {$x - 0.115}] [expr {$track_y(cascode) - 0.2}] [expr {$x + 0.115}] [expr {$sink_y - 1.0}]
+set x [expr {$sink_x - 2.32}]
+draw m1 [expr {$x - 0.115}] [expr {$track_y(cascode) - 0.2}] [expr {$x + 0.115}] [expr {$sink_y - 0.3}]
 via1 $x $track_y(cascode)
 lappend points(cascode) $x
-set x [expr {$sink_x + 10.145}]
-draw m1 [expr {$x - 0.115}] [expr {$sink_y + 0.9}] [expr {$x + 0.115}] [expr {$track_y(VSS) + 0.2}]
+set x [expr {$sink_x + 2.32}]
+draw m1 [expr {$x - 0.115}] [expr {$sink_y}] [expr {$x + 0.115}] [expr {$track_y(VSS) + 0.2}]
 via1 $x $track_y(VSS)
 lappend points(VSS) $x
-draw m1 [expr {$sink_x - 0.18}] [expr {$sink_y + 1.2}] [expr {$sink_x + 0.18}] [expr {$nbias_y + 0.2}]
+draw m1 [expr {$sink_x - 0.18}] [expr {$sink_y + 0.4}] [expr {$sink_x + 0.18}] [expr {$nbias_y + 0.2}]
 via1 $sink_x $nbias_y
 
 # horizontal tracks on met2

@@ -3,18 +3,11 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # the generators always draw at the origin, so every device is its own cell, the slots and the
 # array are placed from those cells, and the whole block is flattened into trim_dac at the end
 
-proc nfet {name params} {
+proc device {name kind params} {
     cellname create $name
     load $name
     box 0 0 0 0
-    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $params]
-}
-
-proc pfet {name params} {
-    cellname create $name
-    load $name
-    box 0 0 0 0
-    sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] $params]
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
 }
 
 proc place {cell x y} {
@@ -30,217 +23,20 @@ proc highest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# slot geometry as the generator draws it with topc only, diffusion from -w/2-0.155 to w/2-0.155
-set device_pitch 20.29
-set contact_inner 30.32
-set contact_outer 30.55
-set contact_x {-30.435 -10.145 10.145 30.435}
-set row_pitch 2.4
-
-# slot cells: three l=20 devices in series on one diffusion, gate contacts on top joined in metal 1.
-# dummies get metal on every contact so that straps can tie them to VSS.
-proc slot {name width dummy} {
-    global device_pitch
-    set unit [list w $width l 20 nf 1 guard 0 topc 1 botc 0]
-    set end [expr {$dummy ? 100 : 0}]
-    nfet ${name}_left [concat $unit [list viadrn 100 viasrc $end]]
-    nfet ${name}_middle [concat $unit [list viadrn $end viasrc $end]]
-    nfet ${name}_right [concat $unit [list viadrn $end viasrc 100]]
-    cellname create $name
-    load $name
-    place ${name}_left -$device_pitch 0
-    place ${name}_middle 0 0
-    place ${name}_right $device_pitch 0
-    set strip [expr {$width / 2 - 0.155}]
-    set reach [expr {$dummy ? 30.55 : 30.27}]
-    draw m1 -$reach [expr {$strip + 0.16}] $reach [expr {$strip + 0.39}]
+proc hwire {layer x1 x2 y half} {
+    draw $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-set widths {D 1.44 F 1.42 6 1.40 5 1.40 4 1.40 3 1.40 2 1.43 1 1.45 0 1.46}
-foreach {group width} $widths {
-    slot slot_$group $width 0
-}
-slot slot_dummy 1.40 1
-
-# floorplan, top row first: D diode, F fixed leg, 6 to 0 bits, X dummy.
-# bits 6, 5, 4, 2, 1 and 0 are point-symmetric about the centre. The odd groups are not: the
-# centroids of the diode's 9 slots and the fixed leg's 25 lie 0.08 and 0.20 slot from the centre,
-# and the single bit 3 lies half a slot from it in both axes.
-set floorplan {
-    {X F 6 F D 0 F D}
-    {F 0 F 5 F 1 6 F}
-    {6 F D 4 2 F 0 D}
-    {F 5 F 1 D 6 0 F}
-    {F 0 6 3 1 F 5 F}
-    {D 0 F 2 4 D F 6}
-    {F 6 1 F 5 F 0 F}
-    {D F 0 D F 6 F F}
+proc vwire {layer x y1 y2 half} {
+    draw $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# slot terminals: the series bits chain in floorplan order
-set slots {}
-foreach line $floorplan row {7 6 5 4 3 2 1 0} {
-    foreach group $line column {0 1 2 3 4 5 6 7} {
-        lappend slots [list $column $row $group]
-        if {$group eq "X"} {
-            set dummy_column $column
-        }
-        if {[string is digit $group] && $group <= 2} {
-            lappend order($group) [list $column $row]
-        }
-    }
-}
-array set drain_net {D iref F fixed 6 sink6 5 sink5 4 sink4 3 sink3}
-foreach bit {0 1 2} {
-    set count [llength $order($bit)]
-    for {set k 0} {$k < $count} {incr k} {
-        set key [join [lindex $order($bit) $k] ,]
-        set source($key) [expr {$k == 0 ? "VSS" : "bit${bit}_$k"}]
-        set drain($key) [expr {$k == $count - 1 ? "sink$bit" : "bit${bit}_[expr {$k + 1}]"}]
-    }
-}
-foreach slot $slots {
-    lassign $slot column row group
-    set key $column,$row
-    if {[info exists drain_net($group)]} {
-        set source($key) VSS
-        set drain($key) $drain_net($group)
-    }
-}
-
-# channels between columns: even columns have the source on the left, odd ones on the right,
-# so drain channels (odd) and source channels (even) alternate
-set terminals {}
-foreach slot $slots {
-    lassign $slot column row group
-    if {$group eq "X"} continue
-    set key $column,$row
-    set drain_channel [expr {$column | 1}]
-    set source_channel [expr {$column % 2 ? $column + 1 : $column}]
-    set drain_side [expr {$drain_channel == $column ? "right" : "left"}]
-    set source_side [expr {$source_channel == $column ? "right" : "left"}]
-    lappend terminals [list $drain($key) $drain_channel $drain_side $column $row]
-    lappend terminals [list $source($key) $source_channel $source_side $column $row]
-}
-
-# one metal 2 track per net in a drain channel, one per net and side in a source channel
-set drain_tracks 0
-set source_tracks 0
-foreach terminal $terminals {
-    lassign $terminal net channel side column row
-    if {$net eq "VSS"} continue
-    set slot_key [expr {$channel % 2 ? "$channel" : "$channel,$side"}]
-    if {![info exists track($slot_key,$net)]} {
-        set track($slot_key,$net) [llength [array names track $slot_key,*]]
-        if {$channel % 2} {
-            set drain_tracks [expr {max($drain_tracks, $track($slot_key,$net) + 1)}]
-        } else {
-            set source_tracks [expr {max($source_tracks, $track($slot_key,$net) + 1)}]
-        }
-    }
-}
-set track_pitch 0.6
-set drain_gap [expr {1.0 + $track_pitch * ($drain_tracks - 1)}]
-set source_gap [expr {1.9 + $track_pitch * 2 * $source_tracks}]
-set outer_gap [expr {1.2 + $track_pitch * $source_tracks}]
-
-# column centres, and track and rail positions measured from the channel's left contact edge
-set x 0
-for {set column 0} {$column < 8} {incr column} {
-    set centre($column) $x
-    set x [expr {$x + 2 * $contact_outer + ($column % 2 ? $source_gap : $drain_gap)}]
-}
-proc track_x {channel side index} {
-    global centre contact_outer track_pitch source_tracks outer_gap
-    if {$channel == 0} {
-        return [expr {$centre(0) - $contact_outer - 0.5 - $track_pitch * $index}]
-    }
-    set edge [expr {$centre([expr {$channel - 1}]) + $contact_outer}]
-    if {$channel % 2 || $side eq "left"} {
-        return [expr {$edge + 0.5 + $track_pitch * $index}]
-    }
-    return [expr {$edge + 0.5 + $track_pitch * $source_tracks + 1.1 + $track_pitch * $index}]
-}
-proc rail_x {channel} {
-    global centre contact_outer track_pitch source_tracks
-    set edge [expr {$centre([expr {$channel - 1}]) + $contact_outer}]
-    return [expr {$edge + 0.5 + $track_pitch * $source_tracks + 0.3}]
-}
-
-# ring clear of the end dummies in rows -1 and 8
-set ring_left [expr {$centre(0) - $contact_outer - $outer_gap}]
-set ring_right [expr {$centre(7) + $contact_outer + $outer_gap}]
-set ring_bottom -4.0
-set ring_top [expr {8 * $row_pitch + 1.6}]
-set ring_width 0.6
-
-# switch row below the ring, under column 3
-set switch_y [expr {$ring_bottom - $ring_width - 3.0}]
-set fixed_x [expr {$centre(3) - 25}]
-set inverter_y [expr {$switch_y - 3.0}]
-set pmos_y [expr {$inverter_y - 3.0}]
-set vdd_y [expr {$pmos_y - 1.04}]
-set bottom_y [expr {$pmos_y - 2.2}]
-set out_y [expr {$switch_y + 2.2}]
-for {set bit 0} {$bit < 7} {incr bit} {
-    set bit_x($bit) [expr {$fixed_x + 4.5 + 7.0 * $bit}]
-    set drop(sink$bit) [expr {$bit_x($bit) + 1.5}]
-}
-set drop(fixed) [expr {$fixed_x - 1.5}]
-set drop(iref) [expr {$fixed_x - 4.0}]
-
-# buses on metal 3 across the array, iref in the middle of the gate lines
-set buses {sink0 sink1 sink2 sink3 sink4 sink5 sink6 fixed bit2_1 iref}
-foreach bit {1 0} {
-    for {set k 1} {$k < [llength $order($bit)]} {incr k} {
-        lappend buses bit${bit}_$k
-    }
-}
-set index 0
-foreach net $buses {
-    set bus_y($net) [expr {1.2 + 0.8 * $index}]
-    incr index
-}
-
-cellname create trim_dac_parts
-load trim_dac_parts
-
-# slots and dummies
-foreach slot $slots {
-    lassign $slot column row group
-    set cell [expr {$group eq "X" ? "slot_dummy" : "slot_$group"}]
-    place $cell $centre($column) [expr {$row * $row_pitch}]
-}
-for {set column 0} {$column < 8} {incr column} {
-    place slot_dummy $centre($column) [expr {-$row_pitch}]
-    place slot_dummy $centre($column) [expr {8 * $row_pitch}]
-}
-
-# dummy straps to the ring on every contact. The array's own dummy tops its column,
-# so its straps run through the end dummy above it.
-for {set column 0} {$column < 8} {incr column} {
-    set top_dummy [expr {$column == $dummy_column ? 7 : 8}]
-    foreach contact $contact_x {
-        set x [expr {$centre($column) + $contact}]
-        draw m1 [expr {$x - 0.115}] [expr {$ring_bottom - 0.3}] [expr {$x + 0.115}] [expr {-$row_pitch + 0.935}]
-        draw m1 [expr {$x - 0.115}] [expr {$top_dummy * $row_pitch - 0.855}] [expr {$x + 0.115}] [expr {$ring_top + 0.3}]
-    }
-}
-
-# p-tap ring to VSS, each side across the full outer extent so the corners overlap
-set outer_left [expr {$ring_left - $ring_width}]
-set outer_right [expr {$ring_right + $ring_width}]
-set outer_bottom [expr {$ring_bottom - $ring_width}]
-set outer_top [expr {$ring_top + $ring_width}]
-foreach {x1 y1 x2 y2} [list \
-        $outer_left $outer_bottom $outer_right $ring_bottom \
-        $outer_left $ring_top $outer_right $outer_top \
-        $outer_left $outer_bottom $ring_left $outer_top \
-        $ring_right $outer_bottom $outer_right $outer_top] {
+# p-tap strip with its contacts along the longer side
+proc tap {x1 y1 x2 y2} {
     draw psd $x1 $y1 $x2 $y2
     draw m1 $x1 $y1 $x2 $y2
-    set cx [expr {($x1 + $x2) / 2}]
-    set cy [expr {($y1 + $y2) / 2}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
     if {$x2 - $x1 > $y2 - $y1} {
         draw psc [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
         draw li $x1 [expr {$cy - 0.165}] $x2 [expr {$cy + 0.165}]
@@ -252,78 +48,408 @@ foreach {x1 y1 x2 y2} [list \
     }
 }
 
-# VSS rails in the inner source channels
-foreach channel {2 4 6} {
-    set x [rail_x $channel]
-    draw m1 [expr {$x - 0.3}] [expr {$ring_bottom - 0.3}] [expr {$x + 0.3}] [expr {$ring_top + 0.3}]
-}
+# slot geometry as the generator draws it with topc only, diffusion from -w/2-0.155 to w/2-0.155
+set device_pitch 20.29
+set contact_inner 30.32
+set contact_outer 30.55
+set contact_x {-30.435 -10.145 10.145 30.435}
+set row_pitch 2.4
+set rows 32
 
-# gate lines down the middle of each column, from the lowest to the highest live slot
-for {set column 0} {$column < 8} {incr column} {
-    set top_row [expr {$column == $dummy_column ? 6 : 7}]
-    draw m1 [expr {$centre($column) - 0.18}] 0.7 [expr {$centre($column) + 0.18}] [expr {$top_row * $row_pitch + 0.95}]
-    via1 $centre($column) $bus_y(iref)
-    via2 $centre($column) $bus_y(iref)
-    lappend bus_points(iref) $centre($column)
-}
-
-# terminal stubs on metal 1, drains of the left column on the upper half of the contact
-foreach terminal $terminals {
-    lassign $terminal net channel side column row
+# p-tap rows across the array after rows 7, 15 and 23 keep every diffusion within 15 um of a
+# tap (LU.2), each in 1.2 um of extra pitch, placed symmetrically about the centre
+set tap_rows {7 15 23}
+set tap_gap 1.2
+proc row_y {row} {
+    global row_pitch tap_rows tap_gap
     set y [expr {$row * $row_pitch}]
-    set edge [expr {$side eq "left" ? $centre($column) + $contact_inner : $centre($column) - $contact_inner}]
-    if {$net eq "VSS"} {
-        set x [expr {$channel == 0 ? $ring_left : ($channel == 8 ? $ring_right : [rail_x $channel])}]
-        draw m1 $edge [expr {$y - 0.7}] $x [expr {$y + 0.4}]
-        continue
+    foreach tap_row $tap_rows {
+        if {$row > $tap_row} {
+            set y [expr {$y + $tap_gap}]
+        }
     }
-    if {$channel % 2} {
-        set index $track($channel,$net)
-        set stub_y [expr {$side eq "left" ? $y + 0.25 : $y - 0.55}]
-    } else {
-        set index $track($channel,$side,$net)
-        set stub_y [expr {$y - 0.15}]
-    }
-    set x [track_x $channel $side $index]
-    set end [expr {$side eq "left" ? $x + 0.2 : $x - 0.2}]
-    draw m1 $edge [expr {$stub_y - 0.15}] $end [expr {$stub_y + 0.15}]
-    via1 $x $stub_y
-    lappend track_points($channel,$side,$net) $stub_y
+    return $y
 }
 
-# tracks on metal 2 from their stubs to the net's bus
+# slot cells: three l=20 devices in series on one diffusion, gate contacts on top joined in metal 1.
+# dummies get metal on every contact so that straps can tie them to VSS.
+proc slot {name width dummy} {
+    global device_pitch
+    set unit [list w $width l 20 nf 1 guard 0 topc 1 botc 0]
+    set end [expr {$dummy ? 100 : 0}]
+    device ${name}_left nfet_01v8 [concat $unit [list viadrn 100 viasrc $end]]
+    device ${name}_middle nfet_01v8 [concat $unit [list viadrn $end viasrc $end]]
+    device ${name}_right nfet_01v8 [concat $unit [list viadrn $end viasrc 100]]
+    cellname create $name
+    load $name
+    place ${name}_left -$device_pitch 0
+    place ${name}_middle 0 0
+    place ${name}_right $device_pitch 0
+    set strip [expr {$width / 2 - 0.155}]
+    set reach [expr {$dummy ? 30.55 : 30.27}]
+    draw m1 -$reach [expr {$strip + 0.16}] $reach [expr {$strip + 0.39}]
+}
+
+# drawn widths, exactly those of the schematic
+array set width {D 1.44 F 1.42 6 1.40 5 1.40 4 1.40 3 1.40 2 1.43 1 1.45 0 1.46 X 1.40}
+foreach group {D F 6 5 4 3 2 1 0} {
+    slot slot_$group $width($group) 0
+}
+slot slot_dummy 1.40 1
+
+# floorplan, two columns of slots, row 31 first: D diode, F fixed leg, 6 to 0 bits, X dummy.
+# every group is point-symmetric about the array centre except the four lone slots around it:
+# the diode's and the fixed leg's odd slots, bit 3 and the dummy, each half a slot out in x and y
+set floorplan {
+    {F F} {6 D} {F 0} {5 0} {D F} {1 6} {1 F} {F 5}
+    {6 F} {0 D} {0 4} {2 F} {F 6} {D F} {F F} {D X}
+    {3 F} {F F} {F D} {6 F} {F 2} {4 0} {D 0} {F 6}
+    {5 F} {F 1} {6 1} {F D} {0 5} {0 F} {D 6} {F F}
+}
+
+# chains of the series bits from the VSS end, and the side where the last drain comes out. Each
+# slot takes its source from the side where the one before left its drain, so the links stay short.
+set chains {
+    0 inner {{1 29} {1 28} {0 22} {0 21} {1 10} {1 9} {0 3} {0 2}}
+    1 inner {{0 26} {0 25} {1 6} {1 5}}
+    2 outer {{0 20} {1 11}}
+}
+
+# slot list and group centroids in slot pitches from the array centre
+set slots {}
+set row $rows
+foreach line $floorplan {
+    incr row -1
+    foreach group $line column {0 1} {
+        lappend slots [list $column $row $group]
+        lappend members($group) [list $column $row]
+    }
+}
+foreach group {D F 6 5 4 3 2 1 0} {
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach member $members($group) {
+        lassign $member column row
+        set sum_x [expr {$sum_x + $column - 0.5}]
+        set sum_y [expr {$sum_y + $row - ($rows - 1) / 2.0}]
+    }
+    set count [llength $members($group)]
+    puts [format "centroid %s: %2d slots, x %+.3f y %+.3f slots" $group $count \
+        [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+}
+
+# slot ends: inner faces the channel between the columns, outer faces the ring
+array set drain_net {D nbias F fixed 6 sink6 5 sink5 4 sink4 3 sink3}
+foreach slot $slots {
+    lassign $slot column row group
+    if {[info exists drain_net($group)]} {
+        set ends($column,$row) [list outer VSS inner $drain_net($group)]
+    }
+}
+foreach {bit last_side chain} $chains {
+    set count [llength $chain]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $chain $k] column row
+        if {[lindex $floorplan [expr {$rows - 1 - $row}] $column] ne $bit} {
+            error "chain of bit $bit leaves its slots at $column,$row"
+        }
+        set source [expr {$k == 0 ? "VSS" : "bit${bit}_$k"}]
+        set drain [expr {$k == $count - 1 ? "sink$bit" : "bit${bit}_[expr {$k + 1}]"}]
+        set other [expr {$last_side eq "inner" ? "outer" : "inner"}]
+        set drain_side [expr {($count - 1 - $k) % 2 ? $other : $last_side}]
+        set source_side [expr {$drain_side eq "inner" ? "outer" : "inner"}]
+        set ends($column,$row) [list $source_side $source $drain_side $drain]
+    }
+}
+
+# terminals by region: channel, left (outer of column 0) and right (outer of column 1).
+# VSS in the channel goes to the nearer ring.
+set terminals {}
+foreach key [array names ends] {
+    lassign [split $key ,] column row
+    foreach {side net} $ends($key) {
+        if {$side eq "inner"} {
+            set region channel
+            if {$net eq "VSS"} {
+                set net [expr {$row >= $rows / 2 ? "VSS_top" : "VSS_bottom"}]
+            }
+        } else {
+            set region [expr {$column ? "right" : "left"}]
+            if {$net eq "VSS"} continue
+        }
+        lappend terminals [list $region $net $column $row]
+    }
+}
+
+# nets leaving downwards, gate line join, ring
+set leaving {fixed sink0 sink1 sink2 sink3 sink4 sink5 sink6 VSS_bottom}
+set join_y [expr {([row_y 22] + [row_y 23]) / 2}]
+set ring_bottom -4.0
+set ring_top [expr {[row_y $rows] + 1.6}]
+set ring_width 0.6
+set exit_y [expr {$ring_bottom - $ring_width - 0.8}]
+
+# metal 2 tracks, one per net and region, shared by nets whose spans do not overlap
+foreach terminal $terminals {
+    lassign $terminal region net column row
+    lappend span($region,$net) [row_y $row]
+}
+lappend span(channel,nbias) $join_y
+foreach key [array names span] {
+    lassign [split $key ,] region net
+    set low [expr {[lowest $span($key)] - 0.8}]
+    set high [expr {[highest $span($key)] + 0.8}]
+    if {$net in $leaving} {
+        set low -1000
+    }
+    if {$net eq "VSS_top"} {
+        set high 1000
+    }
+    lappend intervals($region) [list $low $high $net]
+}
+foreach region {channel left right} {
+    set ends_at {}
+    set tracks($region) 0
+    if {![info exists intervals($region)]} continue
+    foreach interval [lsort -real -index 0 $intervals($region)] {
+        lassign $interval low high net
+        set index 0
+        while {$index < [llength $ends_at] && [lindex $ends_at $index] >= $low} {
+            incr index
+        }
+        if {$index == [llength $ends_at]} {
+            lappend ends_at $high
+        } else {
+            lset ends_at $index $high
+        }
+        set track($region,$net) $index
+    }
+    set tracks($region) [llength $ends_at]
+}
+puts "tracks: channel $tracks(channel), left $tracks(left), right $tracks(right)"
+
+# column centres and track positions
+set track_pitch 0.6
+set column_x(0) 0.0
+set column_x(1) [expr {2 * $contact_outer + 1.0 + $track_pitch * ($tracks(channel) - 1)}]
+proc track_x {region index} {
+    global column_x contact_outer track_pitch
+    switch $region {
+        channel {return [expr {$column_x(0) + $contact_outer + 0.5 + $track_pitch * $index}]}
+        left {return [expr {$column_x(0) - $contact_outer - 2.05 - $track_pitch * $index}]}
+        right {return [expr {$column_x(1) + $contact_outer + 2.05 + $track_pitch * $index}]}
+    }
+}
+
+# ring outside the row-end dummies and the outer tracks
+set ring_left [expr {$column_x(0) - $contact_outer - 2.0 - $track_pitch * $tracks(left)}]
+set ring_right [expr {$column_x(1) + $contact_outer + 2.0 + $track_pitch * $tracks(right)}]
+set outer_left [expr {$ring_left - $ring_width}]
+set outer_right [expr {$ring_right + $ring_width}]
+set outer_bottom [expr {$ring_bottom - $ring_width}]
+set outer_top [expr {$ring_top + $ring_width}]
+
+cellname create trim_dac_parts
+load trim_dac_parts
+
+# slots, the dummy rows above and below, and the row-end dummies: one tall device on each side
+# that spans every row, its source and drain on local interconnect only so that the stubs cross it
+foreach slot $slots {
+    lassign $slot column row group
+    set cell [expr {$group eq "X" ? "slot_dummy" : "slot_$group"}]
+    place $cell $column_x($column) [row_y $row]
+}
+foreach column {0 1} {
+    place slot_dummy $column_x($column) [expr {-$row_pitch}]
+    place slot_dummy $column_x($column) [row_y $rows]
+}
+set end_bottom [expr {-$row_pitch - 0.855}]
+set end_top [expr {[row_y $rows] + 0.545}]
+set end_width [expr {$end_top - $end_bottom}]
+set end_y [expr {($end_top + $end_bottom) / 2 + 0.155}]
+# short gate, since only the dummy's edge faces the slots
+device row_end nfet_01v8 [list w $end_width l 0.5 nf 1 guard 0 topc 1 botc 0 viadrn 0 viasrc 0]
+load trim_dac_parts
+set end_x(0) [expr {$column_x(0) - $contact_outer - 0.87}]
+set end_x(1) [expr {$column_x(1) + $contact_outer + 0.87}]
+foreach column {0 1} {
+    set x $end_x($column)
+    place row_end $x $end_y
+    vwire m1 $x [expr {$end_top + 0.16}] [expr {$ring_top + 0.3}] 0.115
+    foreach side {-0.395 0.395} {
+        set strip [expr {$x + $side}]
+        draw mcon [expr {$strip - 0.085}] [expr {$end_bottom + 0.1}] [expr {$strip + 0.085}] [expr {$end_bottom + 0.27}]
+        vwire m1 $strip [expr {$ring_bottom - 0.3}] [expr {$end_bottom + 0.33}] 0.115
+    }
+}
+
+# dummy row straps to the ring on every contact
+foreach column {0 1} {
+    foreach contact $contact_x {
+        set x [expr {$column_x($column) + $contact}]
+        vwire m1 $x [expr {$ring_bottom - 0.3}] [expr {-$row_pitch + 0.935}] 0.115
+        vwire m1 $x [expr {[row_y $rows] - 0.855}] [expr {$ring_top + 0.3}] 0.115
+    }
+}
+
+# the array's own dummy sits in the middle, so it ties its contacts to its gate strip and that
+# to VSS at its outer end
+foreach slot $slots {
+    lassign $slot column row group
+    if {$group ne "X"} continue
+    set y [row_y $row]
+    foreach contact $contact_x {
+        vwire m1 [expr {$column_x($column) + $contact}] [expr {$y + 0.4}] [expr {$y + 0.8}] 0.115
+    }
+    set ends($column,$row) {outer VSS}
+}
+
+# p-tap ring to VSS, each side across the full outer extent so the corners overlap
+tap $outer_left $outer_bottom $outer_right $ring_bottom
+tap $outer_left $ring_top $outer_right $outer_top
+tap $outer_left $outer_bottom $ring_left $outer_top
+tap $ring_right $outer_bottom $outer_right $outer_top
+
+# tap rows between the row-end dummies, their metal over the dummies to the ring
+foreach tap_row $tap_rows {
+    set y [expr {[row_y $tap_row] + 1.5}]
+    tap [expr {$column_x(0) - $contact_outer - 0.05}] $y [expr {$column_x(1) + $contact_outer + 0.05}] [expr {$y + 0.6}]
+    draw m1 $ring_left $y $ring_right [expr {$y + 0.6}]
+}
+
+# gate lines on metal 2 down the middle of each column
+foreach column {0 1} {
+    set x $column_x($column)
+    vwire m2 $x [expr {0.7 - 0.2}] [expr {[row_y [expr {$rows - 1}]] + 0.9}] 0.16
+    via2 $x $join_y
+}
+foreach slot $slots {
+    lassign $slot column row group
+    if {$group eq "X"} continue
+    via1 $column_x($column) [expr {[row_y $row] + $width($group) / 2 - 0.155 + 0.275}]
+}
+
+# stubs on metal 1 from the slot ends. In the channel the left column's stubs sit on the upper
+# half of the contact and the right column's on the lower half, so both can pass each other.
+foreach key [array names ends] {
+    lassign [split $key ,] column row
+    set y [row_y $row]
+    set sign [expr {$column ? 1 : -1}]
+    foreach {side net} $ends($key) {
+        set outward [expr {$side eq "outer" ? $sign : -$sign}]
+        set edge [expr {$column_x($column) + $outward * $contact_inner}]
+        if {$side eq "outer" && $net eq "VSS"} {
+            set x [expr {$column ? $ring_right : $ring_left}]
+            draw m1 $edge [expr {$y - 0.7}] $x [expr {$y + 0.4}]
+            continue
+        }
+        if {$side eq "inner"} {
+            set region channel
+            if {$net eq "VSS"} {
+                set net [expr {$row >= $rows / 2 ? "VSS_top" : "VSS_bottom"}]
+            }
+            set stub_y [expr {$column ? $y - 0.55 : $y + 0.25}]
+        } else {
+            set region [expr {$column ? "right" : "left"}]
+            set stub_y [expr {$y - 0.15}]
+        }
+        set x [track_x $region $track($region,$net)]
+        hwire m1 $edge [expr {$x + $outward * 0.2}] $stub_y 0.15
+        via1 $x $stub_y
+        lappend track_points($region,$net) $stub_y
+    }
+}
+
+# tracks on metal 2; the leaving ones run down to the fan-out below the ring
+lappend track_points(channel,nbias) $join_y
 foreach key [array names track_points] {
-    lassign [split $key ,] channel side net
-    set index [expr {$channel % 2 ? $track($channel,$net) : $track($channel,$side,$net)}]
-    set x [track_x $channel $side $index]
-    set ys [concat $track_points($key) $bus_y($net)]
-    draw m2 [expr {$x - 0.16}] [expr {[lowest $ys] - 0.2}] [expr {$x + 0.16}] [expr {[highest $ys] + 0.2}]
-    if {![info exists via_done($x,$net)]} {
-        via2 $x $bus_y($net)
-        set via_done($x,$net) 1
-        lappend bus_points($net) $x
+    lassign [split $key ,] region net
+    set x [track_x $region $track($region,$net)]
+    set low [expr {[lowest $track_points($key)] - 0.2}]
+    set high [expr {[highest $track_points($key)] + 0.2}]
+    switch $net {
+        VSS_top {
+            set high [expr {$ring_top + 0.5}]
+            via1 $x [expr {$ring_top + 0.3}]
+        }
+        VSS_bottom {
+            set low [expr {$ring_bottom - 0.5}]
+            via1 $x [expr {$ring_bottom - 0.3}]
+        }
+        default {
+            if {$net in $leaving} {
+                set low [expr {$exit_y - 0.2}]
+                set exit_x($net) $x
+            }
+        }
     }
+    vwire m2 $x $low $high 0.16
 }
 
-# drops from the buses to the switch row and the iref pin
-foreach net {sink0 sink1 sink2 sink3 sink4 sink5 sink6 fixed iref} {
-    set x $drop($net)
-    set end [expr {$net eq "iref" ? $bottom_y : $switch_y}]
-    draw m2 [expr {$x - 0.16}] [expr {$end - 0.2}] [expr {$x + 0.16}] [expr {$bus_y($net) + 0.2}]
-    via2 $x $bus_y($net)
-    lappend bus_points($net) $x
+# shift resistor: five bars left of the ring, joined alternately at the top and the bottom,
+# iref at the bottom of the outer bar and nbias at the top of the inner one
+set bar_pitch 1.0
+set bar_head 15.0
+set bar_y [expr {$join_y - $bar_head}]
+device shift_bar res_high_po_0p35 {l 28 guard 0}
+load trim_dac_parts
+for {set k 0} {$k < 5} {incr k} {
+    set bar_x($k) [expr {$outer_left - 1.6 - (4 - $k) * $bar_pitch}]
+    place shift_bar $bar_x($k) $bar_y
 }
-foreach net $buses {
-    set xs $bus_points($net)
-    draw m3 [expr {[lowest $xs] - 0.3}] [expr {$bus_y($net) - 0.2}] \
-        [expr {[highest $xs] + 0.3}] [expr {$bus_y($net) + 0.2}]
+foreach {from to end} {0 1 1 1 2 -1 2 3 1 3 4 -1} {
+    set y1 [expr {$bar_y + $end * 15.55}]
+    set y2 [expr {$bar_y + $end * 16.05}]
+    draw m1 [expr {$bar_x($from) - 0.125}] $y1 [expr {$bar_x($to) + 0.125}] $y2
+    set label_x [expr {($bar_x($from) + $bar_x($to)) / 2}]
+    tag shift$to m1 [expr {$label_x - 0.1}] [lowest [list $y1 $y2]] [expr {$label_x + 0.1}] [highest [list $y1 $y2]]
+}
+set nbias_y [expr {$bar_y + $bar_head}]
+set iref_y [expr {$bar_y - $bar_head}]
+via1 $bar_x(4) $nbias_y
+via2 $bar_x(4) $nbias_y
+via1 $bar_x(0) $iref_y
+via2 $bar_x(0) $iref_y
+
+# switch row below the fan-out, under the right column: per bit the steering switch, the dump
+# switch beside it and the inverter below. NMOS rings carry metal on the top side to the VSS
+# line, the PMOS ring on the bottom to VDD.
+set jog_pitch 0.8
+set dump_y [expr {$exit_y - $jog_pitch * [llength [array names exit_x]] - 0.4}]
+set bus_y [expr {$dump_y - 0.8}]
+set switch_y [expr {$bus_y - 2.2}]
+set inverter_y [expr {$switch_y - 3.0}]
+set pmos_y [expr {$inverter_y - 3.0}]
+set vdd_y [expr {$pmos_y - 1.04}]
+set bottom_y [expr {$pmos_y - 2.2}]
+set fixed_x [expr {$column_x(1) - 25}]
+for {set bit 0} {$bit < 7} {incr bit} {
+    set bit_x($bit) [expr {$fixed_x + 4.5 + 7.0 * $bit}]
+    set drop(sink$bit) [expr {$bit_x($bit) + 1.5}]
+}
+set drop(fixed) [expr {$fixed_x - 1.5}]
+
+# fan-out: each leaving track jogs on metal 3 to its drop
+set order {}
+foreach net [array names exit_x] {
+    lappend order [list $exit_x($net) $net]
+}
+set index 0
+foreach entry [lsort -real -index 0 $order] {
+    set net [lindex $entry 1]
+    set y [expr {$exit_y - $jog_pitch * $index}]
+    vwire m2 $exit_x($net) [expr {$y - 0.2}] $exit_y 0.16
+    via2 $exit_x($net) $y
+    via2 $drop($net) $y
+    hwire m3 [expr {min($exit_x($net), $drop($net)) - 0.3}] [expr {max($exit_x($net), $drop($net)) + 0.3}] $y 0.2
+    vwire m2 $drop($net) [expr {$switch_y - 0.2}] [expr {$y + 0.2}] 0.16
+    incr index
 }
 
-# switch row: per bit the steering switch, the dump switch beside it and the inverter below.
-# NMOS rings carry metal on the top side to the VSS line, the PMOS ring on the bottom to VDD.
-nfet switch {w 0.5 l 0.15 nf 1 viagt 100}
-nfet inverter_n {w 0.42 l 0.15 nf 1}
-pfet inverter_p {w 0.42 l 0.15 nf 1 viagb 100}
+# switch and inverter sizes as in the schematic
+device switch nfet_01v8 {w 0.5 l 0.15 nf 1 viagt 100}
+device inverter_n nfet_01v8 {w 0.42 l 0.15 nf 1}
+device inverter_p pfet_01v8 {w 0.42 l 0.15 nf 1 viagb 100}
 load trim_dac_parts
 
 for {set bit 0} {$bit < 7} {incr bit} {
@@ -334,18 +460,19 @@ for {set bit 0} {$bit < 7} {incr bit} {
     place inverter_n $x $inverter_y
     place inverter_p $x $pmos_y
 
-    # sink between the two switches, out up to the bus, VDD down to the supply line
+    # sink between the two switches, bus and dump up to their lines
     draw m1 [expr {$x + 0.105}] [expr {$switch_y - 0.15}] [expr {$dump_x - 0.105}] [expr {$switch_y + 0.15}]
     via1 $drop(sink$bit) $switch_y
     draw m1 [expr {$x - 0.105}] [expr {$switch_y - 0.15}] [expr {$x - 1.7}] [expr {$switch_y + 0.15}]
     via1 [expr {$x - 1.5}] $switch_y
-    draw m2 [expr {$x - 1.66}] [expr {$switch_y - 0.2}] [expr {$x - 1.34}] [expr {$out_y + 0.2}]
-    via2 [expr {$x - 1.5}] $out_y
-    lappend out_points [expr {$x - 1.5}]
+    vwire m2 [expr {$x - 1.5}] [expr {$switch_y - 0.2}] [expr {$bus_y + 0.2}] 0.16
+    via2 [expr {$x - 1.5}] $bus_y
+    lappend bus_points [expr {$x - 1.5}]
     draw m1 [expr {$dump_x + 0.105}] [expr {$switch_y - 0.15}] [expr {$x + 4.7}] [expr {$switch_y + 0.15}]
     via1 [expr {$x + 4.5}] $switch_y
-    draw m2 [expr {$x + 4.34}] [expr {$vdd_y - 0.2}] [expr {$x + 4.66}] [expr {$switch_y + 0.2}]
-    via1 [expr {$x + 4.5}] $vdd_y
+    vwire m2 [expr {$x + 4.5}] [expr {$switch_y - 0.2}] [expr {$dump_y + 0.2}] 0.16
+    via2 [expr {$x + 4.5}] $dump_y
+    lappend dump_points [expr {$x + 4.5}]
 
     # code from the pin to the three gates
     draw m2 [expr {$x - 0.16}] $bottom_y [expr {$x + 0.16}] [expr {$switch_y - 0.325}]
@@ -360,6 +487,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     via1 $dump_x $pmos_y
     via1 $dump_x [expr {$switch_y - 0.525}]
     draw m2 [expr {$dump_x - 0.16}] [expr {$pmos_y - 0.2}] [expr {$dump_x + 0.16}] [expr {$switch_y - 0.325}]
+    tag code_bar$bit m2 [expr {$dump_x - 0.16}] [expr {$inverter_y + 0.6}] [expr {$dump_x + 0.16}] [expr {$inverter_y + 1.0}]
 
     # unused gate pads grown to the metal 1 minimum area
     draw m1 [expr {$x - 0.18}] [expr {$switch_y + 0.395}] [expr {$x + 0.18}] [expr {$switch_y + 0.655}]
@@ -373,44 +501,99 @@ for {set bit 0} {$bit < 7} {incr bit} {
     draw li [expr {$x - 0.875}] [expr {$inverter_y + 0.91}] [expr {$x - 0.705}] [expr {$switch_y - 0.95}]
 }
 
-# fixed-leg switch, gate on VDD
-place switch $fixed_x $switch_y
-draw m1 [expr {$fixed_x - 0.105}] [expr {$switch_y - 0.15}] [expr {$fixed_x - 1.7}] [expr {$switch_y + 0.15}]
+# fixed leg straight onto bus
+draw m1 [expr {$fixed_x - 1.7}] [expr {$switch_y - 0.15}] [expr {$fixed_x + 1.7}] [expr {$switch_y + 0.15}]
 via1 $drop(fixed) $switch_y
-draw m1 [expr {$fixed_x + 0.105}] [expr {$switch_y - 0.15}] [expr {$fixed_x + 1.7}] [expr {$switch_y + 0.15}]
 via1 [expr {$fixed_x + 1.5}] $switch_y
-draw m2 [expr {$fixed_x + 1.34}] [expr {$switch_y - 0.2}] [expr {$fixed_x + 1.66}] [expr {$out_y + 0.2}]
-via2 [expr {$fixed_x + 1.5}] $out_y
-lappend out_points [expr {$fixed_x + 1.5}]
-via1 $fixed_x [expr {$switch_y - 0.525}]
-draw m1 [expr {$fixed_x - 0.18}] [expr {$switch_y + 0.395}] [expr {$fixed_x + 0.18}] [expr {$switch_y + 0.655}]
-draw m2 [expr {$fixed_x - 0.16}] [expr {$vdd_y - 0.2}] [expr {$fixed_x + 0.16}] [expr {$switch_y - 0.325}]
-via1 $fixed_x $vdd_y
+vwire m2 [expr {$fixed_x + 1.5}] [expr {$switch_y - 0.2}] [expr {$bus_y + 0.2}] 0.16
+via2 [expr {$fixed_x + 1.5}] $bus_y
+lappend bus_points [expr {$fixed_x + 1.5}]
 
-# switch row supplies and the output bus
+# switch row VSS line, joined to the ring at both ends
 set row_left [expr {$fixed_x - 2.5}]
 set row_right [expr {$bit_x(6) + 5.5}]
 draw m1 $row_left [expr {$switch_y + 0.92}] $row_right [expr {$switch_y + 1.15}]
 foreach x [list $row_left $row_right] {
     draw m1 [expr {$x - 0.3}] [expr {$switch_y + 0.92}] [expr {$x + 0.3}] [expr {$ring_bottom - 0.3}]
 }
-draw m3 [expr {[lowest $out_points] - 0.3}] [expr {$out_y - 0.2}] \
-    [expr {[highest $out_points] + 0.3}] [expr {$out_y + 0.2}]
+
+# cascodes below the resistor, gates joined on top and fed by iref from the resistor.
+# the output cascode's drain is on its left, towards the out pin.
+set cascode_x $bar_x(0)
+set cascode_y [expr {$bus_y - 2.0}]
+set dump_cascode_x [expr {$cascode_x + 2.5}]
+set dump_cascode_y [expr {$cascode_y + 3.0}]
+# cascode sizes as in the schematic
+device cascode nfet_01v8_lvt {w 8 l 0.5 nf 1 guard 0 topc 1 botc 0}
+device dump_cascode nfet_01v8_lvt {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0}
+load trim_dac_parts
+place cascode $cascode_x $cascode_y
+place dump_cascode $dump_cascode_x $dump_cascode_y
+set gate_y [expr {$cascode_y + 3.845 + 0.275}]
+hwire m1 [expr {$cascode_x - 0.23}] [expr {$dump_cascode_x + 0.23}] $gate_y 0.115
+via1 $cascode_x $gate_y
+vwire m2 $cascode_x [expr {$gate_y - 0.2}] [expr {$iref_y + 0.2}] 0.16
+
+# output cascode: out to the left edge, bus from the switches to its source
+set out_y $cascode_y
+set x [expr {$cascode_x - 0.395}]
+via1 $x $out_y
+via2 $x $out_y
+set x [expr {$cascode_x + 0.395}]
+via1 $x $bus_y
+via2 $x $bus_y
+lappend bus_points $x
+hwire m3 [expr {[lowest $bus_points] - 0.3}] [expr {[highest $bus_points] + 0.3}] $bus_y 0.2
+
+# dump cascode: dump to its source, VDD up to its drain
+set x [expr {$dump_cascode_x + 0.395}]
+via1 $x $dump_y
+via2 $x $dump_y
+lappend dump_points $x
+hwire m3 [expr {[lowest $dump_points] - 0.3}] [expr {[highest $dump_points] + 0.3}] $dump_y 0.2
+set x [expr {$dump_cascode_x - 0.395}]
+set y [expr {$dump_cascode_y - 0.8}]
+via1 $x $y
+vwire m2 $x [expr {$vdd_y - 0.2}] [expr {$y + 0.2}] 0.16
+via1 $x $vdd_y
+
+# p-tap beside the cascodes, joined to the ring
+set tap_x [expr {$cascode_x - 1.3}]
+tap [expr {$tap_x - 0.2}] [expr {$cascode_y - 4.5}] [expr {$tap_x + 0.2}] $outer_bottom
+draw m1 [expr {$tap_x - 0.2}] $outer_bottom $outer_left $ring_bottom
+
+# block edges
+set block_left [expr {min($tap_x - 0.2, $bar_x(0) - 0.635) - 1.0}]
+set block_right $outer_right
+set block_bottom $bottom_y
+set block_top $outer_top
+
+# nbias, iref and out out to the left edge, towards the mirror
+hwire m3 $block_left [expr {$column_x(1) + 0.3}] $join_y 0.2
+via2 [track_x channel $track(channel,nbias)] $join_y
+hwire m3 $block_left [expr {$bar_x(0) + 0.2}] $iref_y 0.2
+hwire m3 $block_left [expr {$cascode_x - 0.2}] $out_y 0.2
+
+# VDD line under the inverters, out to the dump cascode
+draw m1 [expr {$dump_cascode_x - 0.6}] [expr {$vdd_y - 0.16}] $row_right [expr {$vdd_y + 0.16}]
 
 flatten trim_dac
 load trim_dac
 
 # ports in the schematic's order
-pin iref 1 m2 [expr {$drop(iref) - 0.16}] $bottom_y [expr {$drop(iref) + 0.16}] [expr {$bottom_y + 0.5}]
-set out_left [expr {[lowest $out_points] - 0.3}]
-pin out 2 m3 $out_left [expr {$out_y - 0.2}] [expr {$out_left + 0.6}] [expr {$out_y + 0.2}]
+pin iref 1 m3 $block_left [expr {$iref_y - 0.2}] [expr {$block_left + 0.6}] [expr {$iref_y + 0.2}]
+pin out 2 m3 $block_left [expr {$out_y - 0.2}] [expr {$block_left + 0.6}] [expr {$out_y + 0.2}]
+pin nbias 3 m3 $block_left [expr {$nbias_y - 0.2}] [expr {$block_left + 0.6}] [expr {$nbias_y + 0.2}]
 for {set bit 0} {$bit < 7} {incr bit} {
     set x $bit_x($bit)
-    pin code$bit [expr {$bit + 3}] m2 [expr {$x - 0.16}] $bottom_y [expr {$x + 0.16}] [expr {$bottom_y + 0.5}]
+    pin code$bit [expr {$bit + 4}] m2 [expr {$x - 0.16}] $bottom_y [expr {$x + 0.16}] [expr {$bottom_y + 0.5}]
 }
-pin VDD 10 m1 $row_left [expr {$vdd_y - 0.16}] $row_right [expr {$vdd_y + 0.16}]
-pin VSS 11 m1 [expr {$ring_left - $ring_width}] [expr {$ring_bottom - $ring_width}] \
-    [expr {$ring_right + $ring_width}] $ring_bottom
+pin VDD 11 m1 [expr {$row_right - 1.0}] [expr {$vdd_y - 0.16}] $row_right [expr {$vdd_y + 0.16}]
+pin VSS 12 m1 [expr {$outer_right - 1.0}] $outer_bottom $outer_right $ring_bottom
+
+set width_um [expr {$block_right - $block_left}]
+set height_um [expr {$block_top - $block_bottom}]
+puts [format "block %.2f x %.2f um, aspect %.2f" $width_um $height_um [expr {$width_um / $height_um}]]
 
 gds write build/layout/trim_dac.gds
 quit -noprompt

@@ -170,7 +170,36 @@ test deviation-4 {the worst phase is printed in either order} {
 
 test deviation-5 {no rippled run fails} -body {
     exec tclsh [file join $root measure deviation.tcl] [file join $scratch clean.txt]
-} -returnCodes error -match glob -result {*no rippled run*}
+} -returnCodes error -match glob -result {*no rippled or stepped run*}
+
+test deviation-10 {the step runs in the deck's folder give the worst step in either order} {
+    set figures {}
+    foreach {down up} {0.15e-3 -0.45e-3 -0.45e-3 0.15e-3} {
+        set folder [file join $scratch step_$down]
+        file mkdir $folder
+        write_trace [file join $folder ramp_clean.txt] [bowed_ramp 0.0]
+        write_trace [file join $folder ramp_step_down.txt] [bowed_ramp 0.0 $down]
+        write_trace [file join $folder ramp_step_up.txt] [bowed_ramp 0.0 $up]
+        set output [exec env SIGNOFF_DIR=$folder tclsh [file join $root measure deviation.tcl] --step]
+        regexp {step_deviation_mv = ([0-9.]+)} $output -> figure
+        lappend figures [near $figure 0.45 0.001]
+    }
+    set figures
+} {1 1}
+
+test deviation-11 {a folder without step runs fails} -body {
+    set folder [file join $scratch no_step]
+    file mkdir $folder
+    write_trace [file join $folder ramp_clean.txt] [bowed_ramp 0.0]
+    exec env SIGNOFF_DIR=$folder tclsh [file join $root measure deviation.tcl] --step
+} -returnCodes error -match glob -result {*no rippled or stepped run*}
+
+test deviation-12 {a folder without the clean run fails} -body {
+    set folder [file join $scratch no_clean]
+    file mkdir $folder
+    write_trace [file join $folder ramp_step_down.txt] [bowed_ramp 0.0]
+    exec env SIGNOFF_DIR=$folder tclsh [file join $root measure deviation.tcl] --step
+} -returnCodes error -match glob -result {*missing*}
 
 test read-1 {a missing file fails} -body {
     trace::read [file join $scratch absent.txt]
@@ -340,6 +369,6 @@ test deviation-7 {a folder without the x4 rippled runs fails} -body {
     set folder [file join $scratch supply_run]
     file delete [file join $folder ramp_x4_ripple_0.5n]
     exec env SIGNOFF_DIR=$folder tclsh [file join $root measure deviation.tcl]
-} -returnCodes error -match glob -result {*deviation_x4_mv: no rippled run*}
+} -returnCodes error -match glob -result {*deviation_x4_mv: no rippled or stepped run*}
 
 cleanupTests
