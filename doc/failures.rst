@@ -53,6 +53,26 @@ Ripple coupling of the four output cascodes
 Bow of the ramp at ``fs_hot_low``
    With the segmented mirror the ramp from 0.31 to 1.19 V reads 0.194 mV of INL at fast NMOS, slow PMOS, 85 C and 1.71 V, over the aim of 0.15 mV at every crossing (0.252 mV before). The macro without its comparator reads 0.141 mV from 0.35 to 1.15 V, and the ``current`` bench puts 0.137 mV on the output conductance of the DAC and the mirror, so the bow comes from the current path. Narrowing the cascodes from w=10 to w=8 raised the mirror's own share there from 0.069 to 0.082 mV (mirror configuration, extracted). Not mended (crossing runs at 5c17e75).
 
+Supply sensitivity and the folded DAC
+-------------------------------------
+
+These were met while the DAC was folded and its current made independent of VDD. The sensitivity figures come from the ``sensitivity`` bench (DC currents of the DAC and the mirror at 1.71 and 1.89 V with an ideal reference, worst of codes 0, 64 and 127 at ramp levels 0.35, 0.75 and 1.15 V), the step figures from the ``vdd_step`` bench, each by ``signoff sim`` without mismatch in the work for commit d59ea4d, on the schematic of the block being changed and the extracted netlists of the others.
+
+Sink nodes followed VDD
+   The ramp current moved 1.10, 1.21 and 1.06 %/V at ``tt``, ``ss_cold`` and ``ff_hot`` (extracted DAC of commit eeaec9a). The steering switches, with their gates on VDD, ran as source followers into the sinks' drains, and the DAC's output follows VDD at the mirror's input. The switches now drain into a node ``bus`` held by one low-vt cascode, and the dump switches into ``dump`` behind a second one, so no sink drain follows VDD.
+
+Cascode gates on the gate line left the sinks in triode
+   With the cascodes' gates on the sinks' own gate line, ``bus`` sat at 0.27 V, below the 0.3 V that the l=60 sinks need, and the current still moved 0.57 to 0.67 %/V. The ``iref`` pin now sits 0.29 V above the gate line across a 145 kOhm poly resistor and biases the cascodes, which puts ``bus`` near 0.5 V. The mirror's bias sink moved to the gate line, which the DAC brings out as ``nbias``, because on the raised pin it carried four times its current.
+
+Fixed leg's switch
+   The always-on switch of the fixed leg carries 5.5 uA with its gate on VDD, so its drop, and with it the fixed leg's drain, moved with VDD. The DAC alone moved 0.05 %/V at ``tt`` and 0.12 %/V at ``fs_hot_low`` with its output held at 1.0 V. A longer output cascode (w=16 l=1) changed nothing. The fixed leg now drains straight into ``bus``, and the DAC alone moves under 0.001 %/V.
+
+VDD step through the mirror's bias sink
+   A 50 mV step at release moved the trimmed ramp 0.66 mV at ``ss_cold`` (limit 0.5 mV), and about 0.53 mV with an ideal reference. The gate line jumped 0.2 mV at the edge and decayed over about 1.8 us. The mirror's bias sink (w=2.3 l=20, 46 um² of gate) runs near triode with its drain on the cascode bias, which follows VDD (0.26 V at ``ss_cold``), so most of its gate capacitance couples the step into the gate line. A sink of the same ratio at w=0.65 l=4.35 (2.8 um²) read 0.42 mV (schematic mirror), and it also lifts the cascode bias a little, which lowered the code-127 current's fall at ``fs_hot_low`` from 0.157 to 0.144 %.
+
+Series-chain slot out of place
+   The first folded floorplan swapped one fixed-leg slot and one bit-0 slot. The centroids that the drawing script prints showed bit 0 an eighth of a column off centre. The script now stops when a series chain lists a slot of another group.
+
 Comparator
 ----------
 
@@ -94,6 +114,9 @@ Widths rounded by the generator
 
 Contacts meeting at guard-ring corners
    With vias on every side of a guard ring, the side and end contact strips met at the corners (``ct.2``, ``mcon.2``, ``m1.1``), and in the DAC the local-interconnect strips of two sides stood 0.135 um apart (``li.3``). The mirror's ring has its side vias at 90 %, the short ring of its NMOS sink has none and joins the source on local interconnect, and each side of the DAC's ring runs the full outer extent.
+
+Latch-up distance in the folded DAC
+   The folded array is about 77 um tall, and its middle rows lay more than 15 um from the p-tap ring (``LU.2``, 132 errors). Three full-width p-tap rows cross the array after every eighth slot row, symmetric about its centre.
 
 Latch-up distance in the mirror well
    The lower ends of the 16 um cascodes lay 16.4 um from the n-tap ring, over the 15 um of rule ``LU.3``. An n-tap strip now crosses the well between the two rows.

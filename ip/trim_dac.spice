@@ -36,7 +36,7 @@ xdiode8b diode8_2 nbias diode8_1 VSS sky130_fd_pr__nfet_01v8 w=1.44 l=20 ad=0.41
 xdiode8c nbias nbias diode8_2 VSS sky130_fd_pr__nfet_01v8 w=1.44 l=20 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 
 * fixed leg, 25.33 units (5.472 uA) as 25 units of w=1.42, 0.1 % high on the drawing grid.
-* it drains straight into bus: an always-on switch with its gate on VDD moved its drain 12 mV/V
+* it drains straight into bus, because an always-on switch with its gate on VDD moved its drain with VDD
 xfixed0a fixed0_1 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 xfixed0b fixed0_2 nbias fixed0_1 VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 xfixed0c bus nbias fixed0_2 VSS sky130_fd_pr__nfet_01v8 w=1.42 l=20 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
