@@ -575,3 +575,148 @@ ramps of a pair within 0.001 mV in start level and 0.0025 % in slope at ×1 and 
 only in CI). The noise estimate is at most 120 uV at ×1 and 50 uV at ×4 (``sf_hot_high``). ``macro`` and ``supply``
 were not run at the crossings with the segmented mirror.
 
+The folded DAC and the supply step
+----------------------------------
+
+The DAC was folded into a compact array, its sinks now drain into nodes held by cascodes, and the mirror's bias sink
+was made smaller (commit d59ea4d). The benches of the current path and the new supply rows were run at every crossing
+on that commit: ``sensitivity``, ``vdd_step`` and ``current`` on ``build/crossings/begonia_ramp.toml`` (no mismatch,
+extracted blocks), the DAC's own bench with its 10 samples a corner and the mirror's bench on their configurations with
+the crossing corners appended, each by ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity, ideal reference (%/V)
+     - With the bench's reference (%/V)
+     - VDD step (mV)
+     - Code-127 fall (%)
+     - Conductance INL (mV)
+     - DAC DNL, 10 samples (step)
+     - DAC output, lowest (V)
+   * - ``ss_cold_high``
+     - 0.103
+     - 0.603
+     - 0.339
+     - 0.027
+     - 0.033
+     - 0.227
+     - 0.972
+   * - ``ss_hot_low``
+     - 0.096
+     - 0.597
+     - 0.411
+     - 0.066
+     - 0.034
+     - 0.136
+     - 0.920
+   * - ``ff_hot_low``
+     - 0.127
+     - 0.625
+     - 0.438
+     - 0.104
+     - 0.052
+     - 0.163
+     - 1.058
+   * - ``ss_low_rc``
+     - 0.105
+     - 0.604
+     - 0.435
+     - 0.038
+     - 0.042
+     - 0.235
+     - 0.793
+   * - ``ff_high_rc``
+     - 0.127
+     - 0.625
+     - 0.315
+     - 0.032
+     - 0.038
+     - 0.167
+     - 1.238
+   * - ``ff_cold_high``
+     - 0.118
+     - 0.616
+     - 0.365
+     - 0.035
+     - 0.043
+     - 0.207
+     - 1.112
+   * - ``fs_cold_low``
+     - 0.172
+     - 0.672
+     - 0.407
+     - 0.078
+     - 0.085
+     - 0.237
+     - 0.977
+   * - ``fs_cold_high``
+     - 0.172
+     - 0.671
+     - 0.372
+     - 0.056
+     - 0.070
+     - 0.227
+     - 1.157
+   * - ``fs_hot_low``
+     - 0.243
+     - 0.743
+     - 0.420
+     - 0.144
+     - 0.116
+     - 0.142
+     - 1.100
+   * - ``fs_hot_high``
+     - 0.246
+     - 0.745
+     - 0.362
+     - 0.075
+     - 0.089
+     - 0.140
+     - 1.280
+   * - ``sf_cold_low``
+     - 0.082
+     - 0.583
+     - 0.442
+     - 0.028
+     - 0.030
+     - 0.208
+     - 0.746
+   * - ``sf_cold_high``
+     - 0.084
+     - 0.583
+     - 0.377
+     - 0.018
+     - 0.022
+     - 0.210
+     - 0.926
+   * - ``sf_hot_low``
+     - 0.078
+     - 0.575
+     - 0.429
+     - 0.061
+     - 0.025
+     - 0.160
+     - 0.875
+   * - ``sf_hot_high``
+     - 0.080
+     - 0.579
+     - 0.365
+     - 0.014
+     - 0.017
+     - 0.156
+     - 1.055
+
+The sensitivity is the worst of codes 0, 64 and 127 at ramp levels of 0.35, 0.75 and 1.15 V between 1.71 and 1.89 V.
+The VDD step is the larger of a 50 mV step down and up at release, with the bench's 100 MOhm reference. The code-127
+fall and the conductance INL are the ``current`` bench's. The mirror's own configuration reads a fall of at most
+0.149 % and a conductance INL of at most 0.069 mV, both at ``fs_hot_low``. The DAC output is its lowest level over the
+10 samples with the output on the mirror's input at the corner's own supply, against about 0.5 V on ``bus``.
+
+Every row holds at every crossing. The static sensitivity is largest at the fast-NMOS, slow-PMOS hot corners, where
+the mirror's output at 1.15 V and 1.71 V is closest to its headroom, and the VDD step leaves the least margin at
+``sf_cold_low`` (0.442 mV of 0.5 mV). At ``fs_hot_low`` the ``linearity`` bench reads ``full_inl`` 0.177 mV and
+``inl`` 0.139 mV (0.194 and 0.155 mV at 5c17e75), because the smaller bias sink lifts the cascode bias a little, so
+``skewed_full_inl`` stays in ``signoff/pending``. ``macro``, ``supply``, ``gain``, ``cds`` and ``noise`` were not run
+at the crossings on this commit.

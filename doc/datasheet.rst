@@ -76,7 +76,7 @@ Parameter       Value                                Note
 ==============  ===================================  ========================================
 Supply ``VDD``  1.71 to 1.89 V                       One supply for analog blocks and buffers
 Temperature     −20 to 85 C
-``iref``        2.0 uA ± 5 %, source of 100 MOhm     Drawn from VDD into the pin
+``iref``        2.0 uA ± 5 %, source of 100 MOhm     Drawn from VDD into the pin, at 1.08 to 1.17 V
 ``vstart``      0.3 V, source of 100 Ohm
 ``vref``        1.2 V, source of 1 kOhm              8.5 pF behind 1 kOhm inside the macro
 Ramp load       1.5 pF of MIM behind 2 kOhm of poly  The columns, 10 pF with the array
@@ -113,6 +113,24 @@ CI run both reached the same code at every corner, and the first ramp of the ear
 the settled one. With a wait of 256 clocks it ended 10.4 mV low at ``ss_cold``, three steps (one ``signoff sim`` of the
 ``powerup`` bench while the logic still waited 256 clocks, in the work before commit 1d89d77).
 
+Supply steps
+------------
+
+The DAC's sinks drain into two nodes, ``bus`` for the selected ones and ``dump`` for the rest, each held near 0.5 V
+by a low-vt NMOS cascode. The cascodes' gates sit 0.29 V above the sinks' gate line, across a 145 kOhm poly
+resistor that carries the ``iref`` current, so the ``iref`` pin sits at 1.08 to 1.17 V over the corners (1.13 V at
+``tt``), and an integrator's reference must supply 2.0 uA there. No sink drain follows VDD, so the ramp current
+changes by at most 0.127 %/V with VDD with an ideal reference (0.3 %/V, row ``static_sensitivity``, the worst of
+codes 0, 64 and 127 at ramp levels of 0.35, 0.75 and 1.15 V, at ``ff_hot`` in the clean-clone CI run at 71fda2c, and
+at most 0.246 %/V at the crossings). The bench's 100 MOhm reference adds about 0.5 %/V,
+so the same bench reads 0.60 to 0.63 %/V with it.
+
+A supply step, such as the column counters' load at the start of a conversion, moves the ramp through that static
+term, through the charge it couples into the gate line (about 20 pF, settling with a time constant near 1.8 us) and
+through the ramp node's own coupling to VDD. With a 50 mV step with 1 ns edges at release, down or up, from steady
+state, the trimmed ramp stays within 0.412 mV of a clean one from 0.35 to 1.15 V (0.5 mV, row ``vdd_step``,
+with the bench's reference, at ``ss_cold`` in the same run, and at most 0.442 mV at the crossings). Of that, about 0.09 mV appears at the edge, and the rest grows through the window.
+
 Production check
 ----------------
 
@@ -145,7 +163,7 @@ and settles in about 2 us (the ×4 current is 0.6 to 0.9 % high 0.5 us after the
 5c17e75). ``gain_select`` must therefore be stable 2 us (20 clocks) before ``ramp_go`` or
 ``cds_go``, and an imaging ramp at ×2 or ×4 must be requested at least 2 us after the ``done`` of a search or check.
 
-The table gives the worst figure of each gain over the three corners, from the clean-clone CI run at commit 5c17e75
+The table gives the worst figure of each gain over the three corners, from the clean-clone CI run at commit 71fda2c
 (extracted blocks), except where a row says otherwise. The slope errors are the mean plus and minus 3 sigma of the
 slope against half or a quarter of the ×1 slope at the same code over 30 mismatch samples, read from DC currents with
 the ramp held at 0.75 V. The INL is taken over 0.3 V + (0.05 to 0.85 V)/gain on a trimmed imaging ramp, and the
@@ -154,16 +172,18 @@ ripple deviation over the same range.
 =====  =======  ==========  =======  ===========  ===========  =========  =================  ================
 Gain   Current  Slope       Swing    LSB, 10 bit  Slope error  INL        Noise, ``ff_hot``  Ripple deviation
 =====  =======  ==========  =======  ===========  ===========  =========  =================  ================
-×1     1.80 uA  0.180 V/us  0.9 V    0.88 mV                   0.077 mV   117 uV             0.160 mV
-×2     0.90 uA  0.090 V/us  0.45 V   0.44 mV      1.04 %       0.015 mV   72 uV              not run
-×4     0.45 uA  0.045 V/us  0.225 V  0.22 mV      1.36 %       0.0034 mV  48 uV              0.105 mV
+×1     1.80 uA  0.180 V/us  0.9 V    0.88 mV                   0.079 mV   118 uV             0.141 mV
+×2     0.90 uA  0.090 V/us  0.45 V   0.44 mV      1.01 %       0.015 mV   72 uV              not run
+×4     0.45 uA  0.045 V/us  0.225 V  0.22 mV      1.72 %       0.0035 mV  49 uV              0.104 mV
 =====  =======  ==========  =======  ===========  ===========  =========  =================  ================
 
 The noise at ×2 comes from one ``signoff sim signoff/begonia_ramp.toml noise --at gain=0,1,2`` at the three corners
 before commit 5c17e75, with the mirror's cascodes still w=10, and no row holds it. The ripple at ×2 was not run. The
 INL is at most 0.09 of an LSB at ×1, 0.034 at ×2 and 0.015 at ×4, far below the quarter of an LSB at which a
 lookup-table correction in the field would be worth its blocks, so none is planned. The gain's limit lies in the
-matching of the four output segments, and 3 sigma at ×4 used 1.36 % of the 1.5 % at ``ss_cold``.
+matching of the four output segments. At ×4 the slope error is 1.72 % at ``ss_cold`` against the 1.5 % of the row, which
+is not met. It read 1.36 % at commit 5c17e75, whose other DAC netlist drew other samples from the same
+seed, and 1.6 to 1.9 % on other seeds before and after the DAC was folded, so one output segment of the present size cannot hold it (failure log).
 
 Reset-phase ramp for digital CDS
 --------------------------------
@@ -178,8 +198,8 @@ need no timing of their own. ``window`` also marks every imaging ramp, and stays
 
 Both ramps of a pair follow one reset switch and one current, so in simulation they agree closely: the reset-phase
 ramp's start level, a line through 0.1 and 0.7 us after each release carried back to the release, lies within
-0.001 mV of the full ramp's, and its slope within 0.0005 % of the full ramp's over its first 0.8 us, at ×1 and ×4
-(the ``cds`` bench in the CI run at 5c17e75, code 64, gain set well before the pair). What a simulation does not
+0.001 mV of the full ramp's, and its slope within 0.0008 % of the full ramp's over its first 0.8 us, at ×1 and ×4
+(the ``cds`` bench in the CI run at 71fda2c, code 64, gain set well before the pair). What a simulation does not
 show is the reset's kT/C: each reset leaves 22 uV rms on 10 pF at 85 C, and the difference between two independent
 resets is about 31 uV rms, which is the floor of the pair's offset from pixel to pixel.
 
@@ -213,8 +233,9 @@ cannot be read with a voltmeter without moving it.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run (``.ci/run``) at commit 5c17e75 on 2026-12-21, in which every
-configuration ended SIGNOFF PASS. It ran at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
+Every figure below comes from the clean-clone CI run (``.ci/run``) at commit 71fda2c on 2026-12-21, in which every
+configuration but the whole macro's ended SIGNOFF PASS. The whole macro's ended SIGNOFF OPEN, because the slope at ×4
+(1.72 % against 1.5 %) is not met and stands in ``signoff/pending``. It ran at the three corners of the specification: ``tt`` (1.8 V, 27 C), ``ss_cold``
 (slow, 1.71 V, −20 C, high R and C) and ``ff_hot`` (fast, 1.89 V, 85 C, low R and C). "Extracted blocks" means the
 extracted netlists of ``trim_dac``, ``ramp_mirror``, ``reset_switch``, ``ramp_cap`` and ``comparator`` with the
 schematics of the interface buffers, the gain decode and the top level, whose nets between blocks carry estimated
@@ -226,39 +247,41 @@ signoff's table lists the larger of the upper bounds, and the rows below give th
 =====================================================  ===============  ==========  =====================  ==============================
 Parameter                                              Limit            Worst       Where                  Source
 =====================================================  ===============  ==========  =====================  ==============================
-End-of-window error after trim, with offset, mismatch  at most 18 mV    6.60 mV     ``ff_hot`` sample 9    extracted blocks, logic
-End-of-window error after trim, nominal                at most 18 mV    1.30 mV     ``ss_cold``            extracted blocks, logic
+End-of-window error after trim, with offset, mismatch  at most 18 mV    2.99 mV     ``tt`` sample 9        extracted blocks, logic
+End-of-window error after trim, nominal                at most 18 mV    1.38 mV     ``tt``                 extracted blocks, logic
 Ramps until the search settles                         at most 8        7           every corner           extracted blocks, logic
-Trimmed code from either end of the range, mismatch    at least 4       22 codes    ``ss_cold`` sample 10  extracted blocks, logic
-Rise of the last search ramp during the strobe         at least 5 mV    6.35 mV     ``ff_hot``             extracted blocks, logic
+Trimmed code from either end of the range, mismatch    at least 4       20 codes    ``ss_cold`` sample 5   extracted blocks, logic
+Rise of the last search ramp during the strobe         at least 5 mV    6.37 mV     ``ff_hot``             extracted blocks, logic
 Code after a power-up search against a settled one     0                0           every corner           extracted blocks, logic
-First power-up search ramp against a settled one       at most 1.7 mV   0.998 mV    ``ff_hot``             extracted blocks, logic
-Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.077 mV    ``ff_hot``             extracted blocks
-Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.094 mV    ``ff_hot``             extracted blocks
+First power-up search ramp against a settled one       at most 1.7 mV   0.861 mV    ``ff_hot``             extracted blocks, logic
+Ramp INL, endpoint fit, 0.35 to 1.15 V                 at most 0.44 mV  0.079 mV    ``ss_cold``            extracted blocks
+Ramp INL, endpoint fit, 0.31 to 1.19 V                 at most 0.44 mV  0.098 mV    ``ss_cold``            extracted blocks
 Ramp INL added by the comparator                       at most 0.05 mV  0.018 mV    ``ff_hot``             extracted blocks
-Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.160 mV    ``ss_cold``            extracted blocks
-Ramp noise at the end of the window (estimate)         at most 300 uV   117 uV      ``ff_hot``             extracted blocks
-Power while ramping                                    at most 60 uW    25.1 uW     ``tt``                 extracted blocks
-Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.074 %     ``ss_cold``            extracted blocks (stretch)
-DAC DNL at the seven major transitions                 at most 0.5      0.104 step  ``ss_cold``            extracted blocks
-Mirror INL from its output conductance, code 127       at most 0.15 mV  0.071 mV    ``ff_hot``             extracted blocks
-Code-127 current fall from a 0.7 V to a 1.25 V ramp     at most 0.2 %    0.060 %     ``ff_hot``             extracted blocks
-Comparator threshold, mean ± 3 sigma of 30 samples     at most 6 mV     5.27 mV     ``ff_hot``             extracted comparator and array
+Deviation with 50 mV p-p 20 MHz on VDD                 at most 0.5 mV   0.141 mV    ``ss_cold``            extracted blocks
+Ramp noise at the end of the window (estimate)         at most 300 uV   118 uV      ``ff_hot``             extracted blocks
+Power while ramping                                    at most 60 uW    25.2 uW     ``tt``                 extracted blocks
+Slope drift, −20 to 85 C, code trimmed at 27 C         at most 0.5 %    0.117 %     ``ss_cold``            extracted blocks (stretch)
+DAC DNL at the seven major transitions                 at most 0.5      0.078 step  ``ss_cold``            extracted blocks
+Mirror INL from its output conductance, code 127       at most 0.15 mV  0.042 mV    ``ss_cold``            extracted blocks
+Code-127 current fall from a 0.7 V to a 1.25 V ramp    at most 0.2 %    0.039 %     ``ss_cold``            extracted blocks
+Ramp current change with VDD, ideal reference          at most 0.3 %/V  0.127 %/V   ``ff_hot``             extracted blocks
+Deviation after a 50 mV VDD step at release            at most 0.5 mV   0.412 mV    ``ss_cold``            extracted blocks
+Comparator threshold, mean ± 3 sigma of 30 samples     at most 6 mV     5.27 mV     ``ss_cold``            extracted comparator and array
 Comparator kickback, differential                      at most 0.5 mV   0.283 mV    ``ff_hot``             extracted comparator and array
 Comparator decision time, 1 mV overdrive               at most 20 ns    2.22 ns     ``ss_cold``            extracted comparator and array
-Model against transistors, end-of-window voltage       at most 2.7 mV   1.20 mV     ``ff_hot``             model and extracted blocks
-Model INL at the trimmed code                          at most 0.15 mV  0.083 mV    ``ff_hot``             model
+Model against transistors, end-of-window voltage       at most 2.7 mV   1.85 mV     ``ff_hot``             model and extracted blocks
+Model INL at the trimmed code                          at most 0.15 mV  0.085 mV    ``ss_cold``            model
 INL of the model's ramp less the transistors'          at most 0.05 mV  0.007 mV    ``ss_cold``            model and extracted blocks
 Model's ripple deviation against the transistors'      at most 0.1 mV   0.042 mV    ``ss_cold``            model and extracted blocks
-Slope at ×2 against half of ×1, mean ± 3 sigma, 30     at most 1.5 %    1.04 %      ``ss_cold``            extracted blocks
-Slope at ×4 against a quarter of ×1, mean ± 3 sigma    at most 1.5 %    1.36 %      ``ss_cold``            extracted blocks
+Slope at ×2 against half of ×1, mean ± 3 sigma, 30     at most 1.5 %    1.01 %      ``ss_cold``            extracted blocks
+Slope at ×4 against a quarter of ×1, mean ± 3 sigma    at most 1.5 %    1.72 %      ``ss_cold``            extracted blocks
 Slope at gain code 3 against ×4                        at most 0.01 %   0           every corner           extracted blocks
-Ramp INL at ×2, endpoint fit, 0.325 to 0.725 V         at most 0.22 mV  0.015 mV    ``ff_hot``             extracted blocks
-Ramp INL at ×4, endpoint fit, 0.3125 to 0.5125 V       at most 0.11 mV  0.0034 mV   ``ff_hot``             extracted blocks
-Ramp noise at ×4 at the end of the window (estimate)   at most 110 uV   48 uV       ``ff_hot``             extracted blocks
-Deviation at ×4 with the ripple, 0.3125 to 0.5125 V    at most 125 uV   105 uV      ``ff_hot``             extracted blocks
-CDS pair, reset-phase ramp's start level against full  at most 0.05 mV  0.001 mV    ``ff_hot``             extracted blocks
-CDS pair, reset-phase ramp's slope against full        at most 0.05 %   0.0005 %    ``tt``, ×4             extracted blocks
+Ramp INL at ×2, endpoint fit, 0.325 to 0.725 V         at most 0.22 mV  0.015 mV    ``ss_cold``            extracted blocks
+Ramp INL at ×4, endpoint fit, 0.3125 to 0.5125 V       at most 0.11 mV  0.0035 mV   ``ss_cold``            extracted blocks
+Ramp noise at ×4 at the end of the window (estimate)   at most 110 uV   49 uV       ``ff_hot``             extracted blocks
+Deviation at ×4 with the ripple, 0.3125 to 0.5125 V    at most 125 uV   104 uV      ``ff_hot``             extracted blocks
+CDS pair, reset-phase ramp's start level against full  at most 0.05 mV  0.001 mV    ``tt``                 extracted blocks
+CDS pair, reset-phase ramp's slope against full        at most 0.05 %   0.0008 %    ``ff_hot``, ×4         extracted blocks
 Logic bench failures around the model                  0                0           30 cases               logic and model
 Unknown outputs after reset (Icarus)                   0                0                                  logic
 Setup slack, slow and fast, 5 % derate                 at least 0 ns    77.33 ns    slow                   routed logic
@@ -271,10 +294,11 @@ window, plus reset kT/C, because ngspice's devices are silent in a transient. Th
 square wave starts from its mean, where the operating point is solved. The drift bench holds the reference current
 constant over temperature, so the drift of ``iref`` itself adds to its figure. The comparator rows drive the
 extracted comparator from a bench current into the extracted array and the column load, its real load during the
-decision. The model's ripple deviation is below the transistors' (0.077 mV against 0.111 mV at ``ff_hot``), since
+decision. The model's ripple deviation is below the transistors' (0.071 mV against 0.106 mV at ``ff_hot``), since
 its supply coupling is one capacitance fitted at 20 MHz, and the model record says why. The segmented mirror raised
-the transistors' ripple deviation at ×1 from 0.118 to 0.160 mV, because its four output cascodes couple VDD into the
-ramp through their drains and gate overlap (see the failure log).
+the transistors' ripple deviation at ×1 from 0.118 to 0.160 mV (CI run at 5c17e75), because its four output cascodes
+couple VDD into the ramp through their drains and gate overlap (see the failure log). With the folded DAC it reads
+0.141 mV.
 
 The drawn blocks hold their own rows on their extracted netlists (``signoff run signoff/BLOCK.toml``, in the same
 CI run):
@@ -282,11 +306,11 @@ CI run):
 ================  =================================================================  ===============  ==========  ===================
 Block             Row                                                                Limit            Worst       Where
 ================  =================================================================  ===============  ==========  ===================
-``trim_dac``      DNL at the seven major transitions, output on the mirror's input   at most 0.5      0.298 step  ``ff_hot`` sample 6
-``ramp_mirror``   Ramp INL implied by the output conductance at the code-64 current  at most 0.15 mV  0.035 mV    ``ff_hot``
-``ramp_mirror``   The same at ×2, over 0.325 to 0.725 V                              at most 75 uV    7.4 uV      ``ff_hot``
-``ramp_mirror``   The same at ×4, over 0.3125 to 0.5125 V                            at most 37.5 uV  1.8 uV      ``ff_hot``
-``ramp_mirror``   Code-127 current change from 0.7 to 1.25 V, worst gain             at most 0.2 %    0.054 %     ``ff_hot``
+``trim_dac``      DNL at the seven major transitions, output on the mirror's input   at most 0.5      0.234 step  ``ss_cold`` sample 9
+``ramp_mirror``   Ramp INL implied by the output conductance at the code-64 current  at most 0.15 mV  0.027 mV    ``ss_cold``
+``ramp_mirror``   The same at ×2, over 0.325 to 0.725 V                              at most 75 uV    5.6 uV      ``ss_cold``
+``ramp_mirror``   The same at ×4, over 0.3125 to 0.5125 V                            at most 37.5 uV  1.3 uV      ``ss_cold``
+``ramp_mirror``   Code-127 current change from 0.7 to 1.25 V, worst gain             at most 0.2 %    0.041 %     ``ss_cold``
 ``reset_switch``  Reset level above ``vstart`` with the code-127 current flowing     at most 5 mV     2.63 mV     ``ss_cold``
 ``reset_switch``  The same at 85 C and 1.71 V                                        at most 5 mV     3.48 mV     slow devices
 ``reset_switch``  Step of the ramp at release, with the array and the column load    at most 0.2 mV   0.132 mV    ``ff_hot``
@@ -318,19 +342,17 @@ uses the figures of the same CI run.
 Term                                        mV    From
 ==========================================  ====  ===============================================
 Search quantization, at most one step       3.4   trim law (0.375 % of the current)
-DAC DNL at the decisive transition          0.35  ``dac_dnl``, 0.104 step
-Comparator offset, mean and 3 sigma         5.27  ``comparator_offset``, 30 samples, ``ff_hot``
+DAC DNL at the decisive transition          0.27  ``dac_dnl``, 0.078 step
+Comparator offset, mean and 3 sigma         5.27  ``comparator_offset``, 30 samples, ``ss_cold``
 Kickback, charge sharing at the sense gate  0.28  ``comparator_kick``
-Sum                                         9.30
-Margin to 18 mV                             8.7
+Sum                                         9.22
+Margin to 18 mV                             8.8
 ==========================================  ====  ===============================================
 
-The offset term is the threshold's largest distance from zero over the three corners, its mean included (−0.33 mV
-at ``ff_hot``, where 3 sigma is 4.94 mV). The largest end error measured over the 33 ``macro`` runs is 6.60 mV
-(``ff_hot`` sample 9, code 31), inside that sum. Earlier runs topped out at 3.31 mV, but the segmented mirror added
-devices, so each fixed-seed sample now draws other mismatch for the comparator, and the slower settling of the
-mirror gate after a code step (see the failure log) may also move a decision near a trial boundary. The two causes
-were not separated.
+The offset term is the threshold's largest distance from zero over the three corners, its mean included. The largest
+end error measured over the 33 ``macro`` runs is 2.99 mV (``tt`` sample 9, code 68), inside that sum. The run at
+5c17e75 read 6.60 mV (``ff_hot`` sample 9) and earlier runs 3.31 mV. Each change of the netlists draws other
+mismatch from the fixed seed, so these figures move between runs by more than the design does.
 
 Reference current tolerance
 ---------------------------
@@ -365,13 +387,13 @@ above (the nominal run and 10 mismatch samples at each corner), extracted blocks
 ===========  ==============================  ===============  ===============================  =============
 Corner       Code 64 end against vref (mV)   Slope error (%)  Trimmed end error, largest (mV)  Trimmed codes
 ===========  ==============================  ===============  ===============================  =============
-``tt``       −13.2 to −7.4 (mean −10.1)      −1.5 to −0.8     4.05                             65 to 68
-``ss_cold``  −119.3 to −113.4 (mean −116.1)  −13.3 to −12.6   3.38                             102 to 105
-``ff_hot``   +114.3 to +120.2 (mean +117.5)  +12.7 to +13.4   6.60                             31 to 34
+``tt``       −19.9 to −12.6 (mean −15.6)     −2.2 to −1.4     2.99                             67 to 70
+``ss_cold``  −124.5 to −116.7 (mean −120.0)  −13.8 to −13.0   2.96                             103 to 107
+``ff_hot``   +106.0 to +113.0 (mean +110.0)  +11.8 to +12.6   2.06                             34 to 36
 ===========  ==============================  ===============  ===============================  =============
 
-Across process, supply, temperature and mismatch, the untrimmed slope spreads over 27 % (240 mV at the end of the
-window). After trim every run ends within 6.6 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
+Across process, supply, temperature and mismatch, the untrimmed slope spreads over 26 % (238 mV at the end of the
+window). After trim every run ends within 3.0 mV of ``vref``, inside one step (3.4 mV) plus the comparator's offset
 and the DAC's DNL at the decisive transition.
 
 Curves
@@ -379,14 +401,15 @@ Curves
 
 The curves are made by ``make plots`` from runs of their own on the same netlists (``signoff sim`` of the
 ``linearity`` and ``noise`` benches, ``make sweep`` and ``make column``), so they repeat the runs above rather than
-reading them. The INL and noise curves and the layout picture were made again at 5c17e75, by the ``linearity`` and
-``noise`` steps and the layout step of that target; the code sweep and the column density are from the model before
+reading them. The INL and noise curves were made again at 5c17e75, by the ``linearity`` and ``noise`` steps of that
+target, and the layout picture at d59ea4d by its layout step alone; the code sweep and the column density are from the model before
 the mirror was segmented, whose ×1 current path they describe.
 
 .. image:: ramp_inl.png
 
 Deviation of the trimmed imaging ramp from its endpoint line from 0.35 to 1.15 V, at the three corners (extracted
-core). The bow comes from the mirror's output conductance.
+core). The bow comes from the mirror's output conductance. The curve was made by ``make plots`` at commit 5c17e75,
+before the DAC was folded.
 
 .. image:: column.png
 
@@ -402,9 +425,10 @@ End-of-window voltage and DNL of all 128 codes on the model fitted at −20, 27 
 .. image:: noise.png
 
 Output current noise density at code 64 with the output at 1.2 V, ``ff_hot``, with the shares of the mirror, the DAC
-and the bench's code buffers (extracted core). Of the current noise integrated over the window in the CI run at
-5c17e75, the mirror carries 48 % and the DAC 52 %.
+and the bench's code buffers (extracted core, made by ``make plots`` at commit 5c17e75, before the DAC was folded). Of
+the current noise integrated over the window in the CI run at 5c17e75, the mirror carries 48 % and the DAC 52 %.
 
 .. image:: core_layout.png
 
-The five drawn blocks side by side (DAC below, then the mirror, the reset switch, the array and the comparator).
+The five drawn blocks side by side (the DAC, the mirror, the reset switch, the array and the comparator), drawn at
+commit d59ea4d.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). Four of them are met, the skewed corners' is built with one aim not met, and the others are not built yet. Those not met stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan added three cases later, a review of the first whole macro and of the layout and model plan added six more, and a review of the signed-off macro, which read its netlists, benches, waveforms, model and documents and reran two figures with more samples, added the ten at the end of the table. The last three of them, on the production check and the power-up wait, were built after the other seven. The ten at the very end are the other findings of that review and of the next one (the modes, the model's supply path and the skewed process corners). Five of them are met, the skewed corners' is built with one aim not met, and the others, on the model's supply path, are not built yet. Those not met stand in ``signoff/pending``. Each finding below was shown with a failing case. The table gives the fix that was made and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Row ``comparator_offset`` over 30 samples at each corner, in the whole-macro configuration and, since the comparator is drawn, in its own configuration on its extracted netlist, and a second seed run once before and once after drawing (failure log, datasheet).
    * - The supply bench started the square wave at its low level, so the rippled runs stepped the mean supply by 25 mV just before release, and the slow ``iref`` line turned the step into most of the 0.28 mV reported. A real supply step at the start of a conversion moves the ramp the same way, and no row covered it.
      - serious
-     - The square wave starts from its mean, where the operating point is solved, so the clean and rippled runs differ by the ripple alone. A VDD-step row comes with the redrawn DAC, whose VDD-following buses will be shielded from the ``iref`` line.
-     - ``supply`` at every corner (row ``supply_ripple``). A copy whose wave started 10 us before release read the same figure within 0.002 mV at ``tt`` (failure log). The VDD-step row is not built yet and stands in ``signoff/pending``.
+     - The square wave starts from its mean, where the operating point is solved, so the clean and rippled runs differ by the ripple alone. The DAC is folded into a 2 × 32 slot array, its sinks drain into nodes held by cascodes, so no net beside the gate line follows VDD, and the VSS ring lies between the array and the switch row. The extracted coupling from VDD-following nets onto the gate line, the ``iref`` net and the level-shift resistor fell from 84.65 fF to 0.43 fF. The mirror's bias sink, which runs near triode and coupled the step into the gate line through its 46 um² of gate, is now 2.8 um².
+     - ``supply`` at every corner (row ``supply_ripple``). A copy whose wave started 10 us before release read the same figure within 0.002 mV at ``tt`` (failure log). Row ``vdd_step`` at every corner: a 50 mV step with 1 ns edges at release, down and up, from steady state, with the bench's 100 MOhm reference (0.358, 0.412 and 0.351 mV at ``tt``, ``ss_cold`` and ``ff_hot`` in the clean-clone CI run at 71fda2c, against 1.33 to 1.73 mV before). It is run once at every crossing (crossing record).
    * - The model took its capacitance and start level from an imaging ramp at code 64 and was judged on ramps within 16 codes of it. With every current scaled by 2 the fitted capacitance doubled, and the compared ends moved by 0.19 mV against 2.7 mV, so ``model_match`` could not fail on a wrong current scale.
      - serious
      - Every model parameter comes from a block simulation: the DC current path for the bit weights, the output conductance, the knee and the static supply term, an ``.ac`` against VDD for the supply coupling, an ``.ac`` of the ramp node for the capacitance, and one release of the reset switch for the start level and the release step. The comparison runs at codes 8, 32, 64, 96, 120 and the trimmed code.
@@ -150,8 +150,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The crossings crossed temperature, supply and passives but not the two transistor types. With fast NMOS and slow PMOS at 85 C and 1.71 V the imaging ramp bent above about 1.05 V.
      - serious
      - fs and sf crossings at −20 C and 85 C, each at 1.71 V and 1.89 V. The mirror was redrawn: segments at half the current density, weak-inversion standard-vt cascodes and a standard-vt bias diode that tracks them.
-     - The crossing runs with the eight skewed corners (the crossing record): the code-127 current falls at most 0.157 % (``fs_hot_low``). ``full_inl`` reads 0.194 mV there, over the aim of 0.15 mV (0.252 mV before), and stands in ``signoff/pending`` as ``skewed_full_inl``. The mirror configuration's ``headroom_code127`` row at every gain and the whole macro's ``mirror_headroom`` row hold the three corners in CI.
+     - The crossing runs with the eight skewed corners (the crossing record): the code-127 current falls at most 0.157 % (``fs_hot_low``). ``full_inl`` read 0.194 mV there at 5c17e75 and 0.177 mV at d59ea4d, over the aim of 0.15 mV (0.252 mV before), and stands in ``signoff/pending`` as ``skewed_full_inl``. The mirror configuration's ``headroom_code127`` row at every gain and the whole macro's ``mirror_headroom`` row hold the three corners in CI.
    * - The VDD-step row counted only the slow path through the ``iref`` line, while the ramp current's static sensitivity to VDD alone moves a trimmed ramp by 0.6 to 0.73 mV at 1.15 V for a 50 mV step.
      - serious
-     - The macro's own static sensitivity held to 0.3 %/V, with a DAC whose sink nodes never follow VDD.
-     - Not built yet (``static_sensitivity`` in ``signoff/pending``).
+     - The DAC's switches drain into a node held near 0.5 V by a low-vt cascode, the dump switches into a second one, and the fixed leg straight into the first, so no sink drain follows VDD. The cascodes' gates sit 0.29 V above the sinks' gate line, across a poly resistor carrying the ``iref`` current.
+     - Row ``static_sensitivity`` at every corner, with an ideal reference, and the bench reference's figure printed beside it (0.098, 0.103 and 0.127 %/V at ``tt``, ``ss_cold`` and ``ff_hot``, and 0.60 to 0.63 %/V with the bench's reference, in the clean-clone CI run at 71fda2c, against 1.06 to 1.21 %/V before). It is run once at every crossing (crossing record).

@@ -50,8 +50,11 @@ Trapezoidal ringing in a source current
 Ripple coupling of the four output cascodes
    Four output cascodes of w=10 l=1 couple 19.8 fF of VDD into the held ramp at 20 MHz (an ``.ac`` of the mirror alone), against 6.8 fF for the single cascode before, half through their drain junctions in the VDD well and half through their gate overlap, since the bias follows VDD. The first drawing added 20 fF more, with the ``out`` track beside VDD along the 352 um row, and the ×4 ripple deviation read 0.247 mV at ``ff_hot`` against 0.125 mV (``supply`` bench, extracted mirror). Narrower or shorter cascodes cut the coupling to 10 to 15 fF but let the code-127 current fall 0.17 to 0.25 % at the hot low-supply corners. A separate cascode well fed from VDD through 100 kOhm cut the capacitive part to 13.6 fF but turned the rest into current ripple through the body effect. The ``out`` track now runs between VSS tracks over a VSS plate, the output cascodes' drains are contacted on their top 1.2 um only, and every cascode is w=8 l=1, which costs 0.02 % of headroom. The drawn mirror then adds 1.4 fF to the schematic's 16.3 fF, and the ×4 deviation read 0.097 mV at ``tt`` and 0.105 mV at ``ff_hot`` (``supply`` bench, extracted mirror, in the work before commit 5c17e75).
 
+Gain ×4 row met on one draw only
+   The clean-clone CI run at f5f5411, the first after the DAC was folded, read the ×4 slope error at 1.72 % at ``ss_cold`` (mean ± 3 sigma of 30 samples, limit 1.5 %), against 1.36 % at eeaec9a. The change of the DAC's device list changed every later device's draw, and the mean stayed within 0.01 %. Run again with other seeds (``gain`` bench at ``ss_cold``, ``signoff sim ... --seed N``), the eeaec9a design read 1.71 and 1.89 % and the present one 1.64 and 1.93 %, and the mirror's schematic read 1.99 % on both, with the old and the new bias sink alike. So the row was met at eeaec9a by a lucky draw. The ×4 ratio is one output segment against all four and is set by that segment's area, and w=9 in place of w=6 read 2.06 against 2.09 % on the same draw (schematic), because the overdrive falls as the area grows. Not mended: a longer segment needs the mirror redrawn. The row stands in ``signoff/pending``.
+
 Bow of the ramp at ``fs_hot_low``
-   With the segmented mirror the ramp from 0.31 to 1.19 V reads 0.194 mV of INL at fast NMOS, slow PMOS, 85 C and 1.71 V, over the aim of 0.15 mV at every crossing (0.252 mV before). The macro without its comparator reads 0.141 mV from 0.35 to 1.15 V, and the ``current`` bench puts 0.137 mV on the output conductance of the DAC and the mirror, so the bow comes from the current path. Narrowing the cascodes from w=10 to w=8 raised the mirror's own share there from 0.069 to 0.082 mV (mirror configuration, extracted). Not mended (crossing runs at 5c17e75).
+   With the segmented mirror the ramp from 0.31 to 1.19 V reads 0.194 mV of INL at fast NMOS, slow PMOS, 85 C and 1.71 V, over the aim of 0.15 mV at every crossing (0.252 mV before). The macro without its comparator reads 0.141 mV from 0.35 to 1.15 V, and the ``current`` bench puts 0.137 mV on the output conductance of the DAC and the mirror, so the bow comes from the current path. Narrowing the cascodes from w=10 to w=8 raised the mirror's own share there from 0.069 to 0.082 mV (mirror configuration, extracted). Not mended (crossing runs at 5c17e75). With the smaller mirror bias sink of d59ea4d it reads 0.177 mV.
 
 Supply sensitivity and the folded DAC
 -------------------------------------

@@ -19,7 +19,7 @@ Two modes serve the image sensor. The analog gain (`gain[1:0]`: ×1, ×2, ×4) i
 
 | Block | File | Function |
 |---|---|---|
-| `trim_dac` | `ip/trim_dac.spice` | Reference diode, fixed leg and 7 binary-weighted sinks steered between the mirror and VDD, all built from one l=60 unit |
+| `trim_dac` | `ip/trim_dac.spice` | Reference diode, fixed leg and 7 binary-weighted sinks, all built from one l=60 unit, steered between two nodes held by cascodes: one to the mirror, one to VDD. The cascodes' gates sit 0.29 V above the sinks' gate line (`nbias`, brought out for the mirror's cascode bias) across a poly resistor in the `iref` path |
 | `ramp_mirror` | `ip/ramp_mirror.spice` | 4:1 wide-swing cascode mirror of low-Vt PMOS built from 20 equal segments (16 in, 4 out), each two l=12 devices in series with its own standard-Vt cascode, three output segments steered by their cascode gates for the gain, and a cascode bias leg fed from the reference diode |
 | `ramp_cap` | `ip/ramp_cap.spice` | 36 identical `cap_mim_m3_1` units of 10.72 um, 8.51 pF at `tt` by the kit's area and edge terms |
 | `reset_switch` | `ip/reset_switch.spice` | NMOS switch from the ramp to `vstart` |
@@ -33,7 +33,7 @@ Two modes serve the image sensor. The analog gain (`gain[1:0]`: ×1, ×2, ×4) i
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | `VDD`, `VSS` | supply | 1.71 to 1.89 V | Analog blocks and interface buffers |
-| `iref` | input | 2.0 uA into the pin | Reference current |
+| `iref` | input | 2.0 uA into the pin, at 1.08 to 1.17 V | Reference current |
 | `vstart` | input | 0.3 V | Start level, through the reset switch |
 | `vref` | input | 1.2 V | Comparator reference, decoupled inside the macro |
 | `ramp` | output | 0.3 to 1.2 V | Ramp to the columns |
@@ -71,7 +71,7 @@ Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml
 
 | Block | Floorplan | Size | Extracted devices (dummies) |
 |---|---|---|---|
-| `trim_dac` | 8 × 8 slots of three series l=20 devices in common centroid, 17 dummy slots on the long sides and one row end, p-tap ring, switch row below | 538.35 × 37.53 um | 269 (51) |
+| `trim_dac` | 2 × 32 slots of three series l=20 devices in common centroid (63 live, the one dummy slot in the middle), dummy rows above and below, a tall dummy at each row end, three p-tap rows across the array and a p-tap ring. Gate lines run down the middle of each column, drains into the channel between them. The level-shift resistor and the two cascodes sit at the left, the switch row below the right column, outside the ring | 143.22 × 106.13 um | 241 (17) |
 | `ramp_mirror` | One common-centroid row D + 20 + D of segments (two series devices each, the cascode above), output segments at columns 5, 10, 11 and 16, dump cascodes beside the switched ones, gate switches and bias leg at the right end, n-tap ring and a tap row, NMOS in their own p-tap ring, `out` shielded by VSS on both sides and over a VSS plate | 352.20 × 36.37 um | 83 (6) |
 | `reset_switch` | One minimum-length device in a p-tap ring | 2.11 × 2.89 um | 1 (0) |
 | `ramp_cap` | 6 × 6 live units in a ring of 28 dummy units, top plates on `met4` strips, bottom plates on `met3` | 109.04 × 108.56 um | 64 (28) |
@@ -79,23 +79,35 @@ Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml
 
 Every drawn width is a whole number of 10 nm and the schematics carry the drawn widths.
 
+The DAC is folded from the earlier 538.35 × 37.53 um strip into 143.22 × 106.13 um (aspect 1.35). Its layout script prints each group's centroid offset from the array centre, in slots (one column of about 67 um, one row of 2.4 um). Every group is point-symmetric about the centre except the three with an odd slot count, whose leftover slot takes one of the four middle places:
+
+| Group | Slots | Across, in columns | Up, in rows |
+|---|---|---|---|
+| Reference diode | 9 | −0.056 | +0.056 |
+| Fixed leg | 25 | +0.020 | −0.020 |
+| Bit 6, 5, 4 | 8, 4, 2 | 0 | 0 |
+| Bit 3 | 1 | −0.500 | −0.500 |
+| Bits 2, 1, 0 (series) | 2, 4, 8 | 0 | 0 |
+
+The sinks now drain into nodes held near 0.5 V by cascodes, so no net in the array follows VDD, and the VSS ring lies between the array, the level-shift resistor and the gate lines on one side and the switch row, the code lines and the inverters on the other. Summed over the extracted coupling capacitances (`signoff extract signoff/trim_dac.toml trim_dac`), the VDD-following nets couple 0.43 fF onto the gate line `nbias`, the `iref` net and the resistor's nodes, all of it inside the two cascodes, against 84.65 fF onto the old `iref` gate line from the old drawing's sink and fixed-leg nodes, which followed VDD then (both read in the work for commit d59ea4d).
+
 Magic's extraction with the kit's technology counts `met4` over a MIM capacitor as coupling to its `met3` bottom plate, which the device model already holds, so part of the array's wiring share in the datasheet is that effect. The array drawn with the generator's full contact strips read 6.3 %, so each top plate is contacted in its middle and reached by a short leaf of `met4`.
 
 ![The five drawn blocks, side by side](doc/core_layout.png)
 
-The picture places the five blocks side by side for viewing (the DAC below, then the mirror, the reset switch, the array and the comparator). It is made by `make plots` with `doc/layout_picture.py`.
+The picture places the five blocks side by side for viewing (the DAC, the mirror, the reset switch, the array and the comparator). It is made by `make plots` with `doc/layout_picture.py`.
 
 ## Results
 
-The clean-clone CI run (`.ci/run`) at commit 5c17e75 on 2026-12-21 ended SIGNOFF PASS on all six configurations, with `shared/` beside the clone, so it also compared the locked rows. Every row of the specification and every row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics and Analog gain) holds the table of every row with its worst figure, corner and source, the block rows, the gain table, the end-of-window error budget and the slope spread before and after trim, all from that run.
+The clean-clone CI run (`.ci/run`) at commit 71fda2c on 2026-12-21, with `shared/` beside the clone so that it also compared the locked rows, ended SIGNOFF PASS on the five block configurations and SIGNOFF OPEN on the whole macro, because one row of the project, the slope at ×4, is not met (1.72 % at `ss_cold` against 1.5 %) and stands in `signoff/pending`. Every row of the specification and every other row of the project's own is met at every corner, and every planted fault is caught. The datasheet (`doc/datasheet.rst`, Electrical characteristics and Analog gain) holds the table of every row with its worst figure, corner and source, the block rows and the gain table from that run.
 
 Every transistor figure comes from the extracted netlists of the drawn blocks (`trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap`, `comparator`) with the schematics of the interface buffers, the gain decode and the top level, whose nets between blocks carry estimated wire loads. signoff labels these rows "met on the schematic", because the buffers and the top level are still schematics. The model rows compare the Verilog-A model with the extracted blocks at each corner, the `logic` rows run the search, the check and the modes around the model and the Icarus reset test, the `flow` rows are the stock OpenROAD flow's own figures, and the `cosim` rows simulate the logic against a bench ramp and comparator, with no transistor. The noise figures are estimates from `.noise`.
 
-In short, at the worst corner: the trimmed end error is 6.60 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.077 mV (0.44 mV), the deviation under the specification's supply ripple is 0.160 mV (0.5 mV), the noise estimate is 117 uV (300 uV), the power at `tt` is 25.1 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.20 mV (2.7 mV). The drawn comparator's threshold stays within 5.27 mV of zero at its mean plus and minus 3 sigma over 30 samples a corner (6 mV), its kick is 0.283 mV (0.5 mV) and its decision 2.22 ns (20 ns). A search started as soon as the power-up wait ends reaches the code of a settled search at every corner, and its first ramp ends within 1.0 mV of a settled one (1.7 mV).
+In short, at the worst corner: the trimmed end error is 2.99 mV over 10 mismatch samples a corner (limit 18 mV), the search settles in 7 ramps, the ramp INL from 0.35 to 1.15 V is 0.079 mV (0.44 mV), the deviation under the specification's supply ripple is 0.141 mV (0.5 mV), the noise estimate is 118 uV (300 uV), the power at `tt` is 25.2 uW (60 uW), and the model agrees with the transistors on the end voltage within 1.85 mV (2.7 mV). The drawn comparator's threshold stays within 5.27 mV of zero at its mean plus and minus 3 sigma over 30 samples a corner (6 mV), its kick is 0.283 mV (0.5 mV) and its decision 2.22 ns (20 ns). A search started as soon as the power-up wait ends reaches the code of a settled search at every corner, and its first ramp ends within 0.86 mV of a settled one (1.7 mV).
 
-For the modes: the slope at ×2 and ×4 lies within 1.04 % and 1.36 % of a half and a quarter of the ×1 slope at the mean plus and minus 3 sigma of 30 samples (1.5 %), the INL is 0.015 mV at ×2 (0.22 mV) and 0.0034 mV at ×4 (0.11 mV), the noise at ×4 is 48 uV (110 uV), the ripple deviation at ×4 is 0.105 mV (0.125 mV), and the two ramps of a CDS pair agree within 0.001 mV in start level and 0.0005 % in slope (0.05 mV, 0.05 %). The code-127 current falls at most 0.060 % from a 0.7 V to a 1.25 V ramp at the three corners, and at most 0.16 % at the worst skewed crossing, `fs_hot_low`, where the mirror before this change lost 0.52 % (0.2 %), by the crossing runs of the `current` bench and of the mirror's own configuration at 5c17e75 (`doc/crossings.rst`).
+For the modes: the slope at ×2 lies within 1.01 % of half the ×1 slope at the mean plus and minus 3 sigma of 30 samples (1.5 %), while the slope at ×4 reads 1.72 % against a quarter of it, which is not met. The INL is 0.015 mV at ×2 (0.22 mV) and 0.0035 mV at ×4 (0.11 mV), the noise at ×4 is 49 uV (110 uV), the ripple deviation at ×4 is 0.104 mV (0.125 mV), and the two ramps of a CDS pair agree within 0.001 mV in start level and 0.0008 % in slope (0.05 mV, 0.05 %). The code-127 current falls at most 0.039 % from a 0.7 V to a 1.25 V ramp at the three corners, and at most 0.144 % at the worst skewed crossing, `fs_hot_low`, where the mirror before the segmented one lost 0.52 % (0.2 %), by the crossing runs of the `current` bench at d59ea4d (`doc/crossings.rst`).
 
-The supply ripple is measured in steady state, with the square wave started from its mean, so the clean and rippled runs differ by the ripple alone. The earlier figure of 0.29 mV came mostly from the bench: its square wave started at its low level, which stepped the mean supply by 25 mV just before release, and the slow settling of the `iref` gate line (about 20 pF charged by 2 uA) turned that step into a drift through the window. A real supply step, such as the column counters starting a conversion, moves the ramp the same way. The project's row on a 50 mV VDD step at release comes with the redrawn DAC and stands in `signoff/pending`.
+The supply ripple is measured in steady state, with the square wave started from its mean, so the clean and rippled runs differ by the ripple alone. The earlier figure of 0.29 mV came mostly from the bench: its square wave started at its low level, which stepped the mean supply by 25 mV just before release, and the slow settling of the `iref` gate line (about 20 pF charged by 2 uA) turned that step into a drift through the window. A real supply step, such as the column counters starting a conversion, moves the ramp the same way, and it also changes the current for good. The DAC is therefore folded and its sink drains held by cascodes, so that no node near the gate line follows VDD, and two rows of the project hold the result at every corner: the ramp current's static sensitivity to VDD with an ideal reference is at most 0.127 %/V (`ff_hot`) (0.3 %/V), and a 50 mV VDD step with 1 ns edges at release, down or up, moves the trimmed ramp at most 0.412 mV (`ss_cold`) from the clean run between 0.35 and 1.15 V (0.5 mV). Before this change the same benches read 1.06 to 1.21 %/V and 1.33 to 1.73 mV (`signoff sim` at the three corners on the design of commit eeaec9a, extracted blocks). The bench's 100 MOhm reference adds about 0.5 %/V of its own, and the step row keeps it.
 
 The `drift` bench holds the bench reference current constant over temperature, so its figure is the drift of the mirror, the DAC ratios and the capacitors alone. With the reference current removed (`iiref` set to 0 in a copy of the `macro` deck, one `signoff sim` at `tt` on schematics in an earlier run) the search ended at code 127 with `range_error` high, as it must.
 
@@ -121,33 +133,35 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make plots` | Runs `sweep`, `column` and the `linearity` and `noise` benches, and remakes the PNG files in `doc/` with gnuplot and KLayout |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-Each run time below is the wall time of the `tt` run of that bench inside the clean-clone CI run at commit 5c17e75, read from its run folder, one ngspice on one core while up to eight ran at once. `trim_dac` and `ramp_cap` left no timed folder, and their times are one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit a32f17b.
+Each run time below is the wall time of the `tt` run of that bench inside the clean-clone CI run at commit 71fda2c, read from its run folder, one ngspice on one core while up to eight ran at once. `trim_dac` and `ramp_cap` left no timed folder, and their times are one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit a32f17b.
 
 | Configuration | Bench | Deck | Run time at `tt`, one core |
 |---|---|---|---|
-| `begonia_ramp` | `macro` | `benches/macro.sp` | 627 s |
-| `begonia_ramp` | `powerup` | `benches/powerup.sp` | 885 s |
-| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 388 s |
-| `begonia_ramp` | `supply` | `benches/supply.sp` | 1337 s |
-| `begonia_ramp` | `noise` | `benches/noise.sp` | 17 s |
-| `begonia_ramp` | `drift` | `benches/drift.sp` | 107 s |
-| `begonia_ramp` | `current` | `benches/current.sp` | 211 s |
+| `begonia_ramp` | `macro` | `benches/macro.sp` | 473 s |
+| `begonia_ramp` | `powerup` | `benches/powerup.sp` | 894 s |
+| `begonia_ramp` | `linearity` | `benches/linearity.sp` | 463 s |
+| `begonia_ramp` | `supply` | `benches/supply.sp` | 1356 s |
+| `begonia_ramp` | `noise` | `benches/noise.sp` | 19 s |
+| `begonia_ramp` | `drift` | `benches/drift.sp` | 120 s |
+| `begonia_ramp` | `current` | `benches/current.sp` | 20 s |
+| `begonia_ramp` | `vdd_step` | `benches/vdd_step.sp` | 183 s |
+| `begonia_ramp` | `sensitivity` | `benches/sensitivity.sp` | 43 s |
 | `begonia_ramp` | `comparator` | `benches/comparator.sp` | 14 s |
-| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 2 s |
-| `begonia_ramp` | `gain` | `benches/gain.sp` | 5 s |
-| `begonia_ramp` | `cds` | `benches/cds.sp` | 42 s |
-| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 158 s |
-| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 182 s |
-| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 632 s |
-| `comparator` | `comparator` | `benches/comparator.sp` | 12 s |
+| `begonia_ramp` | `cosim` | `benches/cosim.sp` | 3 s |
+| `begonia_ramp` | `gain` | `benches/gain.sp` | 6 s |
+| `begonia_ramp` | `cds` | `benches/cds.sp` | 45 s |
+| `begonia_ramp` | `model` | `benches/model.tcl` (command) | 197 s |
+| `begonia_ramp` | `logic` | `benches/logic.tcl` (command) | 184 s |
+| `begonia_ramp` | `flow` | `flow/flow.tcl` (command, 2 cores) | 675 s |
+| `comparator` | `comparator` | `benches/comparator.sp` | 14 s |
 | `trim_dac` | `trim_dac` | `benches/trim_dac.sp` | 19 s (a32f17b) |
-| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 16 s |
-| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 2 s |
+| `ramp_mirror` | `ramp_mirror` | `benches/ramp_mirror.sp` | 18 s |
+| `reset_switch` | `reset_switch` | `benches/reset_switch.sp` | 1 s |
 | `ramp_cap` | `ramp_cap` | `benches/ramp_cap.sp` | 3 s (a32f17b) |
 
 A whole run of `begonia_ramp` makes 33 `macro` runs (10 mismatch samples at three corners, and the nominal corners), which `end_error`, `range_margin` and the nominal rows share, 93 `comparator` runs and 93 `gain` runs (30 samples at three corners, and the nominal corners). `macro` takes most of the time: its transient lasts 98 us, since every search waits out the logic's 51.2 us power-up wait, and the clock's edges set most of its time steps. Then come `supply`, whose clean and six rippled runs are now made at ×1 and at ×4, and `powerup`, whose transient lasts 133 us. The segmented mirror's extracted netlist (83 devices against 16) also lengthens every transient of the whole macro.
 
-In the clean-clone CI run at commit 5c17e75 the rows of `begonia_ramp` took 4178 s on 8 cores, its four planted faults 552 s, and the whole `.ci/run` 5029 s, nearly three times the 30 minutes that CI aims at. For about the last hour of it, runs of the crossing corners (the crossing record) shared the machine at the lowest priority. The run at bd45c9c, before the modes, took 2724 s for the rows, 402 s for the faults and 3383 s in all, and the run at commit 88e26ff, before the power-up wait and the drawn comparator, 1646 s. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source.
+In the clean-clone CI run at commit 71fda2c the rows of `begonia_ramp` took 4114 s on 8 cores, its four planted faults 572 s, and the whole `.ci/run` 4982 s, nearly three times the 30 minutes that CI aims at. The two supply benches of the folded DAC (`vdd_step` and `sensitivity`) run beside the others, and the `current` bench lost its rippled transient. Running the logic's clock in the event domain cut one `macro` run to a third of its time steps, but Icarus then met time steps that ngspice took back and stopped with "time reversal" in a `powerup` run at `ss_cold`, so the benches keep the clock as an analog source.
 
 ## Tools
 
@@ -166,15 +180,14 @@ In the clean-clone CI run at commit 5c17e75 the rows of `begonia_ramp` took 4178
 
 ## Pending
 
-`signoff/pending` lists every row not met yet and every part not built yet. Every row that is built is met at every corner, and every planted fault is caught, so each entry but the last is a part of the plan that is not built:
+`signoff/pending` lists every row not met yet and every part not built yet. One row of the project is not met, the slope at ×4, and one aim of the crossings is not met. Every other row that is built is met at every corner, and every planted fault is caught. The other entries are parts of the plan that are not built:
 
-| Key | Not built |
+| Key | Not built or not met |
 |---|---|
-| `vdd_step` | The row on a 50 mV VDD step at release, which comes with the redrawn DAC, whose VDD-following buses are not yet shielded from the `iref` gate line |
-| `static_sensitivity` | The row on the macro's own static sensitivity to VDD (0.3 %/V), which needs a DAC whose sink nodes never follow VDD |
 | `model_supply_path` | The model's supply admittance over frequency and its waveform rows |
 | `top_level_layout` | The whole macro drawn, with its LEF, Verilog blackbox and xschem symbol |
-| `skewed_full_inl` | Not a part but an aim not met: `full_inl` at most 0.15 mV at every crossing. At `fs_hot_low` it reads 0.194 mV (0.252 mV before the segmented mirror), from the output conductance of the current path. The CI rows hold at the three corners, and the crossings run outside CI |
+| `skewed_full_inl` | Not a part but an aim not met: `full_inl` at most 0.15 mV at every crossing. At `fs_hot_low` it reads 0.177 mV at commit d59ea4d (0.194 mV at 5c17e75, 0.252 mV before the segmented mirror), from the output conductance of the current path. The CI rows hold at the three corners, and the crossings run outside CI |
+| `begonia_ramp:spec:gain_x4_slope` | Not a part but a row not met: the slope at ×4 against a quarter of ×1 reads 1.72 % at `ss_cold` (1.5 %), at the mean plus and minus 3 sigma of 30 samples. It was met at eeaec9a only by a lucky draw, since other seeds read 1.6 to 1.9 % on that design and on this one. One output segment against four sets the ratio, so a longer segment is the fix left (failure log) |
 
 ## Documents
 
