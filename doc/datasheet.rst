@@ -119,7 +119,7 @@ Supply steps
 The DAC's sinks drain into two nodes, ``bus`` for the selected ones and ``dump`` for the rest, each held near 0.5 V
 by a low-vt NMOS cascode. The cascodes' gates sit 0.29 V above the sinks' gate line, across a 145 kOhm poly
 resistor that carries the ``iref`` current, so the ``iref`` pin sits at 1.08 to 1.17 V over the corners (1.13 V at
-``tt``), and an integrator's reference must supply 2.0 uA there. No sink drain follows VDD, so the ramp current
+``tt``, operating points of the current path in the work for commit d59ea4d), and an integrator's reference must supply 2.0 uA there. No sink drain follows VDD, so the ramp current
 changes by at most 0.127 %/V with VDD with an ideal reference (0.3 %/V, row ``static_sensitivity``, the worst of
 codes 0, 64 and 127 at ramp levels of 0.35, 0.75 and 1.15 V, at ``ff_hot`` in the clean-clone CI run at 71fda2c, and
 at most 0.246 %/V at the crossings). The bench's 100 MOhm reference adds about 0.5 %/V,
@@ -129,7 +129,8 @@ A supply step, such as the column counters' load at the start of a conversion, m
 term, through the charge it couples into the gate line (about 20 pF, settling with a time constant near 1.8 us) and
 through the ramp node's own coupling to VDD. With a 50 mV step with 1 ns edges at release, down or up, from steady
 state, the trimmed ramp stays within 0.412 mV of a clean one from 0.35 to 1.15 V (0.5 mV, row ``vdd_step``,
-with the bench's reference, at ``ss_cold`` in the same run, and at most 0.442 mV at the crossings). Of that, about 0.09 mV appears at the edge, and the rest grows through the window.
+with the bench's reference, at ``ss_cold`` in the same run, and at most 0.442 mV at the crossings). Of that, about 0.09 mV appears at the edge, and the rest grows through the window
+(the waveforms of one ``vdd_step`` run at ``tt``, in the work for commit d59ea4d).
 
 Production check
 ----------------

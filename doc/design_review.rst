@@ -89,7 +89,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Row ``comparator_offset`` over 30 samples at each corner, in the whole-macro configuration and, since the comparator is drawn, in its own configuration on its extracted netlist, and a second seed run once before and once after drawing (failure log, datasheet).
    * - The supply bench started the square wave at its low level, so the rippled runs stepped the mean supply by 25 mV just before release, and the slow ``iref`` line turned the step into most of the 0.28 mV reported. A real supply step at the start of a conversion moves the ramp the same way, and no row covered it.
      - serious
-     - The square wave starts from its mean, where the operating point is solved, so the clean and rippled runs differ by the ripple alone. The DAC is folded into a 2 × 32 slot array, its sinks drain into nodes held by cascodes, so no net beside the gate line follows VDD, and the VSS ring lies between the array and the switch row. The extracted coupling from VDD-following nets onto the gate line, the ``iref`` net and the level-shift resistor fell from 84.65 fF to 0.43 fF. The mirror's bias sink, which runs near triode and coupled the step into the gate line through its 46 um² of gate, is now 2.8 um².
+     - The square wave starts from its mean, where the operating point is solved, so the clean and rippled runs differ by the ripple alone. The DAC is folded into a 2 × 32 slot array, its sinks drain into nodes held by cascodes, so no net beside the gate line follows VDD, and the VSS ring lies between the array and the switch row. The extracted coupling from VDD-following nets onto the gate line, the ``iref`` net and the level-shift resistor fell from 84.65 fF to 0.43 fF (``signoff extract`` of both drawings, in the work for commit d59ea4d). The mirror's bias sink, which runs near triode and coupled the step into the gate line through its 46 um² of gate, is now 2.8 um².
      - ``supply`` at every corner (row ``supply_ripple``). A copy whose wave started 10 us before release read the same figure within 0.002 mV at ``tt`` (failure log). Row ``vdd_step`` at every corner: a 50 mV step with 1 ns edges at release, down and up, from steady state, with the bench's 100 MOhm reference (0.358, 0.412 and 0.351 mV at ``tt``, ``ss_cold`` and ``ff_hot`` in the clean-clone CI run at 71fda2c, against 1.33 to 1.73 mV before). It is run once at every crossing (crossing record).
    * - The model took its capacitance and start level from an imaging ramp at code 64 and was judged on ramps within 16 codes of it. With every current scaled by 2 the fitted capacitance doubled, and the compared ends moved by 0.19 mV against 2.7 mV, so ``model_match`` could not fail on a wrong current scale.
      - serious

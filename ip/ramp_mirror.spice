@@ -104,9 +104,11 @@ xdump_off23 dump23 en23b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * cascode bias, about 1.2 uA
 * standard vt like the cascodes it biases, so its gate tracks them over the skewed corners
 * w=1.3 l=6 shares the headroom between the output segments and the cascodes, so the code-127
-* current falls 0.16 % from 0.7 to 1.25 V at fs_hot_low, the worst corner
+* current falls 0.14 % from 0.7 to 1.25 V at fs_hot_low, the worst corner
 xbias cascode cascode VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * the sink sits near triode (its drain at 0.26 V at ss_cold), so its gate-drain capacitance couples
-* a VDD step into the DAC's gate line. At w=2.3 l=20 that moved the ramp 0.17 mV more after a 50 mV step
+* a VDD step into the DAC's gate line. w=0.65 l=4.35 sets about the old w=2.3 l=20's bias at tt
+* (0.40 against 0.41 V) with 2.8 um^2 of gate in place of 46. The old sink moved the ramp 0.17 mV
+* more after a 50 mV step
 xbias_sink cascode nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=4.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends

@@ -218,8 +218,8 @@ xbit0_7a bit0_7_1 nbias bit0_7 VSS sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.4234
 xbit0_7b bit0_7_2 nbias bit0_7_1 VSS sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 xbit0_7c sink0 nbias bit0_7_2 VSS sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 
-* current steering: an unselected sink is dumped to VDD and stays saturated, so the shared
-* nbias line (about 20 pF against a 2 uA diode) sees no step when the code changes
+* current steering into bus (selected) or dump (unselected), both held near 0.5 V, so a sink keeps one
+* drain level and the gate line (about 20 pF against a 2 uA diode) sees no step when the code changes
 xsteer0 bus code0 sink0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdump0 dump code_bar0 sink0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvp0 code_bar0 code0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -255,10 +255,10 @@ xshift1 shift1 shift2 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xshift2 shift2 shift3 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xshift3 shift3 shift4 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xshift4 shift4 nbias VSS sky130_fd_pr__res_high_po w=0.35 l=28
-* cascodes hold bus and dump near 0.5 V at every supply, so no sink node follows VDD.
-* with the switches' gates at VDD as their drains, the sinks moved about 1 %/V
-* low vt for headroom; the output cascode takes 8.8 uA at code 127 and leaves
-* about 0.3 V across it at ss_cold and 1.71 V
+* cascodes hold bus and dump near 0.5 V at every supply, so no sink node follows VDD. With the switches
+* draining straight into out and VDD, the sinks moved about 1 %/V.
+* low vt for headroom. The output cascode takes up to 8.8 uA (code 127) and keeps about 0.3 V across it
+* at ss_cold and 1.71 V. The dump cascode takes at most the bits' 2.9 uA (code 0)
 xcascode out iref bus VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdump_cascode VDD iref dump VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
