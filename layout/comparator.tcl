@@ -74,33 +74,6 @@ proc centre_y {box} {
     return [expr {($y1 + $y2) / 2.0}]
 }
 
-proc hwire {layer x1 x2 y half} {
-    draw $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 half} {
-    draw $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# tap strip with its contacts along the longer side
-proc tap {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set cut [expr {$kind eq "n" ? "nsc" : "psc"}]
-    draw $diffusion $x1 $y1 $x2 $y2
-    draw m1 $x1 $y1 $x2 $y2
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    if {abs($x2 - $x1) > abs($y2 - $y1)} {
-        draw $cut [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-        draw li $x1 [expr {$cy - 0.165}] $x2 [expr {$cy + 0.165}]
-        draw mcon [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-    } else {
-        draw $cut [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-        draw li [expr {$cx - 0.165}] $y1 [expr {$cx + 0.165}] $y2
-        draw mcon [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
 proc ring {kind x1 y1 x2 y2 width} {
     tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
     tap $kind $x1 [expr {$y2 - $width}] $x2 $y2

@@ -23,31 +23,6 @@ proc highest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-proc hwire {layer x1 x2 y half} {
-    draw $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 half} {
-    draw $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# p-tap strip with its contacts along the longer side
-proc tap {x1 y1 x2 y2} {
-    draw psd $x1 $y1 $x2 $y2
-    draw m1 $x1 $y1 $x2 $y2
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        draw psc [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-        draw li $x1 [expr {$cy - 0.165}] $x2 [expr {$cy + 0.165}]
-        draw mcon [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-    } else {
-        draw psc [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-        draw li [expr {$cx - 0.165}] $y1 [expr {$cx + 0.165}] $y2
-        draw mcon [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
 # slot geometry as the generator draws it with topc only, diffusion from -w/2-0.155 to w/2-0.155
 set device_pitch 20.29
 set contact_inner 30.32
@@ -305,15 +280,15 @@ foreach slot $slots {
 }
 
 # p-tap ring to VSS, each side across the full outer extent so the corners overlap
-tap $outer_left $outer_bottom $outer_right $ring_bottom
-tap $outer_left $ring_top $outer_right $outer_top
-tap $outer_left $outer_bottom $ring_left $outer_top
-tap $ring_right $outer_bottom $outer_right $outer_top
+tap p $outer_left $outer_bottom $outer_right $ring_bottom
+tap p $outer_left $ring_top $outer_right $outer_top
+tap p $outer_left $outer_bottom $ring_left $outer_top
+tap p $ring_right $outer_bottom $outer_right $outer_top
 
 # tap rows between the row-end dummies, their metal over the dummies to the ring
 foreach tap_row $tap_rows {
     set y [expr {[row_y $tap_row] + 1.5}]
-    tap [expr {$column_x(0) - $contact_outer - 0.05}] $y [expr {$column_x(1) + $contact_outer + 0.05}] [expr {$y + 0.6}]
+    tap p [expr {$column_x(0) - $contact_outer - 0.05}] $y [expr {$column_x(1) + $contact_outer + 0.05}] [expr {$y + 0.6}]
     draw m1 $ring_left $y $ring_right [expr {$y + 0.6}]
 }
 
@@ -559,7 +534,7 @@ via1 $x $vdd_y
 
 # p-tap beside the cascodes, joined to the ring
 set tap_x [expr {$cascode_x - 1.3}]
-tap [expr {$tap_x - 0.2}] [expr {$cascode_y - 4.5}] [expr {$tap_x + 0.2}] $outer_bottom
+tap p [expr {$tap_x - 0.2}] [expr {$cascode_y - 4.5}] [expr {$tap_x + 0.2}] $outer_bottom
 draw m1 [expr {$tap_x - 0.2}] $outer_bottom $outer_left $ring_bottom
 
 # block edges

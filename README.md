@@ -65,7 +65,7 @@ After reset release the logic drops every request for 512 clocks (51.2 us), beca
 
 ## Layout
 
-The current path, the array and the comparator are drawn: `trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap` and `comparator`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. The scripts share one small file of drawing helpers (`layout/draw.tcl`: a box on a layer, a via, a pin, a net label). `make layout` writes their GDS under `build/layout/`. The top level stays schematic and keeps its estimated wire loads for the nets between blocks, which no extraction carries yet: the current path, the ramp trunk, and the hops from the interface buffers and the `vref` pin to the comparator's pins. The comparator's extraction adds its own lines inside the block (`signoff extract signoff/comparator.toml comparator` at dcf7313: 5.3 fF on `ramp`, 1.0 fF on `vref` and 104 fF on the decoupling behind its series resistor, 7.4 fF on `sense`, 8.7 fF on `strobe` and 3.6 fF on `cmp`).
+The current path, the array and the comparator are drawn: `trim_dac`, `ramp_mirror`, `reset_switch`, `ramp_cap` and `comparator`, each by one Magic Tcl script under `layout/` that places the kit's device generators in loops and joins them with straight metal. The scripts share one small file of drawing helpers (`layout/draw.tcl`: a box on a layer, a wire by its centre line, a via, a tap strip, a pin, a net label). `make layout` writes their GDS under `build/layout/`. The top level stays schematic and keeps its estimated wire loads for the nets between blocks, which no extraction carries yet: the current path, the ramp trunk, and the hops from the interface buffers and the `vref` pin to the comparator's pins. The comparator's extraction adds its own lines inside the block (`signoff extract signoff/comparator.toml comparator` at dcf7313: 5.3 fF on `ramp`, 1.0 fF on `vref` and 104 fF on the decoupling behind its series resistor, 7.4 fF on `sense`, 8.7 fF on `strobe` and 3.6 fF on `cmp`).
 
 Each drawn block has its own configuration of kind `analog` (`signoff/BLOCK.toml`) with DRC, LVS, C extraction, the three corners and rows on a bench that holds the block alone, loaded with its real next stage. The whole-macro configuration simulates the five extracted netlists. The block rows and their figures are in the datasheet.
 
